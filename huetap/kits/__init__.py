@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------
+# __init__.py    Kit table loader and grid arithmetic
+# ----------------------------------------------------------------------
+
+import importlib
+import math
+
+KNOWN = ("sky130",)
+
+
+class KitError(Exception):
+    pass
+
+
+class Kit:
+
+    def __init__(self, module):
+        self.name        = module.NAME
+        self.signoff_kit = module.SIGNOFF_KIT
+        self.grid_um     = module.GRID_UM
+        self.dbu_um      = module.DBU_UM
+        self.supply      = dict(module.SUPPLY)
+        self.devices     = dict(module.DEVICES)
+        self.simulation  = dict(module.SIMULATION)
+        self.layers      = dict(module.LAYERS)
+        self.labels      = dict(module.LABELS)
+        self.pins        = dict(module.PINS)
+        self.contact_path = list(module.CONTACT_PATH)
+        self.metals      = list(module.METALS)
+        self.rules       = dict(module.RULES)
+        self.grid        = round(self.grid_um / self.dbu_um)
+
+    # ------------------------------------------------------------------
+    # Lookups
+    # ------------------------------------------------------------------
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise KitError(f"kit {self.name} has no layer entry '{name}'")
+        return self.layers[name]
+
+    def has_layer(self, name):
+        return self.layers.get(name) is not None
+
+    def rule(self, name):
+        if name not in self.rules:
+            raise KitError(f"kit {self.name} has no rule '{name}'")
+        return self.rules[name]
+
+    def first_metal(self):
+        return self.metals[0][0]
+
+    def metal_index(self, metal):
+        names = [m for m, _ in self.metals]
+        if metal not in names:
+            raise KitError(f"kit {self.name} has no routing metal '{metal}'")
+        return names.index(metal)
+
+    # ------------------------------------------------------------------
+    # Grid arithmetic
+    # ------------------------------------------------------------------
+
+    def dbu(self, um):
+        """Micrometres to database units, rounded to the nearest grid step."""
+        steps = round(um / self.grid_um)
+        return steps * self.grid
+
+    def dbu_up(self, um):
+        """Micrometres to database units, rounded up to the grid."""
+        steps = math.ceil(um / self.grid_um - 1e-9)
+        return steps * self.grid
+
+    def rule_dbu(self, name):
+        return self.dbu_up(self.rule(name))
+
+    def snap(self, value_dbu):
+        return int(round(value_dbu / self.grid)) * self.grid
+
+    def snap_up(self, value_dbu):
+        return int(math.ceil(value_dbu / self.grid)) * self.grid
+
+
+def load(name):
+    if name not in KNOWN:
+        raise KitError(f"unknown kit '{name}': known kits are {', '.join(KNOWN)}")
+    module = importlib.import_module(f"huetap.kits.{name}")
+    return Kit(module)

@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------
+# sky130.py    Layers, rules and devices of SKY130
+# ----------------------------------------------------------------------
+
+NAME        = "sky130"
+SIGNOFF_KIT = "sky130"
+GRID_UM     = 0.005
+DBU_UM      = 0.001
+
+# ----------------------------------------------------------------------
+# Supply
+# ----------------------------------------------------------------------
+
+SUPPLY = {
+    "vdd_nominal": 1.8,
+    "vdd_low":     1.62,
+    "vdd_high":    1.98,
+}
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+DEVICES = {
+    "pmos":        "sky130_fd_pr__pfet_01v8",
+    "nmos":        "sky130_fd_pr__nfet_01v8",
+    "mim":         "sky130_fd_pr__cap_mim_m3_1",
+    "mos_element": "X",
+    "mos_units":   "um",
+}
+
+SIMULATION = {
+    "library":   "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+    "sections":  {"tt": "tt", "ss": "ss", "ff": "ff"},
+    "init":      ["set ngbehavior=hsa"],
+    "spiceinit": None,
+}
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+
+# A generic name maps to (layer, datatype); None means the kit has no
+# such layer and the primitives draw nothing for it.
+LAYERS = {
+    "nwell":     (64, 20),
+    "deep_well": (64, 18),
+    "diffusion": (65, 20),
+    "tap":       (65, 44),
+    "pplus":     (94, 20),
+    "nplus":     (93, 44),
+    "poly":      (66, 20),
+    "contact":   (66, 44),
+    "poly_cut":  (95, 20),
+    "li":        (67, 20),
+    "mcon":      (67, 44),
+    "metal1":    (68, 20),
+    "via1":      (68, 44),
+    "metal2":    (69, 20),
+    "via2":      (69, 44),
+    "metal3":    (70, 20),
+    "via3":      (70, 44),
+    "metal4":    (71, 20),
+    "mim":       (89, 44),
+    "boundary":  (235, 4),
+    "gate_pplus": None,
+}
+
+LABELS = {
+    "li":     (67, 5),
+    "metal1": (68, 5),
+    "metal2": (69, 5),
+    "metal3": (70, 5),
+    "metal4": (71, 5),
+}
+
+PINS = {
+    "li":     (67, 16),
+    "metal1": (68, 16),
+    "metal2": (69, 16),
+    "metal3": (70, 16),
+    "metal4": (71, 16),
+}
+
+# Contact path from diffusion or poly up to the first routing metal: each
+# step is a cut and the conductor it lands on.
+CONTACT_PATH = [("contact", "li"), ("mcon", "metal1")]
+
+# Routing metals from the first up, with the cut below each.
+METALS = [
+    ("metal1", None),
+    ("metal2", "via1"),
+    ("metal3", "via2"),
+    ("metal4", "via3"),
+]
+
+# ----------------------------------------------------------------------
+# Rules (um)
+# ----------------------------------------------------------------------
+
+RULES = {
+    # diffusion and tap
+    "diffusion.width":            0.15,
+    "diffusion.space":            0.27,
+    "diffusion.gate_width":       0.42,
+    "diffusion.past_gate":        0.25,
+    "tap.min_area":               0.0702,
+
+    # poly
+    "poly.width":                 0.15,
+    "poly.space":                 0.21,
+    "poly.past_diffusion":        0.13,
+    "poly.diffusion_space":       0.075,
+
+    # first contact
+    "contact.size":               0.17,
+    "contact.space":              0.17,
+    "contact.diffusion_enclosure": 0.04,
+    "contact.diffusion_end":      0.06,
+    "contact.tap_enclosure":      0.12,
+    "contact.gate_space":         0.055,
+    "contact.poly_enclosure":     0.05,
+    "contact.poly_end":           0.08,
+    "contact.poly_diffusion_space": 0.235,
+    "poly_cut.contact_enclosure": 0.10,
+
+    # conductor over the first contact
+    "li.width":                   0.17,
+    "li.space":                   0.17,
+    "li.contact_enclosure":       0.0,
+    "li.contact_end":             0.08,
+    "li.min_area":                0.0561,
+
+    # cut from li to metal1
+    "mcon.size":                  0.17,
+    "mcon.space":                 0.19,
+    "mcon.below_enclosure":       0.0,
+    "mcon.below_end":             0.0,
+    "mcon.above_enclosure":       0.03,
+    "mcon.above_end":             0.06,
+
+    # metals
+    "metal1.width":               0.14,
+    "metal1.space":               0.14,
+    "metal1.min_area":            0.083,
+    "metal2.width":               0.14,
+    "metal2.space":               0.14,
+    "metal2.min_area":            0.0676,
+    "metal3.width":               0.30,
+    "metal3.space":               0.30,
+    "metal3.min_area":            0.24,
+    "metal4.width":               0.30,
+    "metal4.space":               0.30,
+    "metal4.min_area":            0.24,
+
+    # vias
+    "via1.size":                  0.15,
+    "via1.space":                 0.17,
+    "via1.below_enclosure":       0.055,
+    "via1.below_end":             0.085,
+    "via1.above_enclosure":       0.055,
+    "via1.above_end":             0.085,
+    "via2.size":                  0.20,
+    "via2.space":                 0.20,
+    "via2.below_enclosure":       0.04,
+    "via2.below_end":             0.085,
+    "via2.above_enclosure":       0.065,
+    "via2.above_end":             0.065,
+    "via3.size":                  0.20,
+    "via3.space":                 0.20,
+    "via3.below_enclosure":       0.06,
+    "via3.below_end":             0.09,
+    "via3.above_enclosure":       0.065,
+    "via3.above_end":             0.065,
+
+    # implants
+    "implant.diffusion_enclosure": 0.125,
+    "implant.width":              0.38,
+    "implant.space":              0.38,
+    "gate_pplus.gate_enclosure":  0.0,
+
+    # wells
+    "nwell.width":                0.84,
+    "nwell.space":                1.27,
+    "nwell.pdiffusion_enclosure": 0.18,
+    "nwell.ntap_enclosure":       0.18,
+    "nwell.ndiffusion_space":     0.34,
+    "nwell.ptap_space":           0.13,
+
+    # deep isolation well
+    "deep_well.width":            3.0,
+    "deep_well.space":            6.3,
+    "deep_well.nwell_outside":    0.4,
+    "deep_well.nwell_inside":     1.03,
+    "deep_well.nwell_space":      4.5,
+}

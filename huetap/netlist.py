@@ -27,21 +27,18 @@ def _mos(kit, name, drain, gate, source, bulk, kind, device):
 # Follower
 # ----------------------------------------------------------------------
 
-def follower(kit, record, mirror_ratio=None):
+def follower(kit, record):
     """Subcircuit text of the probe follower.
 
     MF sits in its own n-well tied to its source (OUT); MB and MR share a
     well on VDD. MB's finger count sets the mirror ratio against MR.
     """
     stage = record["follower"]
-    mb = dict(stage["mb"])
-    if mirror_ratio is not None:
-        mb["fingers"] = int(round(mirror_ratio * stage["mr"]["fingers"]))
     lines = [
         f"* follower for {kit.name}, written by huetap.netlist from the design record",
         f".subckt follower {' '.join(FOLLOWER_PORTS)}",
         _mos(kit, "MF", "VSS", "IN", "OUT", "OUT", "pmos", stage["mf"]),
-        _mos(kit, "MB", "OUT", "IBIAS", "VDD", "VDD", "pmos", mb),
+        _mos(kit, "MB", "OUT", "IBIAS", "VDD", "VDD", "pmos", stage["mb"]),
         _mos(kit, "MR", "IBIAS", "IBIAS", "VDD", "VDD", "pmos", stage["mr"]),
         ".ends follower",
     ]

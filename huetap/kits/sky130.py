@@ -124,11 +124,12 @@ RULES = {
     "contact.poly_diffusion_space": 0.235,
     "poly_cut.contact_enclosure": 0.10,
 
-    # conductor over the first contact
+    "contact.above_enclosure":    0.0,
+    "contact.above_end":          0.08,
+
+    # local interconnect
     "li.width":                   0.17,
     "li.space":                   0.17,
-    "li.contact_enclosure":       0.0,
-    "li.contact_end":             0.08,
     "li.min_area":                0.0561,
 
     # cut from li to metal1

@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------
+# __init__.py    Layout primitive library
+# ----------------------------------------------------------------------
+
+from huetap.primitives.contacts import contact_stack, via_cell, via_stack
+from huetap.primitives.core import Part, grow
+from huetap.primitives.mosfet import mosfet
+from huetap.primitives.rings import guard_ring, nwell_ring, tap, tap_width

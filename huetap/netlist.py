@@ -45,11 +45,25 @@ def follower(kit, record):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"follower": follower}
+# ----------------------------------------------------------------------
+# Bench parameters
+# ----------------------------------------------------------------------
+
+def bench_parameters(kit, record):
+    """Parameters that the shared benches take from the design record."""
+    hold = record["follower"]["hold_ff"]
+    lines = [
+        f"* bench parameters for {kit.name}, written by huetap.netlist from the design record",
+        f".param hold_load={_number(hold)}f",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+CELLS = {"follower": follower, "parameters": bench_parameters}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a cell's schematic netlist")
+    parser = argparse.ArgumentParser(description="Write a cell's netlist or the bench parameters")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--record", required=True)
     parser.add_argument("--cell", required=True, choices=sorted(CELLS))

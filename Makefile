@@ -5,7 +5,8 @@
 PYTHON  ?= python3
 KITS    ?= sky130
 CELLS   := follower
-SOURCES := $(shell find huetap -name '*.py')
+KIT_FILES    := $(wildcard huetap/kits/*.py huetap/kits/*.json)
+LAYOUT_FILES := huetap/layout.py $(wildcard huetap/blocks/*.py huetap/primitives/*.py)
 
 RECORDS   := $(foreach kit,$(KITS),build/$(kit)/record.json)
 NETLISTS  := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/netlists/$(cell).spice))
@@ -21,18 +22,18 @@ all: $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 # Design record, netlists and layouts
 # ----------------------------------------------------------------------
 
-build/%/record.json: $(SOURCES) $(wildcard huetap/kits/*.json)
+build/%/record.json: huetap/sizing.py $(KIT_FILES)
 	$(PYTHON) -m huetap.sizing --kit $* --out $@
 
-build/%/bench.spice: build/%/record.json
+build/%/bench.spice: build/%/record.json huetap/netlist.py
 	$(PYTHON) -m huetap.netlist --kit $* --record $< --cell parameters --out $@
 
 .SECONDEXPANSION:
-build/%.spice: build/$$(firstword $$(subst /, ,$$*))/record.json
+build/%.spice: build/$$(firstword $$(subst /, ,$$*))/record.json huetap/netlist.py
 	$(PYTHON) -m huetap.netlist --kit $(firstword $(subst /, ,$*)) --record $< \
 	    --cell $(notdir $*) --out $@
 
-build/%.gds: build/$$(firstword $$(subst /, ,$$*))/record.json
+build/%.gds: build/$$(firstword $$(subst /, ,$$*))/record.json $(LAYOUT_FILES)
 	$(PYTHON) -m huetap.layout --kit $(firstword $(subst /, ,$*)) --record $< \
 	    --cell $(notdir $*) --out $@
 

@@ -1,0 +1,398 @@
+# ----------------------------------------------------------------------
+# sizing.py    Follower sizing and the design record
+# ----------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import pathlib
+import sys
+
+import numpy
+
+from huetap import kits
+
+# ----------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------
+
+TARGET_MHZ        = 650.0
+ROW_MHZ           = 500.0
+TRACK_GAIN_ROW_DB = -2.5
+FOLLOWER_GAIN_DB  = -2.0
+SUPPLY_ROW_UA     = 300.0
+
+# ----------------------------------------------------------------------
+# Design choices
+# ----------------------------------------------------------------------
+
+SIZING_CORNER     = "ss_hot_low"
+HOLD_FF           = 267.0
+ROUTE_FF          = 10.0
+FINGER_W_UM       = 5.0
+FOLLOWER_L_UM     = 0.15
+MIRROR_L_UM       = 0.5
+REFERENCE_UA      = 20.0
+DRIVER_RESERVE_UA = 40.0
+INPUT_HIGH_V      = 0.16
+SWITCH            = {"w_um": 3.0, "l_um": 0.15, "fingers": 2}
+BOOST_FRACTION    = 0.85
+HAND_TOLERANCE    = 0.20
+
+# MF's current density: close to the least current of the density scan
+# written to the record, with a narrower MF than the least needs, because
+# MF's n-well capacitance to the substrate grows with width and no
+# schematic holds it.
+DENSITY_UA_UM     = 4.0
+
+CORNERS = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high")
+PMOS_KEYS = ("id_per_w_ua_um", "gm_over_id_per_v", "vsg_v", "vdsat_v", "gds_us_um",
+             "source_well_ff_um", "drain_ff_um")
+NMOS_KEYS = ("w_um", "l_um", "boost_fraction", "vsb_v", "vth_v", "mu_cox_ua_v2")
+
+
+class SizingError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Device constants
+# ----------------------------------------------------------------------
+
+def constants_path(kit):
+    return pathlib.Path(kits.__file__).parent / f"{kit.name}_devices.json"
+
+
+def _require(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise SizingError(f"device constants: {where} has no '{key}'")
+    return table[key]
+
+
+def load_constants(path):
+    """Device constants written by tools/sweep_devices.py, checked whole."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SizingError(f"device constants {path} not found; run tools/sweep_devices.py")
+    try:
+        constants = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"device constants {path} are not valid JSON: {error}") from None
+
+    corners = _require(constants, "corners", str(path))
+    for corner in CORNERS:
+        data = _require(corners, corner, "corners")
+        for key in ("vdd_v", "pmos_follower", "pmos_mirror", "nmos_switch"):
+            _require(data, key, corner)
+        for device in ("pmos_follower", "pmos_mirror"):
+            table = data[device]
+            lengths = {len(_require(table, key, f"{corner}.{device}")) for key in PMOS_KEYS}
+            if len(lengths) != 1:
+                raise SizingError(f"device constants: {corner}.{device} columns differ in length")
+            values = [v for key in PMOS_KEYS for v in table[key]]
+            if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+                raise SizingError(f"device constants: {corner}.{device} holds a value that is not a number")
+        switch = data["nmos_switch"]
+        for key in NMOS_KEYS:
+            _require(switch, key, f"{corner}.nmos_switch")
+        if (switch["w_um"], switch["l_um"]) != (SWITCH["w_um"], SWITCH["l_um"]):
+            raise SizingError(f"device constants: {corner}.nmos_switch is not a "
+                              f"{SWITCH['w_um']}/{SWITCH['l_um']} um finger")
+    return constants
+
+
+def _at_density(table, key, density):
+    densities = table["id_per_w_ua_um"]
+    if not densities[0] <= density <= densities[-1]:
+        raise SizingError(f"current density {density:.3g} uA/um is outside the swept "
+                          f"{densities[0]} to {densities[-1]} uA/um")
+    return float(numpy.interp(math.log(density), numpy.log(densities), table[key]))
+
+
+# ----------------------------------------------------------------------
+# Switch estimate
+# ----------------------------------------------------------------------
+
+def switch_ron(data, vsb):
+    """Channel resistance of the boosted first-cut switch at one corner."""
+    table = data["nmos_switch"]
+    if not table["vsb_v"][0] <= vsb <= table["vsb_v"][-1]:
+        raise SizingError(f"switch source at {vsb:.3f} V is outside the swept body bias")
+    vth = float(numpy.interp(vsb, table["vsb_v"], table["vth_v"]))
+    by_drive = [float(numpy.interp(vsb, table["vsb_v"], column))
+                for column in zip(*table["mu_cox_ua_v2"])]
+    mu_cox = float(numpy.interp(BOOST_FRACTION, table["boost_fraction"], by_drive)) * 1e-6
+    ratio = SWITCH["w_um"] * SWITCH["fingers"] / SWITCH["l_um"]
+    drive = BOOST_FRACTION * data["vdd_v"] - vth
+    if drive <= 0:
+        raise SizingError(f"boosted switch does not turn on: drive {drive:.3f} V")
+    return 1.0 / (mu_cox * ratio * drive), vth, mu_cox
+
+
+# ----------------------------------------------------------------------
+# Follower figures
+# ----------------------------------------------------------------------
+
+def figures(data, ratio, fingers):
+    """Hand figures of the follower and the track path at one corner.
+
+    The follower's output conductance is gm plus both drain conductances:
+    MF's well is on its source, so there is no body term, and at L 0.15
+    the drain conductances add a tenth to a fifth to gm across the corners.
+    """
+    follower, mirror = data["pmos_follower"], data["pmos_mirror"]
+    current = ratio * REFERENCE_UA * 1e-6
+    width_follower = fingers * FINGER_W_UM
+    width_source = ratio * FINGER_W_UM
+    density_follower = current * 1e6 / width_follower
+    density_mirror = REFERENCE_UA / FINGER_W_UM
+
+    gm = _at_density(follower, "gm_over_id_per_v", density_follower) * current
+    gds = (_at_density(follower, "gds_us_um", density_follower) * width_follower
+           + _at_density(mirror, "gds_us_um", density_mirror) * width_source) * 1e-6
+    conductance = gm + gds
+
+    # output node
+    parts = {
+        "mf_source_well": _at_density(follower, "source_well_ff_um", density_follower) * width_follower,
+        "mb_drain":       _at_density(mirror, "drain_ff_um", density_mirror) * width_source,
+        "route":          ROUTE_FF,
+    }
+    output = sum(parts.values())
+
+    # The switch source is taken at the follower output with IN at 0 V,
+    # the bias of the bandwidth bench; IN at +160 mV raises its threshold.
+    vout = _at_density(follower, "vsg_v", density_follower)
+    ron, vth, mu_cox = switch_ron(data, vout)
+    hold = HOLD_FF * 1e-15
+    tau_follower = (hold + output * 1e-15) / conductance
+    tau = (1 / conductance + ron) * hold + output * 1e-15 / conductance
+
+    # headroom
+    vout_high = vout + INPUT_HIGH_V
+    headroom = data["vdd_v"] - vout_high - _at_density(mirror, "vdsat_v", density_mirror)
+
+    return {
+        "current_ua":             current * 1e6,
+        "density_ua_um":          density_follower,
+        "gm_ms":                  gm * 1e3,
+        "gds_ms":                 gds * 1e3,
+        "gain_db":                20 * math.log10(gm / conductance),
+        "output_ff":              output,
+        "output_parts_ff":        parts,
+        "out_v":                  vout,
+        "switch_ron_ohm":         ron,
+        "switch_vth_v":           vth,
+        "switch_mu_cox_ua_v2":    mu_cox * 1e6,
+        "follower_bandwidth_mhz": 1 / (2 * math.pi * tau_follower) / 1e6,
+        "bandwidth_mhz":          1 / (2 * math.pi * tau) / 1e6,
+        "mb_headroom_v":          headroom,
+    }
+
+
+def supply_estimate(current_ua):
+    """Mean VDD current: the reference leaves IBIAS through MR, so it counts once."""
+    return current_ua + REFERENCE_UA + DRIVER_RESERVE_UA
+
+
+def follower_needed_mhz(data, path_mhz, ron):
+    """Follower bandwidth into CH + CP for the whole path to reach path_mhz."""
+    tau = 1 / (2 * math.pi * path_mhz * 1e6)
+    tau_follower = tau - ron * HOLD_FF * 1e-15
+    if tau_follower <= 0:
+        raise SizingError(f"the switch alone is slower than {path_mhz:.0f} MHz")
+    return 1 / (2 * math.pi * tau_follower) / 1e6
+
+
+def fingers_for(ratio):
+    return math.ceil(ratio * REFERENCE_UA / DENSITY_UA_UM / FINGER_W_UM - 1e-9)
+
+
+def _scan(data, target_mhz):
+    """Least follower current for the target, against current density."""
+    follower, mirror = data["pmos_follower"], data["pmos_mirror"]
+    rows = []
+    density_mirror = REFERENCE_UA / FINGER_W_UM
+    mirror_ff_per_ua = _at_density(mirror, "drain_ff_um", density_mirror) * FINGER_W_UM / REFERENCE_UA
+    mirror_us_per_ua = _at_density(mirror, "gds_us_um", density_mirror) * FINGER_W_UM / REFERENCE_UA
+    for density in follower["id_per_w_ua_um"]:
+        vout = _at_density(follower, "vsg_v", density)
+        ron = switch_ron(data, vout)[0]
+        tau = 1 / (2 * math.pi * target_mhz * 1e6) - ron * HOLD_FF * 1e-15
+        follower_per_ua = (_at_density(follower, "gm_over_id_per_v", density)
+                           + _at_density(follower, "gds_us_um", density) / density)
+        conductance_per_ua = (follower_per_ua + mirror_us_per_ua) * 1e-6
+        capacitance_per_ua = (_at_density(follower, "source_well_ff_um", density) / density
+                              + mirror_ff_per_ua) * 1e-15
+        spare = conductance_per_ua * tau - capacitance_per_ua
+        current = (HOLD_FF + ROUTE_FF) * 1e-15 / spare if tau > 0 and spare > 0 else None
+        rows.append({"density_ua_um": density,
+                     "current_ua": round(current, 1) if current else None})
+    return rows
+
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+def size(kit, constants, target_mhz=TARGET_MHZ):
+    """The follower's design record, sized for target_mhz at SIZING_CORNER."""
+    corners = constants["corners"]
+    data = corners[SIZING_CORNER]
+    limit_ua = SUPPLY_ROW_UA - REFERENCE_UA - DRIVER_RESERVE_UA
+
+    # smallest mirror ratio that meets the target
+    ratio = 1
+    while True:
+        if ratio * REFERENCE_UA > limit_ua:
+            best = figures(data, ratio - 1, fingers_for(ratio - 1))
+            raise SizingError(
+                f"{target_mhz:.0f} MHz at {SIZING_CORNER} needs more follower current than the "
+                f"supply allows: at most {limit_ua:.0f} uA ({SUPPLY_ROW_UA:.0f} uA row less "
+                f"{REFERENCE_UA:.0f} uA reference and {DRIVER_RESERVE_UA:.0f} uA driver reserve) "
+                f"reaches {best['bandwidth_mhz']:.0f} MHz")
+        fingers = fingers_for(ratio)
+        sized = figures(data, ratio, fingers)
+        if sized["bandwidth_mhz"] >= target_mhz:
+            break
+        ratio += 1
+
+    hand = {corner: figures(corners[corner], ratio, fingers) for corner in CORNERS}
+
+    # checks at every corner
+    for corner, figure in hand.items():
+        if figure["gain_db"] < FOLLOWER_GAIN_DB:
+            raise SizingError(f"follower gain {figure['gain_db']:.2f} dB at {corner} is below "
+                              f"its {FOLLOWER_GAIN_DB} dB allocation")
+        if figure["mb_headroom_v"] <= 0:
+            raise SizingError(f"MB leaves saturation at {corner} with IN at +{INPUT_HIGH_V} V")
+
+    ron = sized["switch_ron_ohm"]
+    current = ratio * REFERENCE_UA
+    mirror = {"w_um": FINGER_W_UM, "l_um": MIRROR_L_UM}
+    return {
+        "kit":       kit.name,
+        "generator": "huetap.sizing",
+        "follower": {
+            "mf":           {"w_um": FINGER_W_UM, "l_um": FOLLOWER_L_UM, "fingers": fingers},
+            "mb":           dict(mirror, fingers=ratio),
+            "mr":           dict(mirror, fingers=1),
+            "mirror_ratio": ratio,
+            "reference_ua": REFERENCE_UA,
+            "current_ua":   current,
+            "hold_ff":      HOLD_FF,
+            "output_ff":    sized["output_ff"],
+            "output_parts_ff": sized["output_parts_ff"],
+            "density_ua_um": sized["density_ua_um"],
+            "hand":         hand,
+            "density_scan": {"corner": SIZING_CORNER, "target_mhz": target_mhz,
+                             "rows": _scan(data, target_mhz)},
+            "allocation": {
+                "path_bandwidth_mhz_target": target_mhz,
+                "path_bandwidth_mhz_row":    ROW_MHZ,
+                "bandwidth_mhz_target":      follower_needed_mhz(data, target_mhz, ron),
+                "bandwidth_mhz_row":         follower_needed_mhz(data, ROW_MHZ, ron),
+                "corner":                    SIZING_CORNER,
+                "gain_db_row":               FOLLOWER_GAIN_DB,
+                "track_gain_db_row":         TRACK_GAIN_ROW_DB,
+                "switch_and_pedestal_gain_db": TRACK_GAIN_ROW_DB - FOLLOWER_GAIN_DB,
+            },
+        },
+        "switch_estimate": {
+            "status":         "estimate for the follower's sizing; the switch is sized later",
+            "w_um":           SWITCH["w_um"],
+            "l_um":           SWITCH["l_um"],
+            "fingers":        SWITCH["fingers"],
+            "boost_fraction": BOOST_FRACTION,
+            "ron_ohm":        {corner: hand[corner]["switch_ron_ohm"] for corner in CORNERS},
+        },
+        "supply": {
+            "follower_ua":       current,
+            "reference_ua":      REFERENCE_UA,
+            "driver_reserve_ua": DRIVER_RESERVE_UA,
+            "estimate_ua":       supply_estimate(current),
+            "row_ua":            SUPPLY_ROW_UA,
+        },
+    }
+
+
+# ----------------------------------------------------------------------
+# Hand check
+# ----------------------------------------------------------------------
+
+def compare(name, hand, simulated, tolerance=HAND_TOLERANCE):
+    """Fails when a hand figure is off the simulated one by more than tolerance."""
+    for label, value in (("hand", hand), ("simulated", simulated)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{name}: {label} figure {value!r} is not a positive number")
+    error = hand / simulated - 1
+    if abs(error) > tolerance:
+        raise SizingError(f"{name}: hand {hand:.4g} is {error:+.0%} off simulated {simulated:.4g}, "
+                          f"beyond {tolerance:.0%}")
+    return error
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def report(record):
+    follower = record["follower"]
+    allocation = follower["allocation"]
+    supply = record["supply"]
+    lines = [
+        f"sizing: {record['kit']} follower",
+        f"  MF {follower['mf']['fingers']} x {follower['mf']['w_um']}/{follower['mf']['l_um']} um, "
+        f"MB {follower['mb']['fingers']} x {follower['mb']['w_um']}/{follower['mb']['l_um']} um, "
+        f"MR 1 x {follower['mr']['w_um']}/{follower['mr']['l_um']} um",
+        f"  mirror ratio {follower['mirror_ratio']}, follower current {follower['current_ua']:.0f} uA, "
+        f"CH {follower['hold_ff']:.0f} fF, CP {follower['output_ff']:.1f} fF",
+        f"  {'corner':<12} {'gm_ms':>7} {'current_ua':>10} {'ron_ohm':>8} "
+        f"{'follower_mhz':>12} {'path_mhz':>9} {'gain_db':>8}",
+    ]
+    for corner in (SIZING_CORNER, "tt"):
+        figure = follower["hand"][corner]
+        lines.append(
+            f"  {corner:<12} {figure['gm_ms']:>7.3f} {figure['current_ua']:>10.0f} "
+            f"{figure['switch_ron_ohm']:>8.0f} {figure['follower_bandwidth_mhz']:>12.0f} "
+            f"{figure['bandwidth_mhz']:>9.0f} {figure['gain_db']:>8.2f}")
+    lines += [
+        f"  follower bandwidth needed at {allocation['corner']}: "
+        f"{allocation['bandwidth_mhz_target']:.0f} MHz for a {allocation['path_bandwidth_mhz_target']:.0f} MHz path, "
+        f"{allocation['bandwidth_mhz_row']:.0f} MHz for the {allocation['path_bandwidth_mhz_row']:.0f} MHz row",
+        f"  gain allocation: follower {allocation['gain_db_row']} dB, switch and pedestal "
+        f"{allocation['switch_and_pedestal_gain_db']:.1f} dB, row {allocation['track_gain_db_row']} dB",
+        f"  supply estimate: follower {supply['follower_ua']:.0f} + reference {supply['reference_ua']:.0f} "
+        f"+ driver reserve {supply['driver_reserve_ua']:.0f} = {supply['estimate_ua']:.0f} uA "
+        f"against the {supply['row_ua']:.0f} uA row",
+        "  switch RON is an estimate for the first-cut switch "
+        f"({record['switch_estimate']['fingers']} x {record['switch_estimate']['w_um']}/"
+        f"{record['switch_estimate']['l_um']} um, boost fraction {record['switch_estimate']['boost_fraction']})",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the follower and write the design record")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--constants")
+    parser.add_argument("--target-mhz", type=float, default=TARGET_MHZ)
+    args = parser.parse_args(argv)
+
+    try:
+        kit = kits.load(args.kit)
+        constants = load_constants(args.constants or constants_path(kit))
+        record = size(kit, constants, target_mhz=args.target_mhz)
+    except (kits.KitError, SizingError) as error:
+        sys.exit(f"sizing: {error}")
+
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(record, indent=1) + "\n")
+    print(report(record))
+    print(f"sizing: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

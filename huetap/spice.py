@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------
+# spice.py    Batch ngspice runs and their printed values
+# ----------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+PRINTED = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Deck parts
+# ----------------------------------------------------------------------
+
+def library(kit, process):
+    """The .lib line of a process corner, with the kit library checked."""
+    if "PDK_ROOT" not in os.environ:
+        raise SpiceError("PDK_ROOT is not set; the kit models cannot be found")
+    path = pathlib.Path(os.path.expandvars(kit.simulation["library"]))
+    if not path.is_file():
+        raise SpiceError(f"kit model library {path} does not exist")
+    sections = kit.simulation["sections"]
+    if process not in sections:
+        raise SpiceError(f"kit {kit.name} has no model section for process '{process}'")
+    return f".lib {kit.simulation['library']} {sections[process]}"
+
+
+def control(lines):
+    """A control block that runs on one thread."""
+    return "\n".join([".control", "set num_threads=1", *lines, ".endc"])
+
+
+# ----------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------
+
+def run(kit, folder, name, deck):
+    """Run one deck in batch ngspice inside folder and return its output.
+
+    The kit's init lines go into a .spiceinit beside the deck, because
+    ngspice reads that file from its working folder before the deck.
+    """
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SpiceError("ngspice is not on PATH")
+
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(kit.simulation["init"]) + "\n")
+    deck_path = folder / f"{name}.cir"
+    deck_path.write_text(deck)
+    log_path = folder / f"{name}.log"
+
+    result = subprocess.run([executable, "-b", deck_path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck_path}; see {log_path}")
+    return result.stdout
+
+
+def values(output, names, where="ngspice output"):
+    """Printed 'name = value' figures, every one of names required."""
+    found = {}
+    for line in output.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+
+    result = {}
+    missing = []
+    for name in names:
+        value = found.get(name.lower())
+        if value is None:
+            missing.append(name)
+        elif not math.isfinite(value):
+            raise SpiceError(f"{where}: {name} is not finite ({value})")
+        else:
+            result[name] = value
+    if missing:
+        shown = ", ".join(missing[:5])
+        raise SpiceError(f"{where}: {len(missing)} figures not printed, first {shown}")
+    return result

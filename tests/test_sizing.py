@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------
+# test_sizing.py    Follower sizing and its design record
+# ----------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from huetap import kits, sizing
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def constants(kit):
+    return sizing.load_constants(sizing.constants_path(kit))
+
+
+@pytest.fixture(scope="module")
+def record(kit, constants):
+    return sizing.size(kit, constants)
+
+
+# ----------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------
+
+def test_record_keys(record):
+    assert record["kit"] == "sky130"
+    assert record["generator"] == "huetap.sizing"
+    follower = record["follower"]
+    for key in ("mf", "mb", "mr", "mirror_ratio", "reference_ua", "current_ua",
+                "hold_ff", "output_ff", "hand", "allocation"):
+        assert key in follower, key
+    for device in ("mf", "mb", "mr"):
+        assert set(follower[device]) == {"w_um", "l_um", "fingers"}
+    for corner in ("tt", "ss_hot_low"):
+        for key in ("gm_ms", "bandwidth_mhz", "current_ua"):
+            assert key in follower["hand"][corner]
+    for key in ("bandwidth_mhz_target", "bandwidth_mhz_row", "gain_db_row"):
+        assert key in follower["allocation"]
+    assert follower["allocation"]["gain_db_row"] == -2.0
+
+
+def test_mirror_ratio_sets_current(record):
+    follower = record["follower"]
+    ratio = follower["mirror_ratio"]
+    assert isinstance(ratio, int)
+    assert follower["mb"]["fingers"] == ratio
+    assert follower["mr"]["fingers"] == 1
+    assert follower["mb"]["w_um"] == follower["mr"]["w_um"]
+    assert follower["current_ua"] == ratio * 20.0
+
+
+def test_target_met_at_sizing_corner(record):
+    hand = record["follower"]["hand"]["ss_hot_low"]
+    assert hand["bandwidth_mhz"] >= 650.0
+    allocation = record["follower"]["allocation"]
+    assert allocation["bandwidth_mhz_target"] > allocation["bandwidth_mhz_row"] > 500.0
+
+
+# ----------------------------------------------------------------------
+# Supply
+# ----------------------------------------------------------------------
+
+def test_reference_counted_once(record):
+    supply = record["supply"]
+    current = record["follower"]["current_ua"]
+    assert supply["estimate_ua"] == current + 20.0 + supply["driver_reserve_ua"]
+    assert sizing.supply_estimate(100.0) - 100.0 - sizing.DRIVER_RESERVE_UA == 20.0
+    assert supply["estimate_ua"] <= supply["row_ua"]
+
+
+def test_target_past_supply_fails(kit, constants):
+    data = constants["corners"]["ss_hot_low"]
+    largest = int((300.0 - 20.0 - sizing.DRIVER_RESERVE_UA) // 20.0)
+    reach = sizing.figures(data, largest, sizing.fingers_for(largest))["bandwidth_mhz"]
+
+    assert sizing.size(kit, constants, target_mhz=reach * 0.99)["follower"]["mirror_ratio"] == largest
+    with pytest.raises(sizing.SizingError, match="supply allows"):
+        sizing.size(kit, constants, target_mhz=reach * 1.01)
+
+
+# ----------------------------------------------------------------------
+# Device constants
+# ----------------------------------------------------------------------
+
+def test_constants_missing(tmp_path):
+    with pytest.raises(sizing.SizingError, match="not found"):
+        sizing.load_constants(tmp_path / "absent.json")
+
+
+def test_constants_garbled(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"corners": {"tt": [1, 2')
+    with pytest.raises(sizing.SizingError, match="not valid JSON"):
+        sizing.load_constants(path)
+
+
+def test_constants_incomplete(kit, tmp_path):
+    constants = json.loads(sizing.constants_path(kit).read_text())
+    del constants["corners"]["ss_hot_low"]["pmos_mirror"]["drain_ff_um"]
+    path = tmp_path / "incomplete.json"
+    path.write_text(json.dumps(constants))
+    with pytest.raises(sizing.SizingError, match="drain_ff_um"):
+        sizing.load_constants(path)
+
+
+def test_constants_not_numbers(kit, tmp_path):
+    constants = json.loads(sizing.constants_path(kit).read_text())
+    constants["corners"]["tt"]["pmos_follower"]["gm_over_id_per_v"][3] = "high"
+    path = tmp_path / "words.json"
+    path.write_text(json.dumps(constants))
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.load_constants(path)
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def test_command_writes_record(tmp_path, capsys):
+    out = tmp_path / "record.json"
+    sizing.main(["--kit", "sky130", "--out", str(out)])
+    record = json.loads(out.read_text())
+    assert record["follower"]["mirror_ratio"] >= 1
+    printed = capsys.readouterr().out
+    assert "supply estimate" in printed
+    assert "ss_hot_low" in printed and "tt" in printed
+
+
+def test_command_fails_on_missing_constants(tmp_path):
+    with pytest.raises(SystemExit, match="not found"):
+        sizing.main(["--kit", "sky130", "--out", str(tmp_path / "r.json"),
+                     "--constants", str(tmp_path / "absent.json")])

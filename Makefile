@@ -6,7 +6,7 @@ PYTHON  ?= python3
 KITS    ?= sky130
 CELLS   := follower
 KIT_FILES    := $(wildcard huetap/kits/*.py huetap/kits/*.json)
-LAYOUT_FILES := huetap/layout.py $(wildcard huetap/blocks/*.py huetap/primitives/*.py)
+LAYOUT_FILES := huetap/layout.py huetap/command.py $(wildcard huetap/blocks/*.py huetap/primitives/*.py)
 
 RECORDS   := $(foreach kit,$(KITS),build/$(kit)/record.json)
 NETLISTS  := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/netlists/$(cell).spice))
@@ -25,11 +25,11 @@ all: $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
 build/%/record.json: huetap/sizing.py $(KIT_FILES)
 	$(PYTHON) -m huetap.sizing --kit $* --out $@
 
-build/%/bench.spice: build/%/record.json huetap/netlist.py
+build/%/bench.spice: build/%/record.json huetap/netlist.py huetap/command.py
 	$(PYTHON) -m huetap.netlist --kit $* --record $< --cell parameters --out $@
 
 .SECONDEXPANSION:
-build/%.spice: build/$$(firstword $$(subst /, ,$$*))/record.json huetap/netlist.py
+build/%.spice: build/$$(firstword $$(subst /, ,$$*))/record.json huetap/netlist.py huetap/command.py
 	$(PYTHON) -m huetap.netlist --kit $(firstword $(subst /, ,$*)) --record $< \
 	    --cell $(notdir $*) --out $@
 

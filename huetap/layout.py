@@ -2,14 +2,9 @@
 # layout.py    Write a block's layout to GDS
 # ----------------------------------------------------------------------
 
-import argparse
-import json
-import pathlib
-import sys
-
 import klayout.db as db
 
-from huetap import kits
+from huetap import command
 from huetap.blocks.follower import follower
 
 BLOCKS = {"follower": follower}
@@ -27,21 +22,8 @@ def build(kit, record, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a block's layout to GDS")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--record", required=True)
-    parser.add_argument("--cell", required=True, choices=sorted(BLOCKS))
-    parser.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
-
-    try:
-        kit = kits.load(args.kit)
-    except kits.KitError as error:
-        sys.exit(f"layout: {error}")
-    record = json.loads(pathlib.Path(args.record).read_text())
-    layout, _ = build(kit, record, args.cell)
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
+    kit, record, cell, out = command.read("layout", "Write a block's layout to GDS", BLOCKS, argv)
+    layout, _ = build(kit, record, cell)
     layout.write(str(out))
 
 

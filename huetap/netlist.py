@@ -2,12 +2,7 @@
 # netlist.py    Schematic netlists from the design record
 # ----------------------------------------------------------------------
 
-import argparse
-import json
-import pathlib
-import sys
-
-from huetap import kits
+from huetap import command
 
 FOLLOWER_PORTS = ["IN", "OUT", "IBIAS", "VDD", "VSS", "SUB"]
 
@@ -63,22 +58,9 @@ CELLS = {"follower": follower, "parameters": bench_parameters}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a cell's netlist or the bench parameters")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--record", required=True)
-    parser.add_argument("--cell", required=True, choices=sorted(CELLS))
-    parser.add_argument("--out", required=True)
-    args = parser.parse_args(argv)
-
-    try:
-        kit = kits.load(args.kit)
-    except kits.KitError as error:
-        sys.exit(f"netlist: {error}")
-    record = json.loads(pathlib.Path(args.record).read_text())
-    text = CELLS[args.cell](kit, record)
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    kit, record, cell, out = command.read("netlist", "Write a cell's netlist or the bench parameters",
+                                          CELLS, argv)
+    out.write_text(CELLS[cell](kit, record))
 
 
 if __name__ == "__main__":

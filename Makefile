@@ -2,9 +2,12 @@
 # Makefile    Build layouts, netlists and sign-off runs
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
-KITS    ?= sky130
-CELLS   := follower
+SYSTEM_PYTHON ?= python3
+VENV          := build/venv
+PYTHON        ?= $(VENV)/bin/python
+ENVIRONMENT   := $(VENV)/installed
+KITS          ?= sky130
+CELLS         := follower
 KIT_FILES    := $(wildcard huetap/kits/*.py huetap/kits/*.json)
 LAYOUT_FILES := huetap/layout.py huetap/command.py $(wildcard huetap/blocks/*.py huetap/primitives/*.py)
 
@@ -13,27 +16,38 @@ NETLISTS  := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/netlists
 LAYOUTS   := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/gds/$(cell).gds))
 BENCHES   := $(foreach kit,$(KITS),build/$(kit)/bench.spice)
 
-.PHONY: all test unit rings signoff views clean
+.PHONY: all test unit rings signoff views lock clean
 .SECONDARY:
 
-all: $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
+all: $(ENVIRONMENT) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
+
+# ----------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------
+
+# The project's own environment, so that a fresh clone needs no packages
+# installed by hand and no HOME.
+$(ENVIRONMENT): pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --disable-pip-version-check -q -e '.[test]'
+	touch $@
 
 # ----------------------------------------------------------------------
 # Design record, netlists and layouts
 # ----------------------------------------------------------------------
 
-build/%/record.json: huetap/sizing.py $(KIT_FILES)
+build/%/record.json: huetap/sizing.py $(KIT_FILES) | $(ENVIRONMENT)
 	$(PYTHON) -m huetap.sizing --kit $* --out $@
 
-build/%/bench.spice: build/%/record.json huetap/netlist.py huetap/command.py
+build/%/bench.spice: build/%/record.json huetap/netlist.py huetap/command.py | $(ENVIRONMENT)
 	$(PYTHON) -m huetap.netlist --kit $* --record $< --cell parameters --out $@
 
 .SECONDEXPANSION:
-build/%.spice: build/$$(firstword $$(subst /, ,$$*))/record.json huetap/netlist.py huetap/command.py
+build/%.spice: build/$$(firstword $$(subst /, ,$$*))/record.json huetap/netlist.py huetap/command.py | $(ENVIRONMENT)
 	$(PYTHON) -m huetap.netlist --kit $(firstword $(subst /, ,$*)) --record $< \
 	    --cell $(notdir $*) --out $@
 
-build/%.gds: build/$$(firstword $$(subst /, ,$$*))/record.json $(LAYOUT_FILES)
+build/%.gds: build/$$(firstword $$(subst /, ,$$*))/record.json $(LAYOUT_FILES) | $(ENVIRONMENT)
 	$(PYTHON) -m huetap.layout --kit $(firstword $(subst /, ,$*)) --record $< \
 	    --cell $(notdir $*) --out $@
 
@@ -58,6 +72,17 @@ rings: $(LAYOUTS)
 
 signoff: all
 	for kit in $(KITS); do signoff run signoff/sampler_$$kit.toml || exit 1; done
+
+# ----------------------------------------------------------------------
+# Locked specification
+# ----------------------------------------------------------------------
+
+# When the specification changes, copy its lock folder over the committed
+# limits with `make lock LOCK=folder`, then commit the copy. `signoff lock`
+# compares the two wherever the lock folder is present.
+lock:
+	test -n "$(LOCK)" || { echo "make lock: give LOCK=folder of the locked specification"; exit 1; }
+	rsync -rl --exclude pending $(LOCK)/ .
 
 clean:
 	rm -rf build

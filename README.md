@@ -12,11 +12,17 @@ The two commands below build and test the project from a fresh clone.
 
 | Command | Action |
 |---|---|
-| `make` | Sizes each block, writes its design record, netlists and layouts into build/ |
-| `make test` | Runs the unit tests, the ring check on every layout, then `signoff run` on each configuration |
+| `make` | Creates the project's Python environment in build/venv when it is missing, then sizes each block and writes its design record, netlists and layouts into build/ |
+| `make test` | Runs the unit tests, the ring check on every layout, then `signoff run` on each configuration, all in that environment |
 
-Before the first run, copy the locked specification beside the project
-with `rsync -rl --exclude pending ../shared/lock/ .`, as .ci/run does.
+The environment holds the package with its test extras, installed from
+PyPI by pip. Nothing else is installed by hand.
+
+The committed files signoff/*.limits.toml are the project's copy of the
+locked specification, and `signoff run` compares them with the lock
+wherever a lock is present. When the specification changes,
+`make lock LOCK=folder` copies the lock folder over them, and the copy is
+then committed.
 
 ## 2. Tools
 
@@ -26,8 +32,12 @@ The project needs the tools below on the machine.
 |---|---|
 | `signoff` | DRC, LVS, extraction, corner simulation and faults of every block |
 | ngspice | Device sweeps, benches and the hand check of the sizing |
-| Python 3.11 with klayout and numpy | Generator, sizing, netlist writer and the ring check |
+| Magic, Netgen and KLayout | Called by `signoff` for extraction, LVS and DRC |
+| Python 3.11 or newer, as `python3`, with its venv module | Creates build/venv for the generator, sizing, netlist writer, ring check and tests |
 | PDK_ROOT with sky130A | Device models and rules |
+
+The commands expect the Debian packages make and patch, and python3-venv
+where `python3` is the system Python. `make lock` also needs rsync.
 
 The sign-off is the `signoff` command. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has

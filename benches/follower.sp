@@ -8,9 +8,10 @@ VDD     vdd     0       {vdd}
 VSS     vss     0       0
 IREF    ibias   0       20u
 
-* input and planned hold load
+* input, planned hold capacitor and HOLD's maximum external load
 VIN     in      0       DC 0 AC 1
 CHOLD   out     vss     {hold_load}
+CLOAD   out     vss     {external_load}
 
 XDUT    in out ibias vdd vss vss follower
 

@@ -9,7 +9,7 @@ Design review findings
 --------
 
 This table follows the findings of the design review of the probe sampler
-plan, R1 to R13. Each row gives the failing case, its severity, the fix in
+plan, R1 to R14. Each row gives the failing case, its severity, the fix in
 the plan or the reason for none, and the test or run that covers it in this
 repository today. A row that names no test says "not covered yet"; the
 switch, the hold array, the sampler and the SG13G2 follower are not built
@@ -115,3 +115,15 @@ The findings are listed below in the order of the review.
        the reference once.
      - tests/test_sizing.py checks that the supply estimate holds the
        reference once; the supply bench is not written yet
+   * - R14
+     - HOLD is signed off unloaded, but the release 2 comparator's input
+       and route hang on it, and 25 fF there takes an extracted sampler
+       at 515 MHz below the 500 MHz row.
+     - high
+     - HOLD has a maximum external load of 30 fF. The sizing's track time
+       constant and the follower bench carry it, and the sampler's track,
+       gain and linearity benches must load HOLD with it.
+     - huetap.sizing puts CL in the time constant (tests/test_sizing.py),
+       which moved the follower from 220 to 240 uA and its row from 670 to
+       700 MHz. The follower bench runs into CH and 30 fF. The sampler's
+       benches are not written yet and stand in signoff/pending

@@ -46,10 +46,11 @@ def follower(kit, record):
 
 def bench_parameters(kit, record):
     """Parameters that the shared benches take from the design record."""
-    hold = record["follower"]["hold_ff"]
+    follower = record["follower"]
     lines = [
         f"* bench parameters for {kit.name}, written by huetap.netlist from the design record",
-        f".param hold_load={_number(hold)}f",
+        f".param hold_load={_number(follower['hold_ff'])}f",
+        f".param external_load={_number(follower['external_load_ff'])}f",
     ]
     return "\n".join(lines) + "\n"
 

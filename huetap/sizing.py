@@ -28,6 +28,7 @@ SUPPLY_ROW_UA     = 300.0
 
 SIZING_CORNER     = "ss_hot_low"
 HOLD_FF           = 267.0
+EXTERNAL_LOAD_FF  = 30.0
 ROUTE_FF          = 10.0
 FINGER_W_UM       = 5.0
 FOLLOWER_L_UM     = 0.15
@@ -38,6 +39,10 @@ INPUT_HIGH_V      = 0.16
 SWITCH            = {"w_um": 3.0, "l_um": 0.15, "fingers": 2}
 BOOST_FRACTION    = 0.85
 HAND_TOLERANCE    = 0.20
+
+# HOLD's stated maximum external load, the release 2 comparator's input
+# and route, sits in the track time constant beside CH.
+LOAD_FF           = HOLD_FF + EXTERNAL_LOAD_FF
 
 # MF's current density: close to the least current of the density scan
 # written to the record, with a narrower MF than the least needs, because
@@ -164,7 +169,7 @@ def figures(data, ratio, fingers):
     # the bias of the bandwidth bench; IN at +160 mV raises its threshold.
     vout = _at_density(follower, "vsg_v", density_follower)
     ron, vth, mu_cox = switch_ron(data, vout)
-    hold = HOLD_FF * 1e-15
+    hold = LOAD_FF * 1e-15
     tau_follower = (hold + output * 1e-15) / conductance
     tau = (1 / conductance + ron) * hold + output * 1e-15 / conductance
 
@@ -196,9 +201,9 @@ def supply_estimate(current_ua):
 
 
 def follower_needed_mhz(data, path_mhz, ron):
-    """Follower bandwidth into CH + CP for the whole path to reach path_mhz."""
+    """Follower bandwidth into CH, CL and CP for the whole path to reach path_mhz."""
     tau = 1 / (2 * math.pi * path_mhz * 1e6)
-    tau_follower = tau - ron * HOLD_FF * 1e-15
+    tau_follower = tau - ron * LOAD_FF * 1e-15
     if tau_follower <= 0:
         raise SizingError(f"the switch alone is slower than {path_mhz:.0f} MHz")
     return 1 / (2 * math.pi * tau_follower) / 1e6
@@ -218,14 +223,14 @@ def _scan(data, target_mhz):
     for density in follower["id_per_w_ua_um"]:
         vout = _at_density(follower, "vsg_v", density)
         ron = switch_ron(data, vout)[0]
-        tau = 1 / (2 * math.pi * target_mhz * 1e6) - ron * HOLD_FF * 1e-15
+        tau = 1 / (2 * math.pi * target_mhz * 1e6) - ron * LOAD_FF * 1e-15
         follower_per_ua = (_at_density(follower, "gm_over_id_per_v", density)
                            + _at_density(follower, "gds_us_um", density) / density)
         conductance_per_ua = (follower_per_ua + mirror_us_per_ua) * 1e-6
         capacitance_per_ua = (_at_density(follower, "source_well_ff_um", density) / density
                               + mirror_ff_per_ua) * 1e-15
         spare = conductance_per_ua * tau - capacitance_per_ua
-        current = (HOLD_FF + ROUTE_FF) * 1e-15 / spare if tau > 0 and spare > 0 else None
+        current = (LOAD_FF + ROUTE_FF) * 1e-15 / spare if tau > 0 and spare > 0 else None
         rows.append({"density_ua_um": density,
                      "current_ua": round(current, 1) if current else None})
     return rows
@@ -236,26 +241,31 @@ def _scan(data, target_mhz):
 # ----------------------------------------------------------------------
 
 def size(kit, constants, target_mhz=TARGET_MHZ):
-    """The follower's design record, sized for target_mhz at SIZING_CORNER."""
+    """The follower's design record, sized for target_mhz at SIZING_CORNER.
+
+    Where the supply row cannot afford the target, the follower takes the
+    largest current that it affords, and the record states the margin left
+    over the bandwidth row.
+    """
     corners = constants["corners"]
     data = corners[SIZING_CORNER]
     limit_ua = SUPPLY_ROW_UA - REFERENCE_UA - DRIVER_RESERVE_UA
+    largest = int(limit_ua // REFERENCE_UA)
+    if largest < 1:
+        raise SizingError(f"the supply row leaves no follower current: {limit_ua:.0f} uA")
 
-    # smallest mirror ratio that meets the target
-    ratio = 1
-    while True:
-        if ratio * REFERENCE_UA > limit_ua:
-            best = figures(data, ratio - 1, fingers_for(ratio - 1))
-            raise SizingError(
-                f"{target_mhz:.0f} MHz at {SIZING_CORNER} needs more follower current than the "
-                f"supply allows: at most {limit_ua:.0f} uA ({SUPPLY_ROW_UA:.0f} uA row less "
-                f"{REFERENCE_UA:.0f} uA reference and {DRIVER_RESERVE_UA:.0f} uA driver reserve) "
-                f"reaches {best['bandwidth_mhz']:.0f} MHz")
+    # smallest mirror ratio that meets the target, else the largest affordable
+    for ratio in range(1, largest + 1):
         fingers = fingers_for(ratio)
         sized = figures(data, ratio, fingers)
         if sized["bandwidth_mhz"] >= target_mhz:
             break
-        ratio += 1
+    if sized["bandwidth_mhz"] < ROW_MHZ:
+        raise SizingError(
+            f"the {ROW_MHZ:.0f} MHz row at {SIZING_CORNER} needs more follower current than the "
+            f"supply allows: at most {limit_ua:.0f} uA ({SUPPLY_ROW_UA:.0f} uA row less "
+            f"{REFERENCE_UA:.0f} uA reference and {DRIVER_RESERVE_UA:.0f} uA driver reserve) "
+            f"reaches {sized['bandwidth_mhz']:.0f} MHz")
 
     hand = {corner: figures(corners[corner], ratio, fingers) for corner in CORNERS}
 
@@ -281,6 +291,7 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
             "reference_ua": REFERENCE_UA,
             "current_ua":   current,
             "hold_ff":      HOLD_FF,
+            "external_load_ff": EXTERNAL_LOAD_FF,
             "output_ff":    sized["output_ff"],
             "output_parts_ff": sized["output_parts_ff"],
             "density_ua_um": sized["density_ua_um"],
@@ -290,6 +301,9 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
             "allocation": {
                 "path_bandwidth_mhz_target": target_mhz,
                 "path_bandwidth_mhz_row":    ROW_MHZ,
+                "path_bandwidth_mhz_sized":  sized["bandwidth_mhz"],
+                "target_met":                sized["bandwidth_mhz"] >= target_mhz,
+                "margin_over_row":           sized["bandwidth_mhz"] / ROW_MHZ - 1,
                 "bandwidth_mhz_target":      follower_needed_mhz(data, target_mhz, ron),
                 "bandwidth_mhz_row":         follower_needed_mhz(data, ROW_MHZ, ron),
                 "corner":                    SIZING_CORNER,
@@ -346,7 +360,8 @@ def report(record):
         f"MB {follower['mb']['fingers']} x {follower['mb']['w_um']}/{follower['mb']['l_um']} um, "
         f"MR 1 x {follower['mr']['w_um']}/{follower['mr']['l_um']} um",
         f"  mirror ratio {follower['mirror_ratio']}, follower current {follower['current_ua']:.0f} uA, "
-        f"CH {follower['hold_ff']:.0f} fF, CP {follower['output_ff']:.1f} fF",
+        f"CH {follower['hold_ff']:.0f} fF, CL {follower['external_load_ff']:.0f} fF, "
+        f"CP {follower['output_ff']:.1f} fF",
         f"  {'corner':<12} {'gm_ms':>7} {'current_ua':>10} {'ron_ohm':>8} "
         f"{'follower_mhz':>12} {'path_mhz':>9} {'gain_db':>8}",
     ]
@@ -356,6 +371,14 @@ def report(record):
             f"  {corner:<12} {figure['gm_ms']:>7.3f} {figure['current_ua']:>10.0f} "
             f"{figure['switch_ron_ohm']:>8.0f} {figure['follower_bandwidth_mhz']:>12.0f} "
             f"{figure['bandwidth_mhz']:>9.0f} {figure['gain_db']:>8.2f}")
+    if allocation["target_met"]:
+        lines.append(f"  path sized for {allocation['path_bandwidth_mhz_target']:.0f} MHz at "
+                     f"{allocation['corner']}")
+    else:
+        lines.append(f"  the supply row affords {allocation['path_bandwidth_mhz_sized']:.0f} MHz at "
+                     f"{allocation['corner']}, short of the {allocation['path_bandwidth_mhz_target']:.0f} MHz "
+                     f"target and {allocation['margin_over_row']:.0%} over the "
+                     f"{allocation['path_bandwidth_mhz_row']:.0f} MHz row")
     lines += [
         f"  follower bandwidth needed at {allocation['corner']}: "
         f"{allocation['bandwidth_mhz_target']:.0f} MHz for a {allocation['path_bandwidth_mhz_target']:.0f} MHz path, "

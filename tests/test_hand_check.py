@@ -24,11 +24,13 @@ def record(kit):
 def bench(kit, record):
     """The follower at tt with the reference drawn out of IBIAS, IN at 0 V.
 
-    OUT is loaded with CH and the route allowance only: the rest of CP is
-    the devices' own capacitance, which the simulation already holds.
+    OUT is loaded with CH, HOLD's external load and the route allowance
+    only: the rest of CP is the devices' own capacitance, which the
+    simulation already holds.
     """
     follower = record["follower"]
-    load_ff = follower["hold_ff"] + follower["output_parts_ff"]["route"]
+    load_ff = (follower["hold_ff"] + follower["external_load_ff"]
+               + follower["output_parts_ff"]["route"])
     gm = GM.format(model=kit.devices["pmos"])
     lines = [
         "* follower hand check at tt",

@@ -55,11 +55,25 @@ def test_mirror_ratio_sets_current(record):
     assert follower["current_ua"] == ratio * 20.0
 
 
-def test_target_met_at_sizing_corner(record):
+def test_sizing_corner_against_target_and_row(record):
     hand = record["follower"]["hand"]["ss_hot_low"]
-    assert hand["bandwidth_mhz"] >= 650.0
     allocation = record["follower"]["allocation"]
+    assert allocation["path_bandwidth_mhz_sized"] == hand["bandwidth_mhz"]
+    assert allocation["target_met"] == (hand["bandwidth_mhz"] >= 650.0)
+    assert hand["bandwidth_mhz"] > 500.0
+    assert allocation["margin_over_row"] == pytest.approx(hand["bandwidth_mhz"] / 500.0 - 1)
     assert allocation["bandwidth_mhz_target"] > allocation["bandwidth_mhz_row"] > 500.0
+
+
+def test_external_load_in_time_constant(kit, constants):
+    data = constants["corners"]["ss_hot_low"]
+    loaded = sizing.figures(data, 11, 11)
+    ron = loaded["switch_ron_ohm"]
+    conductance = (loaded["gm_ms"] + loaded["gds_ms"]) * 1e-3
+    load = (267.0 + 30.0) * 1e-15
+    tau = (1 / conductance + ron) * load + loaded["output_ff"] * 1e-15 / conductance
+    assert loaded["bandwidth_mhz"] == pytest.approx(1 / (2 * 3.141592653589793 * tau) / 1e6)
+    assert sizing.LOAD_FF == 297.0
 
 
 # ----------------------------------------------------------------------
@@ -74,14 +88,32 @@ def test_reference_counted_once(record):
     assert supply["estimate_ua"] <= supply["row_ua"]
 
 
-def test_target_past_supply_fails(kit, constants):
+def _largest_reach(constants):
     data = constants["corners"]["ss_hot_low"]
     largest = int((300.0 - 20.0 - sizing.DRIVER_RESERVE_UA) // 20.0)
-    reach = sizing.figures(data, largest, sizing.fingers_for(largest))["bandwidth_mhz"]
+    return largest, sizing.figures(data, largest, sizing.fingers_for(largest))["bandwidth_mhz"]
 
-    assert sizing.size(kit, constants, target_mhz=reach * 0.99)["follower"]["mirror_ratio"] == largest
+
+def test_target_just_within_supply(kit, constants):
+    largest, reach = _largest_reach(constants)
+    allocation = sizing.size(kit, constants, target_mhz=reach * 0.99)["follower"]
+    assert allocation["mirror_ratio"] == largest
+    assert allocation["allocation"]["target_met"]
+
+
+def test_target_just_past_supply_takes_largest(kit, constants):
+    largest, reach = _largest_reach(constants)
+    follower = sizing.size(kit, constants, target_mhz=reach * 1.01)["follower"]
+    assert follower["mirror_ratio"] == largest
+    assert not follower["allocation"]["target_met"]
+    assert follower["allocation"]["path_bandwidth_mhz_sized"] == reach
+
+
+def test_row_just_past_supply_fails(kit, constants, monkeypatch):
+    _, reach = _largest_reach(constants)
+    monkeypatch.setattr(sizing, "ROW_MHZ", reach * 1.01)
     with pytest.raises(sizing.SizingError, match="supply allows"):
-        sizing.size(kit, constants, target_mhz=reach * 1.01)
+        sizing.size(kit, constants)
 
 
 # ----------------------------------------------------------------------

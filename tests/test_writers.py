@@ -36,3 +36,11 @@ def test_missing_rule_is_named():
     kit = kits.load("sky130")
     with pytest.raises(kits.KitError, match="no rule 'poly.nothing'"):
         kit.rule("poly.nothing")
+
+
+def test_bench_parameters_hold_both_loads():
+    kit = kits.load("sky130")
+    record = {"follower": {"hold_ff": 267.0, "external_load_ff": 30.0}}
+    text = netlist.bench_parameters(kit, record)
+    assert ".param hold_load=267f" in text
+    assert ".param external_load=30f" in text

@@ -6,6 +6,10 @@ n-well buffers the substrate pick-up, a bootstrapped NMOS switch samples
 it, and a MIM capacitor holds it. One klayout.db generator draws the
 layouts for both kits from a rules table for each kit.
 
+HOLD drives at most 30 fF of external load, which is the input device and
+route of the release 2 comparator. The track figures are sized and
+simulated at that load.
+
 ## 1. Commands
 
 The two commands below build and test the project from a fresh clone.

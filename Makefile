@@ -6,7 +6,7 @@ SYSTEM_PYTHON ?= python3
 VENV          := build/venv
 PYTHON        ?= $(VENV)/bin/python
 ENVIRONMENT   := $(VENV)/installed
-KITS          ?= sky130
+KITS          ?= sky130 sg13g2
 CELLS         := follower
 KIT_FILES    := $(wildcard huetap/kits/*.py huetap/kits/*.json)
 LAYOUT_FILES := huetap/layout.py huetap/command.py $(wildcard huetap/blocks/*.py huetap/primitives/*.py)
@@ -16,7 +16,7 @@ NETLISTS  := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/netlists
 LAYOUTS   := $(foreach kit,$(KITS),$(foreach cell,$(CELLS),build/$(kit)/gds/$(cell).gds))
 BENCHES   := $(foreach kit,$(KITS),build/$(kit)/bench.spice)
 
-.PHONY: all test unit rings signoff views lock clean
+.PHONY: all test unit rings signoff $(addprefix signoff-,$(KITS)) views lock clean
 .SECONDARY:
 
 all: $(ENVIRONMENT) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
@@ -70,8 +70,13 @@ rings: $(LAYOUTS)
 	    $(PYTHON) -m huetap.checks.rings --kit $$kit $$gds || exit 1; \
 	done
 
+# Both kits' runs go side by side, each in its own folder under
+# build/signoff, and the output of each is kept whole.
 signoff: all
-	for kit in $(KITS); do signoff run signoff/sampler_$$kit.toml || exit 1; done
+	$(MAKE) --no-print-directory -k -j$(words $(KITS)) --output-sync=target $(addprefix signoff-,$(KITS))
+
+signoff-%:
+	signoff run signoff/sampler_$*.toml
 
 # ----------------------------------------------------------------------
 # Locked specification

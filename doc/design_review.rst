@@ -11,9 +11,9 @@ Design review findings
 This table follows the findings of the design review of the probe sampler
 plan, R1 to R14. Each row gives the failing case, its severity, the fix in
 the plan or the reason for none, and the test or run that covers it in this
-repository today. A row that names no test says "not covered yet"; the
-switch, the hold array, the sampler and the SG13G2 follower are not built
-yet, so most rows are still open.
+repository today. A row that names no test says "not covered yet". The
+follower is built on both kits, while the switch, the hold array and the
+sampler are not built yet, so most rows are still open.
 
 2. Findings
 -----------
@@ -82,7 +82,10 @@ The findings are listed below in the order of the review.
      - low
      - The sizing module adds an estimated well capacitance on SG13G2 as a
        stated margin.
-     - not covered yet (SG13G2 sizing not written)
+     - The device sweep measures the kit's n-well to substrate diode, and
+       huetap.sizing adds about 16 fF on MF's well to the output node. The
+       well size in that estimate is held to the drawn well by
+       tests/test_sizing.py
    * - R9
      - The switch's own straps use up the SG13G2 feedthrough allowance.
      - high

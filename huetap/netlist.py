@@ -13,8 +13,9 @@ def _number(value):
 
 def _mos(kit, name, drain, gate, source, bulk, kind, device):
     model = kit.devices[kind]
+    unit = "u" if kit.devices["mos_units"] == "m" else ""
     return (f"X{name} {drain} {gate} {source} {bulk} {model} "
-            f"w={_number(device['w_um'])} l={_number(device['l_um'])} "
+            f"w={_number(device['w_um'])}{unit} l={_number(device['l_um'])}{unit} "
             f"m={device['fingers']}")
 
 

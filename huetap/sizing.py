@@ -30,25 +30,25 @@ SIZING_CORNER     = "ss_hot_low"
 HOLD_FF           = 267.0
 EXTERNAL_LOAD_FF  = 30.0
 ROUTE_FF          = 10.0
-FINGER_W_UM       = 5.0
-FOLLOWER_L_UM     = 0.15
-MIRROR_L_UM       = 0.5
 REFERENCE_UA      = 20.0
 DRIVER_RESERVE_UA = 40.0
 INPUT_HIGH_V      = 0.16
-SWITCH            = {"w_um": 3.0, "l_um": 0.15, "fingers": 2}
 BOOST_FRACTION    = 0.85
 HAND_TOLERANCE    = 0.20
+
+# Height of MF's source bar and well-tie row, past the finger width and
+# the well enclosures, for the hand estimate of MF's well area.
+TIE_ROW_UM        = 1.2
 
 # HOLD's stated maximum external load, the release 2 comparator's input
 # and route, sits in the track time constant beside CH.
 LOAD_FF           = HOLD_FF + EXTERNAL_LOAD_FF
 
-# MF's current density: close to the least current of the density scan
-# written to the record, with a narrower MF than the least needs, because
-# MF's n-well capacitance to the substrate grows with width and no
+# Finger sizes and MF's current density are the kit table's design
+# choices. The density sits close to the least current of the density
+# scan written to the record, with a narrower MF than the least needs,
+# because MF's n-well capacitance to the substrate grows with width and no
 # schematic holds it.
-DENSITY_UA_UM     = 4.0
 
 CORNERS = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high")
 PMOS_KEYS = ("id_per_w_ua_um", "gm_over_id_per_v", "vsg_v", "vdsat_v", "gds_us_um",
@@ -74,9 +74,10 @@ def _require(table, key, where):
     return table[key]
 
 
-def load_constants(path):
+def load_constants(kit, path=None):
     """Device constants written by tools/sweep_devices.py, checked whole."""
-    path = pathlib.Path(path)
+    path = pathlib.Path(path or constants_path(kit))
+    switch_size = (kit.design["switch"]["w_um"], kit.design["switch"]["l_um"])
     if not path.is_file():
         raise SizingError(f"device constants {path} not found; run tools/sweep_devices.py")
     try:
@@ -100,9 +101,19 @@ def load_constants(path):
         switch = data["nmos_switch"]
         for key in NMOS_KEYS:
             _require(switch, key, f"{corner}.nmos_switch")
-        if (switch["w_um"], switch["l_um"]) != (SWITCH["w_um"], SWITCH["l_um"]):
+        if (switch["w_um"], switch["l_um"]) != switch_size:
             raise SizingError(f"device constants: {corner}.nmos_switch is not a "
-                              f"{SWITCH['w_um']}/{SWITCH['l_um']} um finger")
+                              f"{switch_size[0]}/{switch_size[1]} um finger")
+
+    # well capacitance to the substrate
+    well = constants.get("well_substrate")
+    if well is not None:
+        for key in ("area_af_um2", "perimeter_af_um", "per_well_af"):
+            value = _require(well, key, "well_substrate")
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise SizingError(f"device constants: well_substrate.{key} is not a number")
+        for corner in CORNERS:
+            corners[corner]["well_substrate"] = well
     return constants
 
 
@@ -118,7 +129,7 @@ def _at_density(table, key, density):
 # Switch estimate
 # ----------------------------------------------------------------------
 
-def switch_ron(data, vsb):
+def switch_ron(kit, data, vsb):
     """Channel resistance of the boosted first-cut switch at one corner."""
     table = data["nmos_switch"]
     if not table["vsb_v"][0] <= vsb <= table["vsb_v"][-1]:
@@ -127,7 +138,8 @@ def switch_ron(data, vsb):
     by_drive = [float(numpy.interp(vsb, table["vsb_v"], column))
                 for column in zip(*table["mu_cox_ua_v2"])]
     mu_cox = float(numpy.interp(BOOST_FRACTION, table["boost_fraction"], by_drive)) * 1e-6
-    ratio = SWITCH["w_um"] * SWITCH["fingers"] / SWITCH["l_um"]
+    switch = kit.design["switch"]
+    ratio = switch["w_um"] * switch["fingers"] / switch["l_um"]
     drive = BOOST_FRACTION * data["vdd_v"] - vth
     if drive <= 0:
         raise SizingError(f"boosted switch does not turn on: drive {drive:.3f} V")
@@ -138,7 +150,7 @@ def switch_ron(data, vsb):
 # Follower figures
 # ----------------------------------------------------------------------
 
-def figures(data, ratio, fingers):
+def figures(kit, data, ratio, fingers):
     """Hand figures of the follower and the track path at one corner.
 
     The follower's output conductance is gm plus both drain conductances:
@@ -147,10 +159,11 @@ def figures(data, ratio, fingers):
     """
     follower, mirror = data["pmos_follower"], data["pmos_mirror"]
     current = ratio * REFERENCE_UA * 1e-6
-    width_follower = fingers * FINGER_W_UM
-    width_source = ratio * FINGER_W_UM
+    finger = kit.design["finger_w_um"]
+    width_follower = fingers * finger
+    width_source = ratio * finger
     density_follower = current * 1e6 / width_follower
-    density_mirror = REFERENCE_UA / FINGER_W_UM
+    density_mirror = REFERENCE_UA / finger
 
     gm = _at_density(follower, "gm_over_id_per_v", density_follower) * current
     gds = (_at_density(follower, "gds_us_um", density_follower) * width_follower
@@ -162,13 +175,14 @@ def figures(data, ratio, fingers):
         "mf_source_well": _at_density(follower, "source_well_ff_um", density_follower) * width_follower,
         "mb_drain":       _at_density(mirror, "drain_ff_um", density_mirror) * width_source,
         "route":          ROUTE_FF,
+        "mf_well_substrate": well_substrate_ff(kit, data, fingers),
     }
     output = sum(parts.values())
 
     # The switch source is taken at the follower output with IN at 0 V,
     # the bias of the bandwidth bench; IN at +160 mV raises its threshold.
     vout = _at_density(follower, "vsg_v", density_follower)
-    ron, vth, mu_cox = switch_ron(data, vout)
+    ron, vth, mu_cox = switch_ron(kit, data, vout)
     hold = LOAD_FF * 1e-15
     tau_follower = (hold + output * 1e-15) / conductance
     tau = (1 / conductance + ron) * hold + output * 1e-15 / conductance
@@ -209,26 +223,55 @@ def follower_needed_mhz(data, path_mhz, ron):
     return 1 / (2 * math.pi * tau_follower) / 1e6
 
 
-def fingers_for(ratio):
-    return math.ceil(ratio * REFERENCE_UA / DENSITY_UA_UM / FINGER_W_UM - 1e-9)
+def fingers_for(kit, ratio):
+    return math.ceil(ratio * REFERENCE_UA / kit.design["density_ua_um"]
+                     / kit.design["finger_w_um"] - 1e-9)
 
 
-def _scan(data, target_mhz):
+def well_size_um(kit, fingers):
+    """Hand estimate of MF's n-well width and height from the finger pitch."""
+    design = kit.design
+    contact = kit.rule("contact.size")
+    inner = 2 * kit.rule("contact.gate_space") + contact
+    outer = max(kit.rule("contact.gate_space") + contact + kit.rule("contact.diffusion_end"),
+                kit.rule("diffusion.past_gate"))
+    length = fingers * design["follower_l_um"] + (fingers - 1) * inner + 2 * outer
+    enclosure = kit.rule("nwell.pdiffusion_enclosure")
+    return length + 2 * enclosure, design["finger_w_um"] + 2 * enclosure + TIE_ROW_UM
+
+
+def well_substrate_ff(kit, data, fingers):
+    """MF's n-well capacitance to the substrate where no simulation holds it.
+
+    Kits whose extraction holds it carry no well_substrate figures, and
+    the estimate is zero there.
+    """
+    well = data.get("well_substrate")
+    if well is None:
+        return 0.0
+    width, height = well_size_um(kit, fingers)
+    return (well["area_af_um2"] * width * height + well["perimeter_af_um"] * 2 * (width + height)
+            + well["per_well_af"]) / 1000
+
+
+def _scan(kit, data, target_mhz):
     """Least follower current for the target, against current density."""
     follower, mirror = data["pmos_follower"], data["pmos_mirror"]
     rows = []
-    density_mirror = REFERENCE_UA / FINGER_W_UM
-    mirror_ff_per_ua = _at_density(mirror, "drain_ff_um", density_mirror) * FINGER_W_UM / REFERENCE_UA
-    mirror_us_per_ua = _at_density(mirror, "gds_us_um", density_mirror) * FINGER_W_UM / REFERENCE_UA
+    finger = kit.design["finger_w_um"]
+    density_mirror = REFERENCE_UA / finger
+    mirror_ff_per_ua = _at_density(mirror, "drain_ff_um", density_mirror) * finger / REFERENCE_UA
+    mirror_us_per_ua = _at_density(mirror, "gds_us_um", density_mirror) * finger / REFERENCE_UA
+    well_ff_per_um = (well_substrate_ff(kit, data, 2) - well_substrate_ff(kit, data, 1)) / finger
     for density in follower["id_per_w_ua_um"]:
         vout = _at_density(follower, "vsg_v", density)
-        ron = switch_ron(data, vout)[0]
+        ron = switch_ron(kit, data, vout)[0]
         tau = 1 / (2 * math.pi * target_mhz * 1e6) - ron * LOAD_FF * 1e-15
         follower_per_ua = (_at_density(follower, "gm_over_id_per_v", density)
                            + _at_density(follower, "gds_us_um", density) / density)
         conductance_per_ua = (follower_per_ua + mirror_us_per_ua) * 1e-6
         capacitance_per_ua = (_at_density(follower, "source_well_ff_um", density) / density
-                              + mirror_ff_per_ua) * 1e-15
+                              + mirror_ff_per_ua + well_ff_per_um / density) * 1e-15
         spare = conductance_per_ua * tau - capacitance_per_ua
         current = (LOAD_FF + ROUTE_FF) * 1e-15 / spare if tau > 0 and spare > 0 else None
         rows.append({"density_ua_um": density,
@@ -256,8 +299,8 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
 
     # smallest mirror ratio that meets the target, else the largest affordable
     for ratio in range(1, largest + 1):
-        fingers = fingers_for(ratio)
-        sized = figures(data, ratio, fingers)
+        fingers = fingers_for(kit, ratio)
+        sized = figures(kit, data, ratio, fingers)
         if sized["bandwidth_mhz"] >= target_mhz:
             break
     if sized["bandwidth_mhz"] < ROW_MHZ:
@@ -267,7 +310,7 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
             f"{REFERENCE_UA:.0f} uA reference and {DRIVER_RESERVE_UA:.0f} uA driver reserve) "
             f"reaches {sized['bandwidth_mhz']:.0f} MHz")
 
-    hand = {corner: figures(corners[corner], ratio, fingers) for corner in CORNERS}
+    hand = {corner: figures(kit, corners[corner], ratio, fingers) for corner in CORNERS}
 
     # checks at every corner
     for corner, figure in hand.items():
@@ -279,12 +322,15 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
 
     ron = sized["switch_ron_ohm"]
     current = ratio * REFERENCE_UA
-    mirror = {"w_um": FINGER_W_UM, "l_um": MIRROR_L_UM}
+    design = kit.design
+    switch = design["switch"]
+    mirror = {"w_um": design["finger_w_um"], "l_um": design["mirror_l_um"]}
     return {
         "kit":       kit.name,
         "generator": "huetap.sizing",
         "follower": {
-            "mf":           {"w_um": FINGER_W_UM, "l_um": FOLLOWER_L_UM, "fingers": fingers},
+            "mf":           {"w_um": design["finger_w_um"], "l_um": design["follower_l_um"],
+                             "fingers": fingers},
             "mb":           dict(mirror, fingers=ratio),
             "mr":           dict(mirror, fingers=1),
             "mirror_ratio": ratio,
@@ -297,7 +343,7 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
             "density_ua_um": sized["density_ua_um"],
             "hand":         hand,
             "density_scan": {"corner": SIZING_CORNER, "target_mhz": target_mhz,
-                             "rows": _scan(data, target_mhz)},
+                             "rows": _scan(kit, data, target_mhz)},
             "allocation": {
                 "path_bandwidth_mhz_target": target_mhz,
                 "path_bandwidth_mhz_row":    ROW_MHZ,
@@ -314,9 +360,9 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
         },
         "switch_estimate": {
             "status":         "estimate for the follower's sizing; the switch is sized later",
-            "w_um":           SWITCH["w_um"],
-            "l_um":           SWITCH["l_um"],
-            "fingers":        SWITCH["fingers"],
+            "w_um":           switch["w_um"],
+            "l_um":           switch["l_um"],
+            "fingers":        switch["fingers"],
             "boost_fraction": BOOST_FRACTION,
             "ron_ohm":        {corner: hand[corner]["switch_ron_ohm"] for corner in CORNERS},
         },
@@ -405,7 +451,7 @@ def main(argv=None):
 
     try:
         kit = kits.load(args.kit)
-        constants = load_constants(args.constants or constants_path(kit))
+        constants = load_constants(kit, args.constants)
         record = size(kit, constants, target_mhz=args.target_mhz)
     except (kits.KitError, SizingError) as error:
         sys.exit(f"sizing: {error}")

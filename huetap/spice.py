@@ -45,8 +45,9 @@ def control(lines):
 def run(kit, folder, name, deck):
     """Run one deck in batch ngspice inside folder and return its output.
 
-    The kit's init lines go into a .spiceinit beside the deck, because
-    ngspice reads that file from its working folder before the deck.
+    The kit's .spiceinit, if it has one, and its init lines go into a
+    .spiceinit beside the deck, because ngspice reads that file from its
+    working folder before the deck.
     """
     executable = shutil.which("ngspice")
     if executable is None:
@@ -54,13 +55,20 @@ def run(kit, folder, name, deck):
 
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(kit.simulation["init"]) + "\n")
+    init = ""
+    if kit.simulation["spiceinit"]:
+        source = pathlib.Path(os.path.expandvars(kit.simulation["spiceinit"]))
+        if not source.is_file():
+            raise SpiceError(f"kit .spiceinit {source} does not exist")
+        init = source.read_text() + "\n"
+    (folder / ".spiceinit").write_text(init + "\n".join(kit.simulation["init"]) + "\n")
+    environment = dict(os.environ, **kit.simulation["environment"])
     deck_path = folder / f"{name}.cir"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
 
     result = subprocess.run([executable, "-b", deck_path.name], cwd=folder,
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, env=environment)
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {deck_path}; see {log_path}")

@@ -8,30 +8,30 @@ import pytest
 
 from huetap import kits, netlist, sizing, spice
 
-GM = "@m.x1.xmf.m{model}[gm]"
 
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def kit(request):
+    return kits.load(request.param)
 
 
 @pytest.fixture(scope="module")
 def record(kit):
-    return sizing.size(kit, sizing.load_constants(sizing.constants_path(kit)))
+    return sizing.size(kit, sizing.load_constants(kit))
 
 
 def bench(kit, record):
     """The follower at tt with the reference drawn out of IBIAS, IN at 0 V.
 
-    OUT is loaded with CH, HOLD's external load and the route allowance
-    only: the rest of CP is the devices' own capacitance, which the
-    simulation already holds.
+    OUT is loaded with CH, HOLD's external load, the route allowance and
+    the well estimate only: the rest of CP is the devices' own
+    capacitance, which the simulation already holds.
     """
     follower = record["follower"]
+    parts = follower["output_parts_ff"]
     load_ff = (follower["hold_ff"] + follower["external_load_ff"]
-               + follower["output_parts_ff"]["route"])
-    gm = GM.format(model=kit.devices["pmos"])
+               + parts["route"] + parts["mf_well_substrate"])
+    instance = kit.sweep["instance"].format(tag="1.xmf", device=kit.devices["pmos"])
+    gm = f"{instance}[{kit.sweep['outputs']['gm']}]"
     lines = [
         "* follower hand check at tt",
         spice.library(kit, "tt"),

@@ -17,10 +17,10 @@ def _rows(kit_name):
     return {row["name"]: row for row in tomllib.loads(text)["spec"]}
 
 
-@pytest.mark.parametrize("kit_name", ["sky130"])
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_follower_rows_follow_the_allocation(kit_name):
     kit = kits.load(kit_name)
-    record = sizing.size(kit, sizing.load_constants(sizing.constants_path(kit)))
+    record = sizing.size(kit, sizing.load_constants(kit))
     allocation = record["follower"]["allocation"]
     rows = _rows(kit_name)
 

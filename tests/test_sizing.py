@@ -16,7 +16,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def constants(kit):
-    return sizing.load_constants(sizing.constants_path(kit))
+    return sizing.load_constants(kit)
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +67,7 @@ def test_sizing_corner_against_target_and_row(record):
 
 def test_external_load_in_time_constant(kit, constants):
     data = constants["corners"]["ss_hot_low"]
-    loaded = sizing.figures(data, 11, 11)
+    loaded = sizing.figures(kit, data, 11, 11)
     ron = loaded["switch_ron_ohm"]
     conductance = (loaded["gm_ms"] + loaded["gds_ms"]) * 1e-3
     load = (267.0 + 30.0) * 1e-15
@@ -88,21 +88,21 @@ def test_reference_counted_once(record):
     assert supply["estimate_ua"] <= supply["row_ua"]
 
 
-def _largest_reach(constants):
+def _largest_reach(kit, constants):
     data = constants["corners"]["ss_hot_low"]
     largest = int((300.0 - 20.0 - sizing.DRIVER_RESERVE_UA) // 20.0)
-    return largest, sizing.figures(data, largest, sizing.fingers_for(largest))["bandwidth_mhz"]
+    return largest, sizing.figures(kit, data, largest, sizing.fingers_for(kit, largest))["bandwidth_mhz"]
 
 
 def test_target_just_within_supply(kit, constants):
-    largest, reach = _largest_reach(constants)
+    largest, reach = _largest_reach(kit, constants)
     allocation = sizing.size(kit, constants, target_mhz=reach * 0.99)["follower"]
     assert allocation["mirror_ratio"] == largest
     assert allocation["allocation"]["target_met"]
 
 
 def test_target_just_past_supply_takes_largest(kit, constants):
-    largest, reach = _largest_reach(constants)
+    largest, reach = _largest_reach(kit, constants)
     follower = sizing.size(kit, constants, target_mhz=reach * 1.01)["follower"]
     assert follower["mirror_ratio"] == largest
     assert not follower["allocation"]["target_met"]
@@ -110,7 +110,7 @@ def test_target_just_past_supply_takes_largest(kit, constants):
 
 
 def test_row_just_past_supply_fails(kit, constants, monkeypatch):
-    _, reach = _largest_reach(constants)
+    _, reach = _largest_reach(kit, constants)
     monkeypatch.setattr(sizing, "ROW_MHZ", reach * 1.01)
     with pytest.raises(sizing.SizingError, match="supply allows"):
         sizing.size(kit, constants)
@@ -120,16 +120,16 @@ def test_row_just_past_supply_fails(kit, constants, monkeypatch):
 # Device constants
 # ----------------------------------------------------------------------
 
-def test_constants_missing(tmp_path):
+def test_constants_missing(kit, tmp_path):
     with pytest.raises(sizing.SizingError, match="not found"):
-        sizing.load_constants(tmp_path / "absent.json")
+        sizing.load_constants(kit, tmp_path / "absent.json")
 
 
-def test_constants_garbled(tmp_path):
+def test_constants_garbled(kit, tmp_path):
     path = tmp_path / "garbled.json"
     path.write_text('{"corners": {"tt": [1, 2')
     with pytest.raises(sizing.SizingError, match="not valid JSON"):
-        sizing.load_constants(path)
+        sizing.load_constants(kit, path)
 
 
 def test_constants_incomplete(kit, tmp_path):
@@ -138,7 +138,7 @@ def test_constants_incomplete(kit, tmp_path):
     path = tmp_path / "incomplete.json"
     path.write_text(json.dumps(constants))
     with pytest.raises(sizing.SizingError, match="drain_ff_um"):
-        sizing.load_constants(path)
+        sizing.load_constants(kit, path)
 
 
 def test_constants_not_numbers(kit, tmp_path):
@@ -147,7 +147,7 @@ def test_constants_not_numbers(kit, tmp_path):
     path = tmp_path / "words.json"
     path.write_text(json.dumps(constants))
     with pytest.raises(sizing.SizingError, match="not a number"):
-        sizing.load_constants(path)
+        sizing.load_constants(kit, path)
 
 
 # ----------------------------------------------------------------------
@@ -168,3 +168,58 @@ def test_command_fails_on_missing_constants(tmp_path):
     with pytest.raises(SystemExit, match="not found"):
         sizing.main(["--kit", "sky130", "--out", str(tmp_path / "r.json"),
                      "--constants", str(tmp_path / "absent.json")])
+
+
+# ----------------------------------------------------------------------
+# Well estimate
+# ----------------------------------------------------------------------
+
+def _drawn_mf_well_um(kit, record):
+    import klayout.db as db
+    from huetap import layout
+
+    drawn, part = layout.build(kit, record, "follower")
+    wells = db.Region(part.cell.begin_shapes_rec(drawn.layer(*kit.layer("nwell")))).merged()
+    inside = db.Point(kit.dbu(1.0), kit.dbu(1.0))
+    boxes = [polygon.bbox() for polygon in wells.each()
+             if polygon.holes() == 0 and polygon.bbox().contains(inside)]
+    assert len(boxes) == 1
+    return boxes[0].width() * kit.dbu_um, boxes[0].height() * kit.dbu_um
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_well_size_against_the_drawn_well(kit_name):
+    other = kits.load(kit_name)
+    record = sizing.size(other, sizing.load_constants(other))
+    fingers = record["follower"]["mf"]["fingers"]
+    hand = sizing.well_size_um(other, fingers)
+    drawn = _drawn_mf_well_um(other, record)
+    assert hand[0] == pytest.approx(drawn[0], rel=0.1)
+    assert hand[1] == pytest.approx(drawn[1], rel=0.2)
+
+
+def test_well_estimate_only_where_the_kit_gives_figures():
+    sky = kits.load("sky130")
+    assert sizing.well_substrate_ff(sky, sizing.load_constants(sky)["corners"]["tt"], 12) == 0.0
+    ihp = kits.load("sg13g2")
+    data = sizing.load_constants(ihp)["corners"]["tt"]
+    well = data["well_substrate"]
+    width, height = sizing.well_size_um(ihp, 9)
+    hand = (well["area_af_um2"] * width * height + well["perimeter_af_um"] * 2 * (width + height)
+            + well["per_well_af"]) / 1000
+    assert sizing.well_substrate_ff(ihp, data, 9) == pytest.approx(hand)
+    assert 5.0 < hand < 40.0
+
+
+@pytest.mark.parametrize("value", [None, "wide", -1.0, float("nan")])
+def test_well_figures_garbled_or_missing_fail(tmp_path, value):
+    ihp = kits.load("sg13g2")
+    constants = json.loads(sizing.constants_path(ihp).read_text())
+    if value is None:
+        del constants["well_substrate"]["per_well_af"]
+    else:
+        constants["well_substrate"]["area_af_um2"] = value
+    path = tmp_path / "well.json"
+    path.write_text(json.dumps(constants))
+    with pytest.raises(sizing.SizingError, match="well_substrate"):
+        sizing.load_constants(ihp, path)

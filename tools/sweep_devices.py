@@ -27,41 +27,84 @@ CORNERS = {
     "ff_hot_high":  {"process": "ff", "temperature_c": 125, "supply": "vdd_high"},
 }
 
-PMOS = {
-    "pmos_follower": {"w_um": 5.0, "l_um": 0.15, "tag": "f"},
-    "pmos_mirror":   {"w_um": 5.0, "l_um": 0.5,  "tag": "m"},
-}
-NMOS = {"nmos_switch": {"w_um": 3.0, "l_um": 0.15, "tag": "n"}}
-
-PMOS_VSD_V      = 0.7
-PMOS_VSG_V      = [round(0.30 + 0.02 * step, 3) for step in range(76)]
 DENSITIES_UA_UM = [0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0,
                    6.0, 7.0, 8.0, 10.0, 12.0, 15.0, 20.0]
 NMOS_VDS_V      = 0.01
-NMOS_VGS_V      = [round(0.20 + 0.025 * step, 4) for step in range(73)]
-NMOS_VSB_V      = [0.0, 0.3, 0.6, 0.9, 1.2]
 BOOST_FRACTIONS = [0.80, 0.85, 0.90, 0.95, 1.00]
 AC_HZ           = 1.0e6
 
-OUTPUT = ROOT / "huetap" / "kits" / "sky130_devices.json"
-WORK   = ROOT / "build" / "sweep_devices"
+# Three wells, so that the well diode's fixed corner term separates from
+# its area and perimeter terms.
+WELL_SIZES_UM   = [(10.0, 10.0), (20.0, 20.0), (40.0, 10.0)]
 
+UNIT_SUFFIXES   = {"um": "", "m": "u"}
+SWEEP_KEYS      = ("pmos_vsd_v", "pmos_vsg_v", "nmos_vgs_v", "nmos_vsb_v", "instance", "outputs")
+OUTPUT_NAMES    = ("gm", "gds", "vth", "vdsat")
 
-def _instance(kit, kind, tag):
-    return f"@m.x{tag}.m{kit.devices[kind]}"
+KITS_FOLDER = ROOT / "huetap" / "kits"
+WORK        = ROOT / "build" / "sweep_devices"
 
 
 # ----------------------------------------------------------------------
-# Deck
+# Plan
 # ----------------------------------------------------------------------
 
-def deck(kit, corner):
+def _grid(span):
+    return [round(span["from"] + span["step"] * index, 4) for index in range(span["points"])]
+
+
+class Plan:
+    """Devices and bias grids of one kit, from its design and sweep tables."""
+
+    def __init__(self, kit):
+        sweep = kit.sweep
+        if sweep is None:
+            raise kits.KitError(f"kit {kit.name} has no SWEEP table; "
+                                f"add one to huetap/kits/{kit.name}.py for the device sweep")
+        missing = [key for key in SWEEP_KEYS if key not in sweep]
+        missing += [f"outputs.{name}" for name in OUTPUT_NAMES if name not in sweep.get("outputs", {})]
+        if missing:
+            raise kits.KitError(f"kit {kit.name} SWEEP table lacks {', '.join(missing)}")
+
+        design = kit.design
+        switch = design["switch"]
+        self.kit = kit
+        self.pmos = {
+            "pmos_follower": {"w_um": design["finger_w_um"], "l_um": design["follower_l_um"], "tag": "f"},
+            "pmos_mirror":   {"w_um": design["finger_w_um"], "l_um": design["mirror_l_um"],   "tag": "m"},
+        }
+        self.nmos = {"nmos_switch": {"w_um": switch["w_um"], "l_um": switch["l_um"], "tag": "n"}}
+        self.vsd_v    = sweep["pmos_vsd_v"]
+        self.vsg_v    = _grid(sweep["pmos_vsg_v"])
+        self.vgs_v    = _grid(sweep["nmos_vgs_v"])
+        self.vsb_v    = list(sweep["nmos_vsb_v"])
+        self.instance = sweep["instance"]
+        self.outputs  = dict(sweep["outputs"])
+        self.notes    = dict(sweep.get("notes", {}))
+        self.well     = sweep.get("well_substrate")
+        self.suffix   = UNIT_SUFFIXES[kit.devices["mos_units"]]
+
+    def size(self, device):
+        return f"w={device['w_um']}{self.suffix} l={device['l_um']}{self.suffix}"
+
+    def operating_point(self, kind, tag, name):
+        """The printed vector of one model output of one device copy."""
+        instance = self.instance.format(tag=tag, device=self.kit.devices[kind])
+        return f"{instance}[{self.outputs[name]}]"
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+def deck(plan, corner):
     """One deck per corner: a copy of each device at each bias point.
 
     Every copy has its own sources, so one operating point and one AC
     point read every bias at once. Copy 'a' moves source and well
     together (the follower output), copy 'd' moves the drain.
     """
+    kit = plan.kit
     condition = CORNERS[corner]
     lines = [f"* device sweep at {corner}",
              spice.library(kit, condition["process"]),
@@ -70,34 +113,32 @@ def deck(kit, corner):
     ac_prints = []
 
     # pmos copies
-    for device in PMOS.values():
-        for index, vsg in enumerate(PMOS_VSG_V):
+    for device in plan.pmos.values():
+        for index, vsg in enumerate(plan.vsg_v):
             for copy in ("a", "d"):
                 tag = f"{device['tag']}{copy}{index}"
                 source_ac = " ac 1" if copy == "a" else ""
                 drain_ac  = " ac 1" if copy == "d" else ""
                 lines += [
-                    f"X{tag} {tag}d {tag}g {tag}s {tag}s {kit.devices['pmos']} "
-                    f"w={device['w_um']} l={device['l_um']}",
-                    f"V{tag}s {tag}s 0 {PMOS_VSD_V}{source_ac}",
-                    f"V{tag}g {tag}g 0 {PMOS_VSD_V - vsg:.4f}",
+                    f"X{tag} {tag}d {tag}g {tag}s {tag}s {kit.devices['pmos']} {plan.size(device)}",
+                    f"V{tag}s {tag}s 0 {plan.vsd_v}{source_ac}",
+                    f"V{tag}g {tag}g 0 {plan.vsd_v - vsg:.4f}",
                     f"V{tag}d {tag}d 0 0{drain_ac}",
                 ]
                 for terminal in "sgd":
                     ac_prints.append(f"imag(i(v{tag}{terminal}))")
             tag = f"{device['tag']}a{index}"
             operating_prints.append(f"i(v{tag}s)")
-            for name in ("gm", "gds", "vth", "vdsat"):
-                operating_prints.append(f"{_instance(kit, 'pmos', tag)}[{name}]")
+            for name in OUTPUT_NAMES:
+                operating_prints.append(plan.operating_point("pmos", tag, name))
 
     # nmos copies
-    for device in NMOS.values():
-        for row, vsb in enumerate(NMOS_VSB_V):
-            for index, vgs in enumerate(NMOS_VGS_V):
+    for device in plan.nmos.values():
+        for row, vsb in enumerate(plan.vsb_v):
+            for index, vgs in enumerate(plan.vgs_v):
                 tag = f"{device['tag']}{row}_{index}"
                 lines += [
-                    f"X{tag} {tag}d {tag}g {tag}s 0 {kit.devices['nmos']} "
-                    f"w={device['w_um']} l={device['l_um']}",
+                    f"X{tag} {tag}d {tag}g {tag}s 0 {kit.devices['nmos']} {plan.size(device)}",
                     f"V{tag}s {tag}s 0 {vsb}",
                     f"V{tag}x {tag}d {tag}s {NMOS_VDS_V}",
                     f"V{tag}g {tag}g 0 {vsb + vgs:.4f}",
@@ -111,25 +152,43 @@ def deck(kit, corner):
     return "\n".join(lines) + "\n", operating_prints + ac_prints
 
 
+def well_deck(plan):
+    """Wells of three sizes on the kit's well diode, reverse biased."""
+    well = plan.well
+    suffix = UNIT_SUFFIXES[well["units"]]
+    lines = ["* well to substrate capacitance",
+             well["library"],
+             f".temp {CORNERS[well['corner']]['temperature_c']}"]
+    prints = []
+    for index, (width, length) in enumerate(WELL_SIZES_UM):
+        lines += [
+            f"Xw{index} w{index} 0 {well['subcircuit']} w={width}{suffix} l={length}{suffix}",
+            f"Vw{index} w{index} 0 {well['bias_v']} ac 1",
+        ]
+        prints.append(f"imag(i(vw{index}))")
+    lines.append(spice.control([f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                                *[f"print {name}" for name in prints]]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n", prints
+
+
 # ----------------------------------------------------------------------
 # Reduction
 # ----------------------------------------------------------------------
 
-def _pmos_table(kit, device, found):
+def _pmos_table(plan, device, found):
     """Figures per um of width at each tabulated current density."""
     omega = 2 * math.pi * AC_HZ
     width = device["w_um"]
     columns = {key: [] for key in ("id_per_w", "gm", "gds", "vth", "vdsat",
                                    "cgs", "cgd", "cdb", "source_well", "drain")}
-    for index in range(len(PMOS_VSG_V)):
+    for index in range(len(plan.vsg_v)):
         source = f"{device['tag']}a{index}"
         drain = f"{device['tag']}d{index}"
-        instance = _instance(kit, "pmos", source)
         columns["id_per_w"].append(-found[f"i(v{source}s)"] / width * 1e6)
-        columns["gm"].append(found[f"{instance}[gm]"])
-        columns["gds"].append(found[f"{instance}[gds]"])
-        columns["vth"].append(abs(found[f"{instance}[vth]"]))
-        columns["vdsat"].append(abs(found[f"{instance}[vdsat]"]))
+        for name in OUTPUT_NAMES:
+            value = found[plan.operating_point("pmos", source, name)]
+            columns[name].append(abs(value) if name in ("vth", "vdsat") else value)
         columns["cgs"].append(found[f"imag(i(v{source}g))"] / omega / width * 1e15)
         columns["source_well"].append(-found[f"imag(i(v{source}s))"] / omega / width * 1e15)
         columns["cgd"].append(found[f"imag(i(v{drain}g))"] / omega / width * 1e15)
@@ -154,10 +213,10 @@ def _pmos_table(kit, device, found):
     gm = numpy.array(columns["gm"])
     gm_over_id = gm / (density * width * 1e-6)
     return {
-        "w_um": device["w_um"], "l_um": device["l_um"], "vsd_v": PMOS_VSD_V,
+        "w_um": device["w_um"], "l_um": device["l_um"], "vsd_v": plan.vsd_v,
         "id_per_w_ua_um":    list(DENSITIES_UA_UM),
         "gm_over_id_per_v":  at(gm_over_id),
-        "vsg_v":             at(PMOS_VSG_V),
+        "vsg_v":             at(plan.vsg_v),
         "vth_v":             at(columns["vth"]),
         "vdsat_v":           at(columns["vdsat"]),
         "gm_us_um":          at(gm / width * 1e6),
@@ -170,7 +229,7 @@ def _pmos_table(kit, device, found):
     }
 
 
-def _nmos_table(device, found, vdd):
+def _nmos_table(plan, device, found, vdd):
     """Threshold and effective mu Cox of the switch at each boosted drive.
 
     With VDS small, Id/VDS = mu Cox (W/L) (VGS - VTH - VDS/2). VTH is
@@ -179,11 +238,11 @@ def _nmos_table(device, found, vdd):
     simulated channel resistance there despite mobility loss at high VGS.
     """
     ratio = device["w_um"] / device["l_um"]
-    vgs_grid = numpy.array(NMOS_VGS_V)
+    vgs_grid = numpy.array(plan.vgs_v)
     vth, mu_cox = [], []
-    for row, _ in enumerate(NMOS_VSB_V):
+    for row, _ in enumerate(plan.vsb_v):
         conductance = numpy.array([-found[f"i(v{device['tag']}{row}_{index}x)"] / NMOS_VDS_V
-                                   for index in range(len(NMOS_VGS_V))])
+                                   for index in range(len(plan.vgs_v))])
         # Below threshold the drain junction's leakage and gmin hold the
         # current flat at a few pA, so only the channel's range must rise.
         channel = conductance > 1e-3 * conductance[-1]
@@ -211,14 +270,15 @@ def _nmos_table(device, found, vdd):
     return {
         "w_um": device["w_um"], "l_um": device["l_um"], "vds_v": NMOS_VDS_V,
         "boost_fraction": list(BOOST_FRACTIONS),
-        "vsb_v":          list(NMOS_VSB_V),
+        "vsb_v":          list(plan.vsb_v),
         "vth_v":          vth,
         "mu_cox_ua_v2":   mu_cox,
     }
 
 
-def sweep(kit, corner, folder):
-    text, names = deck(kit, corner)
+def sweep(plan, corner, folder):
+    kit = plan.kit
+    text, names = deck(plan, corner)
     output = spice.run(kit, folder, corner, text)
     found = spice.values(output, names, where=f"sweep at {corner}")
     condition = CORNERS[corner]
@@ -228,11 +288,37 @@ def sweep(kit, corner, folder):
         "temperature_c": condition["temperature_c"],
         "vdd_v":         vdd,
     }
-    for name, device in PMOS.items():
-        result[name] = _pmos_table(kit, device, found)
-    for name, device in NMOS.items():
-        result[name] = _nmos_table(device, found, vdd)
+    for name, device in plan.pmos.items():
+        result[name] = _pmos_table(plan, device, found)
+    for name, device in plan.nmos.items():
+        result[name] = _nmos_table(plan, device, found, vdd)
     return result
+
+
+def well_substrate(plan, folder):
+    """Area, perimeter and fixed terms of the well diode's capacitance.
+
+    The three wells give three equations C = area a + perimeter p + fixed,
+    solved exactly.
+    """
+    well = plan.well
+    text, names = well_deck(plan)
+    output = spice.run(plan.kit, folder, "well_substrate", text)
+    found = spice.values(output, names, where="well to substrate capacitance")
+    omega = 2 * math.pi * AC_HZ
+    capacitance = [-found[name] / omega * 1e18 for name in names]
+    shapes = [[width * length, 2 * (width + length), 1.0] for width, length in WELL_SIZES_UM]
+    area, perimeter, fixed = (float(value) for value in numpy.linalg.solve(shapes, capacitance))
+    if area <= 0 or perimeter <= 0:
+        raise spice.SpiceError(f"{well['subcircuit']}: area {area:.4g} aF/um2 and perimeter "
+                               f"{perimeter:.4g} aF/um are not both positive")
+    return {
+        "area_af_um2":     area,
+        "perimeter_af_um": perimeter,
+        "per_well_af":     fixed,
+        "bias_v":          well["bias_v"],
+        "corner":          well["corner"],
+    }
 
 
 def _rounded(value):
@@ -246,39 +332,63 @@ def _rounded(value):
 
 
 # ----------------------------------------------------------------------
-# Main
+# Record
 # ----------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sweep the SKY130 devices for sizing")
-    parser.add_argument("--out", default=str(OUTPUT))
-    parser.add_argument("--work", default=str(WORK))
-    args = parser.parse_args(argv)
-
-    kit = kits.load("sky130")
-    record = {
+def record(plan, work):
+    kit = plan.kit
+    notes = {
+        "pmos": "body tied to source; capacitances per um of width from an AC point; "
+                "cgs is gate to source and well, source_well the whole source-and-well node, "
+                "cgd and cdb seen from the drain, drain the whole drain node",
+        "nmos": "body on ground; vth extrapolated from the steepest point of Id/VDS at each vsb_v, mu_cox_ua_v2 "
+                "[vsb][boost] the effective value at a gate drive of boost_fraction * vdd_v",
+        **plan.notes,
+    }
+    result = {
         "generator": "generated by tools/sweep_devices.py; do not edit, run the tool again",
         "kit":       kit.name,
         "library":   kit.simulation["library"],
         "ac_hz":     AC_HZ,
-        "notes": {
-            "pmos": "body tied to source; capacitances per um of width from an AC point; "
-                    "cgs is gate to source and well, source_well the whole source-and-well node, "
-                    "cgd and cdb seen from the drain, drain the whole drain node",
-            "nmos": "body on ground; vth extrapolated from the steepest point of Id/VDS at each vsb_v, mu_cox_ua_v2 "
-                    "[vsb][boost] the effective value at a gate drive of boost_fraction * vdd_v",
-        },
-        "corners": {},
+        "notes":     notes,
+        "corners":   {},
     }
+    for corner in CORNERS:
+        print(f"sweep_devices: {kit.name} {corner}", flush=True)
+        result["corners"][corner] = sweep(plan, corner, work / corner)
+
+    if plan.well:
+        print(f"sweep_devices: {kit.name} well_substrate", flush=True)
+        sizes = ", ".join(f"{width:g}x{length:g}" for width, length in WELL_SIZES_UM)
+        notes["well_substrate"] = (
+            f"n-well to substrate junction of the kit's {plan.well['subcircuit']} at bias_v reverse bias, "
+            f"from an AC point on {sizes} um wells; per_well_af is the diode's fixed term of each well, "
+            f"apart from its area and perimeter terms")
+        result["well_substrate"] = well_substrate(plan, work / "well_substrate")
+    return result
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sweep a kit's devices for sizing")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out")
+    parser.add_argument("--work")
+    args = parser.parse_args(argv)
+
     try:
-        for corner in CORNERS:
-            print(f"sweep_devices: {corner}", flush=True)
-            record["corners"][corner] = sweep(kit, corner, pathlib.Path(args.work) / corner)
-    except spice.SpiceError as error:
+        kit = kits.load(args.kit)
+        plan = Plan(kit)
+        out = pathlib.Path(args.out or KITS_FOLDER / f"{kit.name}_devices.json")
+        work = pathlib.Path(args.work or WORK / kit.name)
+        result = record(plan, work)
+    except (kits.KitError, spice.SpiceError) as error:
         sys.exit(f"sweep_devices: {error}")
 
-    out = pathlib.Path(args.out)
-    out.write_text(json.dumps(_rounded(record), indent=1) + "\n")
+    out.write_text(json.dumps(_rounded(result), indent=1) + "\n")
     print(f"sweep_devices: wrote {out}")
 
 

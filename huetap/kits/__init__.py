@@ -5,7 +5,7 @@
 import importlib
 import math
 
-KNOWN = ("sky130",)
+KNOWN = ("sky130", "sg13g2")
 
 
 class KitError(Exception):
@@ -22,6 +22,8 @@ class Kit:
         self.supply      = dict(module.SUPPLY)
         self.devices     = dict(module.DEVICES)
         self.simulation  = dict(module.SIMULATION)
+        self.design      = dict(module.DESIGN)
+        self.sweep       = getattr(module, "SWEEP", None)
         self.layers      = dict(module.LAYERS)
         self.labels      = dict(module.LABELS)
         self.pins        = dict(module.PINS)

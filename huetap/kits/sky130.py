@@ -34,6 +34,35 @@ SIMULATION = {
     "sections":  {"tt": "tt", "ss": "ss", "ff": "ff"},
     "init":      ["set ngbehavior=hsa"],
     "spiceinit": None,
+    "environment": {},
+}
+
+# ----------------------------------------------------------------------
+# Design choices
+# ----------------------------------------------------------------------
+
+DESIGN = {
+    "finger_w_um":   5.0,
+    "follower_l_um": 0.15,
+    "mirror_l_um":   0.5,
+    "switch":        {"w_um": 3.0, "l_um": 0.15, "fingers": 2},
+    "density_ua_um": 4.0,
+}
+
+# ----------------------------------------------------------------------
+# Device sweep
+# ----------------------------------------------------------------------
+
+# Bias grids of tools/sweep_devices.py; a grid runs from its first value
+# in equal steps. The operating point is read from the model instance
+# inside each device subcircuit, under the model's own output names.
+SWEEP = {
+    "pmos_vsd_v":      0.7,
+    "pmos_vsg_v":      {"from": 0.30, "step": 0.02,  "points": 76},
+    "nmos_vgs_v":      {"from": 0.20, "step": 0.025, "points": 73},
+    "nmos_vsb_v":      [0.0, 0.3, 0.6, 0.9, 1.2],
+    "instance":        "@m.x{tag}.m{device}",
+    "outputs":         {"gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat"},
 }
 
 # ----------------------------------------------------------------------
@@ -63,7 +92,6 @@ LAYERS = {
     "metal4":    (71, 20),
     "mim":       (89, 44),
     "boundary":  (235, 4),
-    "gate_pplus": None,
 }
 
 LABELS = {
@@ -178,7 +206,7 @@ RULES = {
     "implant.diffusion_enclosure": 0.125,
     "implant.width":              0.38,
     "implant.space":              0.38,
-    "gate_pplus.gate_enclosure":  0.0,
+    "implant.pmos_gate_enclosure": 0.0,
 
     # wells
     "nwell.width":                0.84,

@@ -46,7 +46,7 @@ def mosfet(kit, layout, kind, w_um, l_um, fingers, name=None, strap_um=0.3, well
     gate_space  = kit.rule_dbu("contact.gate_space")
     end         = kit.rule_dbu("contact.diffusion_end")
     inner_sd    = 2 * gate_space + size
-    outer_sd    = max(gate_space + size + end, kit.rule_dbu("diffusion.past_gate"))
+    outer_sd    = max(size + 2 * max(gate_space, end), kit.rule_dbu("diffusion.past_gate"))
     if width < kit.rule_dbu("diffusion.gate_width"):
         raise ValueError(f"finger width {w_um} um is below the kit's minimum")
 
@@ -68,7 +68,11 @@ def mosfet(kit, layout, kind, w_um, l_um, fingers, name=None, strap_um=0.3, well
 
     diffusion = db.Box(0, 0, total, width)
     part.box("diffusion", diffusion)
-    part.box(IMPLANT[kind], grow(diffusion, kit.rule_dbu("implant.diffusion_enclosure")))
+    implant = grow(diffusion, kit.rule_dbu("implant.diffusion_enclosure"))
+    if kind == "pmos":
+        channel = db.Box(gates[0][0], 0, gates[-1][1], width)
+        implant += grow(channel, kit.rule_dbu("implant.pmos_gate_enclosure"))
+    part.box(IMPLANT[kind], implant)
     if kind == "pmos" and well:
         part.box("nwell", grow(diffusion, kit.rule_dbu("nwell.pdiffusion_enclosure")))
 

@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------
+# sg13g2.py    Layers, rules and devices of SG13G2
+# ----------------------------------------------------------------------
+
+NAME        = "sg13g2"
+SIGNOFF_KIT = "ihp-sg13g2"
+GRID_UM     = 0.005
+DBU_UM      = 0.001
+
+# ----------------------------------------------------------------------
+# Supply
+# ----------------------------------------------------------------------
+
+SUPPLY = {
+    "vdd_nominal": 1.2,
+    "vdd_low":     1.08,
+    "vdd_high":    1.32,
+}
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+# The MOS subcircuits take w and l in metres, so sizes carry a u suffix.
+DEVICES = {
+    "pmos":        "sg13_lv_pmos",
+    "nmos":        "sg13_lv_nmos",
+    "mim":         "cap_cmim",
+    "mos_element": "X",
+    "mos_units":   "m",
+}
+
+SIMULATION = {
+    "library":   "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+    "sections":  {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
+    "init":      [],
+    "spiceinit": "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+    "environment": {"PDK": "ihp-sg13g2"},
+}
+
+# ----------------------------------------------------------------------
+# Design choices
+# ----------------------------------------------------------------------
+
+DESIGN = {
+    "finger_w_um":   5.0,
+    "follower_l_um": 0.13,
+    "mirror_l_um":   0.5,
+    "switch":        {"w_um": 2.0, "l_um": 0.13, "fingers": 4},
+    "density_ua_um": 4.0,
+}
+
+# ----------------------------------------------------------------------
+# Device sweep
+# ----------------------------------------------------------------------
+
+# Bias grids of tools/sweep_devices.py; a grid runs from its first value
+# in equal steps. The operating point is read from the PSP instance
+# inside each device subcircuit, under PSP's own output names: PSP has
+# no vdsat and gives its drain saturation voltage as vdss. VSD sits at
+# the follower output at its 4 uA/um density on the 1.2 V supply.
+SWEEP = {
+    "pmos_vsd_v":      0.5,
+    "pmos_vsg_v":      {"from": 0.10, "step": 0.02,  "points": 61},
+    "nmos_vgs_v":      {"from": 0.10, "step": 0.025, "points": 57},
+    "nmos_vsb_v":      [0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9],
+    "instance":        "@n.x{tag}.n{device}",
+    "outputs":         {"gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss"},
+    "notes": {
+        "vdsat": "vdsat_v is PSP's drain saturation voltage at the bias, its operating-point output vdss",
+    },
+
+    # The diode subcircuit takes the well, then the substrate, and its
+    # w and l in metres.
+    "well_substrate": {
+        "library":    ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
+        "subcircuit": "ddnwpsub",
+        "units":      "m",
+        "bias_v":     0.6,
+        "corner":     "tt",
+    },
+}
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+
+# A generic name maps to (layer, datatype); None means the kit has no
+# such layer and the primitives draw nothing for it. Diffusion and taps
+# share Activ; Activ without pSD is N+, so nSD is not drawn.
+LAYERS = {
+    "nwell":     (31, 0),
+    "deep_well": (32, 0),
+    "diffusion": (1, 0),
+    "tap":       (1, 0),
+    "pplus":     (14, 0),
+    "nplus":     None,
+    "poly":      (5, 0),
+    "contact":   (6, 0),
+    "poly_cut":  None,
+    "li":        None,
+    "mcon":      None,
+    "metal1":    (8, 0),
+    "via1":      (19, 0),
+    "metal2":    (10, 0),
+    "via2":      (29, 0),
+    "metal3":    (30, 0),
+    "via3":      (49, 0),
+    "metal4":    (50, 0),
+    "mim":       (36, 0),
+    "boundary":  (189, 0),
+}
+
+LABELS = {
+    "metal1": (8, 25),
+    "metal2": (10, 25),
+    "metal3": (30, 25),
+    "metal4": (50, 25),
+}
+
+PINS = {
+    "metal1": (8, 2),
+    "metal2": (10, 2),
+    "metal3": (30, 2),
+    "metal4": (50, 2),
+}
+
+# Contact path from diffusion or poly up to the first routing metal: each
+# step is a cut and the conductor it lands on.
+CONTACT_PATH = [("contact", "metal1")]
+
+# Routing metals from the first up, with the cut below each.
+METALS = [
+    ("metal1", None),
+    ("metal2", "via1"),
+    ("metal3", "via2"),
+    ("metal4", "via3"),
+]
+
+# ----------------------------------------------------------------------
+# Rules (um)
+# ----------------------------------------------------------------------
+
+RULES = {
+    # diffusion and tap (Act)
+    "diffusion.width":            0.15,
+    "diffusion.space":            0.21,
+    "diffusion.gate_width":       0.15,
+    "diffusion.past_gate":        0.23,
+    "tap.min_area":               0.122,
+
+    # poly (Gat)
+    "poly.width":                 0.13,
+    "poly.space":                 0.18,
+    "poly.past_diffusion":        0.18,
+    "poly.diffusion_space":       0.07,
+    "poly.min_area":              0.09,
+
+    # first contact (Cnt, M1.c)
+    "contact.size":               0.16,
+    "contact.space":              0.18,
+    "contact.diffusion_enclosure": 0.07,
+    "contact.diffusion_end":      0.07,
+    "contact.tap_enclosure":      0.07,
+    "contact.gate_space":         0.11,
+    "contact.poly_enclosure":     0.07,
+    "contact.poly_end":           0.07,
+    "contact.poly_diffusion_space": 0.14,
+    "contact.above_enclosure":    0.0,
+    "contact.above_end":          0.05,
+
+    # metals (M1, Mn)
+    "metal1.width":               0.16,
+    "metal1.space":               0.18,
+    "metal1.min_area":            0.09,
+    "metal2.width":               0.20,
+    "metal2.space":               0.21,
+    "metal2.min_area":            0.144,
+    "metal3.width":               0.20,
+    "metal3.space":               0.21,
+    "metal3.min_area":            0.144,
+    "metal4.width":               0.20,
+    "metal4.space":               0.21,
+    "metal4.min_area":            0.144,
+
+    # vias (V1, Vn)
+    "via1.size":                  0.19,
+    "via1.space":                 0.22,
+    "via1.below_enclosure":       0.01,
+    "via1.below_end":             0.05,
+    "via1.above_enclosure":       0.005,
+    "via1.above_end":             0.05,
+    "via2.size":                  0.19,
+    "via2.space":                 0.22,
+    "via2.below_enclosure":       0.005,
+    "via2.below_end":             0.05,
+    "via2.above_enclosure":       0.005,
+    "via2.above_end":             0.05,
+    "via3.size":                  0.19,
+    "via3.space":                 0.22,
+    "via3.below_enclosure":       0.005,
+    "via3.below_end":             0.05,
+    "via3.above_enclosure":       0.005,
+    "via3.above_end":             0.05,
+
+    # implants (pSD)
+    "implant.diffusion_enclosure": 0.18,
+    "implant.width":              0.31,
+    "implant.space":              0.31,
+    "implant.pmos_gate_enclosure": 0.30,
+
+    # wells (NW)
+    "nwell.width":                0.62,
+    "nwell.space":                1.8,
+    "nwell.pdiffusion_enclosure": 0.31,
+    "nwell.ntap_enclosure":       0.24,
+    "nwell.ndiffusion_space":     0.31,
+    "nwell.ptap_space":           0.24,
+
+    # deep isolation layer (NBL)
+    "deep_well.width":            1.0,
+    "deep_well.space":            3.2,
+    "deep_well.nwell_outside":    1.0,
+    "deep_well.nwell_inside":     1.0,
+    "deep_well.nwell_space":      2.2,
+}

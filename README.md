@@ -17,7 +17,7 @@ The two commands below build and test the project from a fresh clone.
 | Command | Action |
 |---|---|
 | `make` | Creates the project's Python environment in build/venv when it is missing, then sizes each block and writes its design record, netlists and layouts into build/ |
-| `make test` | Runs the unit tests, the ring check on every layout, then `signoff run` on each configuration, all in that environment |
+| `make test` | Runs the unit tests, the ring check on every layout, then `signoff run` on both kits' configurations side by side, all in that environment |
 
 The environment holds the package with its test extras, installed from
 PyPI by pip. Nothing else is installed by hand.
@@ -38,7 +38,7 @@ The project needs the tools below on the machine.
 | ngspice | Device sweeps, benches and the hand check of the sizing |
 | Magic, Netgen and KLayout | Called by `signoff` for extraction, LVS and DRC |
 | Python 3.11 or newer, as `python3`, with its venv module | Creates build/venv for the generator, sizing, netlist writer, ring check and tests |
-| PDK_ROOT with sky130A | Device models and rules |
+| PDK_ROOT with sky130A and ihp-sg13g2 | Device models and rules |
 
 The commands expect the Debian packages make and patch, and python3-venv
 where `python3` is the system Python. `make lock` also needs rsync.

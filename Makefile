@@ -75,7 +75,7 @@ rings: $(LAYOUTS)
 signoff: all
 	$(MAKE) --no-print-directory -k -j$(words $(KITS)) --output-sync=target $(addprefix signoff-,$(KITS))
 
-signoff-%:
+$(addprefix signoff-,$(KITS)): signoff-%:
 	signoff run signoff/sampler_$*.toml
 
 # ----------------------------------------------------------------------

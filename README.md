@@ -54,7 +54,7 @@ The repository is laid out as below.
 
 | Path | Contents |
 |---|---|
-| huetap/kits/ | Rules table and device constants for each kit |
+| huetap/kits/ | Rules table, design choices, sweep biases and device constants for each kit |
 | huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring) |
 | huetap/blocks/ | Block generators |
 | huetap/sizing.py, huetap/netlist.py | Sizing and the netlist writer |

@@ -83,7 +83,8 @@ The findings are listed below in the order of the review.
      - The sizing module adds an estimated well capacitance on SG13G2 as a
        stated margin.
      - The device sweep measures the kit's n-well to substrate diode, and
-       huetap.sizing adds about 16 fF on MF's well to the output node. The
+       huetap.sizing adds 15.8 fF on MF's well to the output node
+       (``python -m huetap.sizing --kit sg13g2``). The
        well size in that estimate is held to the drawn well by
        tests/test_sizing.py
    * - R9
@@ -126,7 +127,7 @@ The findings are listed below in the order of the review.
      - HOLD has a maximum external load of 30 fF. The sizing's track time
        constant and the follower bench carry it, and the sampler's track,
        gain and linearity benches must load HOLD with it.
-     - huetap.sizing puts CL in the time constant (tests/test_sizing.py),
-       which moved the follower from 220 to 240 uA and its row from 670 to
-       700 MHz. The follower bench runs into CH and 30 fF. The sampler's
+     - huetap.sizing puts CL in the time constant (tests/test_sizing.py).
+       In ``python -m huetap.sizing --kit sky130`` that moved the follower
+       from 220 to 240 uA and its row from 670 to 700 MHz. The follower bench runs into CH and 30 fF. The sampler's
        benches are not written yet and stand in signoff/pending

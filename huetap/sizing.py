@@ -231,10 +231,7 @@ def fingers_for(kit, ratio):
 def well_size_um(kit, fingers):
     """Hand estimate of MF's n-well width and height from the finger pitch."""
     design = kit.design
-    contact = kit.rule("contact.size")
-    inner = 2 * kit.rule("contact.gate_space") + contact
-    outer = max(kit.rule("contact.gate_space") + contact + kit.rule("contact.diffusion_end"),
-                kit.rule("diffusion.past_gate"))
+    inner, outer = (width * kit.dbu_um for width in kit.source_drain_dbu())
     length = fingers * design["follower_l_um"] + (fingers - 1) * inner + 2 * outer
     enclosure = kit.rule("nwell.pdiffusion_enclosure")
     return length + 2 * enclosure, design["finger_w_um"] + 2 * enclosure + TIE_ROW_UM

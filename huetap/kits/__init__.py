@@ -75,6 +75,19 @@ class Kit:
     def rule_dbu(self, name):
         return self.dbu_up(self.rule(name))
 
+    def source_drain_dbu(self):
+        """Widths of an inner and an outer source-drain strip of a finger row.
+
+        A strip's contact sits centred, so the outer strip clears the gate
+        and the diffusion end by the larger of the two rules.
+        """
+        size       = self.rule_dbu("contact.size")
+        gate_space = self.rule_dbu("contact.gate_space")
+        end        = self.rule_dbu("contact.diffusion_end")
+        inner = 2 * gate_space + size
+        outer = max(size + 2 * max(gate_space, end), self.rule_dbu("diffusion.past_gate"))
+        return inner, outer
+
     def snap(self, value_dbu):
         return int(round(value_dbu / self.grid)) * self.grid
 

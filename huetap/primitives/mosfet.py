@@ -43,10 +43,7 @@ def mosfet(kit, layout, kind, w_um, l_um, fingers, name=None, strap_um=0.3, well
     width  = kit.dbu(w_um)
     length = kit.dbu(l_um)
     size        = kit.rule_dbu("contact.size")
-    gate_space  = kit.rule_dbu("contact.gate_space")
-    end         = kit.rule_dbu("contact.diffusion_end")
-    inner_sd    = 2 * gate_space + size
-    outer_sd    = max(size + 2 * max(gate_space, end), kit.rule_dbu("diffusion.past_gate"))
+    inner_sd, outer_sd = kit.source_drain_dbu()
     if width < kit.rule_dbu("diffusion.gate_width"):
         raise ValueError(f"finger width {w_um} um is below the kit's minimum")
 

@@ -35,6 +35,13 @@ DRIVER_RESERVE_UA = 40.0
 INPUT_HIGH_V      = 0.16
 BOOST_FRACTION    = 0.85
 HAND_TOLERANCE    = 0.20
+BOLTZMANN         = 1.380649e-23
+
+# Coupling to HOLD allowed at the low-capacitance corner: the -50 dB row
+# allows 0.75 fF, and 6 dB of margin leaves 0.37 fF. HOLD leaves the
+# shielded array for this length of unshielded route to its port.
+COUPLING_BUDGET_FF = 0.37
+HOLD_EXPOSED_UM    = 2.0
 
 # Height of MF's source bar and well-tie row, past the finger width and
 # the well enclosures, for the hand estimate of MF's well area.
@@ -129,18 +136,24 @@ def _at_density(table, key, density):
 # Switch estimate
 # ----------------------------------------------------------------------
 
-def switch_ron(kit, data, vsb):
-    """Channel resistance of the boosted first-cut switch at one corner."""
+def switch_ron(kit, data, vsb, fingers=None, boost=BOOST_FRACTION):
+    """Channel resistance of one boosted switch device at one corner.
+
+    Without a finger count this is the first-cut switch of the kit table.
+    """
     table = data["nmos_switch"]
     if not table["vsb_v"][0] <= vsb <= table["vsb_v"][-1]:
         raise SizingError(f"switch source at {vsb:.3f} V is outside the swept body bias")
+    fractions = table["boost_fraction"]
+    if not fractions[0] - 0.05 <= boost <= fractions[-1] + 0.05:
+        raise SizingError(f"boost fraction {boost:.3f} is outside the swept drives")
     vth = float(numpy.interp(vsb, table["vsb_v"], table["vth_v"]))
     by_drive = [float(numpy.interp(vsb, table["vsb_v"], column))
                 for column in zip(*table["mu_cox_ua_v2"])]
-    mu_cox = float(numpy.interp(BOOST_FRACTION, table["boost_fraction"], by_drive)) * 1e-6
+    mu_cox = float(numpy.interp(boost, fractions, by_drive)) * 1e-6
     switch = kit.design["switch"]
-    ratio = switch["w_um"] * switch["fingers"] / switch["l_um"]
-    drive = BOOST_FRACTION * data["vdd_v"] - vth
+    ratio = switch["w_um"] * (fingers or switch["fingers"]) / switch["l_um"]
+    drive = boost * data["vdd_v"] - vth
     if drive <= 0:
         raise SizingError(f"boosted switch does not turn on: drive {drive:.3f} V")
     return 1.0 / (mu_cox * ratio * drive), vth, mu_cox
@@ -277,6 +290,159 @@ def _scan(kit, data, target_mhz):
 
 
 # ----------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------
+
+def mim_ff(kit, units, passive="typical"):
+    """Capacitance of MIM units of the kit's unit size at a passive corner."""
+    mim = kit.mim
+    side = kit.switch["mim_unit_um"] + mim["side_offset_um"]
+    unit = mim["area_ff_um2"][passive] * side * side + mim["perimeter_ff_um"][passive] * 4 * side
+    return units * unit
+
+
+def hold_ff(kit, corner):
+    """CH at a corner's passive skew; kits without a MIM table use the plan's CH."""
+    if kit.mim is None:
+        return HOLD_FF
+    return mim_ff(kit, kit.switch["hold_units"], kit.passives[corner])
+
+
+# ----------------------------------------------------------------------
+# Switch loads
+# ----------------------------------------------------------------------
+
+def _gate_ff(kit, w_um, l_um, fingers):
+    table = kit.switch
+    return fingers * w_um * (l_um * table["gate_ff_um2"] + 2 * table["overlap_ff_um"])
+
+
+def _junction_ff(kit, w_um, fingers):
+    return fingers * w_um * kit.switch["junction_ff_um"]
+
+
+def _driver(kit, name):
+    kind, w_um, l_um, fingers = kit.driver[name]
+    return {"kind": kind, "w_um": w_um, "l_um": l_um, "fingers": fingers}
+
+
+def gate_load_ff(kit, fingers, series):
+    """CG: every gate and junction that CB charges, beside the switch gates."""
+    switch = kit.design["switch"]
+    load = series * _gate_ff(kit, switch["w_um"], switch["l_um"], fingers)
+    for name in ("MBIN", "MCH"):
+        device = _driver(kit, name)
+        load += _gate_ff(kit, device["w_um"], device["l_um"], device["fingers"])
+    for name in ("MTOP", "MGC", "MLIM"):
+        device = _driver(kit, name)
+        load += _junction_ff(kit, device["w_um"], device["fingers"])
+    return load
+
+
+def top_plate_ff(kit):
+    """CB's top plate: the P+ junctions of the devices in its own well."""
+    return sum(_junction_ff(kit, _driver(kit, name)["w_um"], _driver(kit, name)["fingers"])
+               for name in ("MCH", "MTOP"))
+
+
+def bootstrap(kit, fingers, series):
+    """CB in MIM units for the boost fraction target, and the fraction it gives."""
+    target = kit.switch["boost_target"]
+    load = gate_load_ff(kit, fingers, series) + top_plate_ff(kit)
+    need = target / (1 - target) * load
+    units = math.ceil(need / mim_ff(kit, 1) - 1e-9)
+    capacitance = mim_ff(kit, units)
+    return {"units": units, "ff": capacitance, "gate_load_ff": load,
+            "boost_fraction": capacitance / (capacitance + load)}
+
+
+# ----------------------------------------------------------------------
+# Feedthrough coupling
+# ----------------------------------------------------------------------
+
+def coupling(kit, fingers, series, exposed_um=HOLD_EXPOSED_UM):
+    """The three parts of the coupling to HOLD, in fF, for one topology.
+
+    A single switch couples through its interleaved source and drain
+    strips along its whole width. A T-switch's midpoint sits on CREF
+    while holding, so its strips couple to HOLD only through that divider.
+    """
+    table = kit.coupling
+    width = kit.design["switch"]["w_um"] * fingers
+    strips = table["strap_af_um"] * width / 1000
+    if series == 1:
+        straps = strips
+    else:
+        reference = mim_ff(kit, kit.switch["reference_units"], "low")
+        straps = strips * strips / (reference + strips)
+    return {
+        "switch_straps":  straps,
+        "follower_route": table["route_af_um"] * exposed_um / 1000,
+        "substrate":      table["substrate_af_um"] * exposed_um / 1000,
+    }
+
+
+def topology(kit, fingers):
+    """Single switch where its estimate fits the budget, else a T-switch."""
+    single = sum(coupling(kit, fingers, 1).values())
+    return (1 if single <= COUPLING_BUDGET_FF else 2), single
+
+
+# ----------------------------------------------------------------------
+# Track path
+# ----------------------------------------------------------------------
+
+def path(kit, data, corner, follower, fingers, series, boost):
+    """Track bandwidth from the follower's figures and the sized switch."""
+    ron = switch_ron(kit, data, follower["out_v"], fingers, boost)[0]
+    conductance = (follower["gm_ms"] + follower["gds_ms"]) * 1e-3
+    switch = kit.design["switch"]
+    junction = _junction_ff(kit, switch["w_um"], fingers)
+    bottom = sum(_junction_ff(kit, _driver(kit, name)["w_um"], _driver(kit, name)["fingers"])
+                 for name in ("MBIN", "MREF"))
+    output = (follower["output_ff"] + junction + bottom) * 1e-15
+    hold = (hold_ff(kit, corner) + EXTERNAL_LOAD_FF + junction) * 1e-15
+    middle = 2 * junction * 1e-15 if series == 2 else 0.0
+    tau = (1 / conductance + series * ron) * hold + output / conductance + ron * middle
+    return {"ron_ohm": ron, "series": series, "fingers": fingers,
+            "hold_ff": hold * 1e15, "bandwidth_mhz": 1 / (2 * math.pi * tau) / 1e6}
+
+
+def size_switch(kit, constants, follower_hand, target_mhz):
+    """Topology, finger count and CB for the track target at the sizing corner."""
+    corners = constants["corners"]
+    estimate_fingers = kit.design["switch"]["fingers"]
+    series, single_ff = topology(kit, estimate_fingers)
+    for fingers in range(1, kit.switch["fingers_max"] + 1):
+        cap = bootstrap(kit, fingers, series)
+        sized = path(kit, corners[SIZING_CORNER], SIZING_CORNER, follower_hand[SIZING_CORNER],
+                     fingers, series, cap["boost_fraction"])
+        if sized["bandwidth_mhz"] >= target_mhz:
+            break
+    hand = {corner: path(kit, corners[corner], corner, follower_hand[corner], fingers, series,
+                         cap["boost_fraction"]) for corner in CORNERS}
+    parts = coupling(kit, fingers, series)
+    reference = ({"units": kit.switch["reference_units"],
+                  "ff": mim_ff(kit, kit.switch["reference_units"])} if series == 2 else None)
+    switch = kit.design["switch"]
+    return {
+        "topology":        "t_switch" if series == 2 else "single",
+        "ms":              {"w_um": switch["w_um"], "l_um": switch["l_um"], "fingers": fingers},
+        "driver":          {name: _driver(kit, name) for name in kit.driver},
+        "bootstrap":       cap,
+        "reference":       reference,
+        "hold":            {"units": kit.switch["hold_units"], "unit_um": kit.switch["mim_unit_um"],
+                            "ff": {corner: hold_ff(kit, corner) for corner in CORNERS}},
+        "coupling_ff":     {"budget": COUPLING_BUDGET_FF, "single_switch_estimate": single_ff,
+                            "parts": parts, "total": sum(parts.values())},
+        "hand":            hand,
+        "path_bandwidth_mhz_sized": hand[SIZING_CORNER]["bandwidth_mhz"],
+        "target_met":      hand[SIZING_CORNER]["bandwidth_mhz"] >= target_mhz,
+        "ktc_noise_uv":    math.sqrt(BOLTZMANN * 300.15 / (hold_ff(kit, "tt") * 1e-15)) * 1e6,
+    }
+
+
+# ----------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------
 
@@ -322,7 +488,7 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
     design = kit.design
     switch = design["switch"]
     mirror = {"w_um": design["finger_w_um"], "l_um": design["mirror_l_um"]}
-    return {
+    record = {
         "kit":       kit.name,
         "generator": "huetap.sizing",
         "follower": {
@@ -371,6 +537,9 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
             "row_ua":            SUPPLY_ROW_UA,
         },
     }
+    if kit.switch is not None:
+        record["switch"] = size_switch(kit, constants, hand, target_mhz)
+    return record
 
 
 # ----------------------------------------------------------------------
@@ -435,7 +604,31 @@ def report(record):
         f"({record['switch_estimate']['fingers']} x {record['switch_estimate']['w_um']}/"
         f"{record['switch_estimate']['l_um']} um, boost fraction {record['switch_estimate']['boost_fraction']})",
     ]
+    if "switch" in record:
+        lines += switch_report(record["switch"])
     return "\n".join(lines)
+
+
+def switch_report(switch):
+    ms, cap, coupling = switch["ms"], switch["bootstrap"], switch["coupling_ff"]
+    parts = coupling["parts"]
+    lines = [
+        f"sizing: switch, {switch['topology'].replace('_', '-')}",
+        f"  MS {ms['fingers']} x {ms['w_um']}/{ms['l_um']} um"
+        + (" in each series device" if switch["topology"] == "t_switch" else ""),
+        f"  CB {cap['units']} units, {cap['ff']:.1f} fF on {cap['gate_load_ff']:.1f} fF of gate load, "
+        f"boost fraction {cap['boost_fraction']:.3f}",
+        f"  CH {switch['hold']['units']} units of {switch['hold']['unit_um']} um, "
+        f"{switch['hold']['ff']['tt']:.1f} fF typical, kT/C {switch['ktc_noise_uv']:.0f} uV at 27 C",
+        f"  coupling to HOLD: single-switch straps {coupling['single_switch_estimate']:.3f} fF; chosen "
+        f"straps {parts['switch_straps']:.3f}, follower route {parts['follower_route']:.3f}, "
+        f"substrate {parts['substrate']:.3f}, total {coupling['total']:.3f} against {coupling['budget']} fF",
+        f"  {'corner':<12} {'ron_ohm':>8} {'hold_ff':>8} {'path_mhz':>9}",
+    ]
+    for corner, figure in switch["hand"].items():
+        lines.append(f"  {corner:<12} {figure['ron_ohm']:>8.0f} {figure['hold_ff']:>8.1f} "
+                     f"{figure['bandwidth_mhz']:>9.0f}")
+    return lines
 
 
 def main(argv=None):

@@ -50,6 +50,76 @@ DESIGN = {
 }
 
 # ----------------------------------------------------------------------
+# Switch and capacitors
+# ----------------------------------------------------------------------
+
+# Switch fingers stay at 3 um: an nfet finger of 5 to 7 um at L 0.15
+# falls in a model bin that fails at -40 C and 125 C.
+SWITCH = {
+    "fingers_max":     8,
+    "boost_target":    0.88,
+    "mim_unit_um":     5.62,
+    "hold_units":      4,
+    "reference_units": 2,
+    "gate_ff_um2":     8.32,
+    "overlap_ff_um":   0.254,
+    "junction_ff_um":  0.5,
+    }
+
+# Driver devices as (kind, w_um, l_um, fingers), named as in the netlist.
+DRIVER = {
+    "MCH":   ("pmos", 2.0,  0.15, 1),
+    "MTOP":  ("pmos", 3.0,  0.15, 2),
+    "MXP":   ("pmos", 1.0,  0.15, 1),
+    "MXS":   ("nmos", 0.5,  0.15, 1),
+    "MBIN":  ("nmos", 3.0,  0.15, 2),
+    "MREF":  ("nmos", 0.42, 2.0,  1),
+    "MSH":   ("nmos", 1.0,  0.15, 1),
+    "MGC":   ("nmos", 3.0,  0.15, 2),
+    "MLIM":  ("nmos", 1.0,  0.15, 1),
+    "MGD":   ("nmos", 3.0,  0.15, 2),
+    "MBOT":  ("nmos", 3.0,  0.15, 4),
+    "MNP1":  ("pmos", 2.0,  0.15, 1),
+    "MNP2":  ("pmos", 2.0,  0.15, 1),
+    "MNN1":  ("nmos", 1.0,  0.15, 1),
+    "MNN2":  ("nmos", 1.0,  0.15, 1),
+    "MIP1":  ("pmos", 2.0,  0.15, 1),
+    "MIN1":  ("nmos", 1.0,  0.15, 1),
+    "MIP2":  ("pmos", 2.0,  0.15, 1),
+    "MIN2":  ("nmos", 1.0,  0.15, 1),
+}
+
+# MIM capacitance by passive corner. The model narrows each side by
+# 0.025 um before it takes area and perimeter.
+MIM = {
+    "area_ff_um2":     {"typical": 2.0,  "high": 2.231, "low": 1.778},
+    "perimeter_ff_um": {"typical": 0.19, "high": 0.35,  "low": 0.03},
+    "side_offset_um":  -0.025,
+}
+
+PASSIVES = {
+    "tt":           "typical",
+    "ss_hot_low":   "high",
+    "ss_cold_low":  "high",
+    "ff_cold_high": "low",
+    "ff_hot_high":  "low",
+}
+
+# Coupling per micrometre of parallel run, from a Magic extraction of
+# 12 um line pairs by tools/coupling_lines.py: li and metal1 strips at
+# the switch's strip spacing added together (60.7 and 78.6), metal1
+# lines 1.5 um apart, and metal1 over bare substrate.
+COUPLING = {
+    "strap_af_um":     139.3,
+    "route_af_um":     25.1,
+    "substrate_af_um": 55.5,
+}
+
+EXTRACTION = {
+    "magicrc": "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc",
+}
+
+# ----------------------------------------------------------------------
 # Device sweep
 # ----------------------------------------------------------------------
 
@@ -222,4 +292,16 @@ RULES = {
     "deep_well.nwell_outside":    0.4,
     "deep_well.nwell_inside":     1.03,
     "deep_well.nwell_space":      4.5,
+
+    # MIM
+    "mim.width":                  1.0,
+    "mim.space":                  0.84,
+    "mim.bottom_enclosure":       0.14,
+    "mim.unrelated_bottom_space": 1.34,
+    "via3.mim_enclosure":         0.14,
+    "via3.mim_space":             0.14,
+
+    # Metal joined to a plate wider than 3 um keeps the wide-metal spacing
+    # (m3.3cd, m4.5ab) from any other metal on its layer.
+    "mim.plate_space":            0.4,
 }

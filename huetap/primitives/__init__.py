@@ -2,6 +2,7 @@
 # __init__.py    Layout primitive library
 # ----------------------------------------------------------------------
 
+from huetap.primitives.capacitors import mim_array
 from huetap.primitives.contacts import contact_stack, via_cell, via_stack
 from huetap.primitives.core import Part, grow
 from huetap.primitives.mosfet import mosfet

@@ -48,8 +48,9 @@ class Part:
     def region(self, layer):
         return db.Region(self.cell.begin_shapes_rec(self.index(layer)))
 
-    def place(self, part, dx=0, dy=0, mirror_x=False):
-        transform = db.Trans(0, mirror_x, dx, dy)
+    def place(self, part, dx=0, dy=0, mirror_x=False, rotation=0):
+        """Place a part, turned counterclockwise by rotation quarter turns."""
+        transform = db.Trans(rotation, mirror_x, dx, dy)
         self.cell.insert(db.CellInstArray(part.cell.cell_index(), transform))
         return {name: port.moved(transform) for name, port in part.ports.items()}
 

@@ -1,0 +1,53 @@
+droop bench
+* ----------------------------------------------------------------------
+* droop.sp    Hold droop over a 200 ns window
+* ----------------------------------------------------------------------
+
+* Default tolerances leave about 10 uV of numerical droop; these agree
+* within 0.2 uV with a 5 ps step.
+.options reltol=1e-5 vntol=1e-7
+
+* supplies and reference
+VDD     vdd     0       {vdd}
+VSS     vss     0       0
+IREF    ibias   0       20u
+
+* held input, and the clock: two cycles, then the hold edge at 70 ns
+* and a hold of 240 ns, past the 202 ns window
+VIN     in      0       0
+VTRACK  track   0       PWL(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0
++                           50.1n {vdd} 70n {vdd} 70.1n 0 310n 0 310.1n {vdd})
+
+* HOLD unloaded, its worst case for droop
+XDUT    in hold track ibias vdd vss vss sampler
+
+.control
+set num_threads=1
+
+* Each held input prints its own figure, so every level is judged.
+foreach level -0.16 0 0.16
+  alter vin dc = $level
+  tran 20p 330n
+
+  * window from 2 ns to 202 ns after the hold edge
+  let track_level = v(track) / v(vdd)
+  meas tran hold_edge when track_level=0.5 fall=2
+  let window_start = hold_edge + 2n
+  let window_stop  = hold_edge + 202n
+
+  * The window's end is found only between the hold edge and the next
+  * rise of TRACK, so a clock that re-tracks inside the window fails this
+  * measure and, through it, the droop figure.
+  meas tran retrack     when track_level=0.5 rise=1 from=hold_edge
+  meas tran window_end  when time=window_stop from=hold_edge to=retrack
+
+  * largest change of HOLD from its value at the window's start
+  meas tran hold_start  find v(hold) at=window_start
+  let change = abs(v(hold) - hold_start)
+  meas tran droop_v     max change from=window_start to=window_end
+  let droop_mv = 1e3 * droop_v
+  echo "droop_mv = $&droop_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,296 @@
+# ----------------------------------------------------------------------
+# sampler.py    Probe sampler: follower, switch and capacitors
+# ----------------------------------------------------------------------
+
+import math
+
+import klayout.db as db
+
+from huetap.blocks.cap_array import cap_array
+from huetap.blocks.follower import follower
+from huetap.blocks.switch import switch
+from huetap.primitives import Part, grow, guard_ring, mim_array, via_stack
+
+PORTS = ["IN", "HOLD", "TRACK", "IBIAS", "VDD", "VSS", "SUB"]
+
+# Gaps in um between blocks. A block's deep well keeps its spacing from
+# another block's n-well inside the switch cell's own margin, so these
+# only clear wiring and plate rules.
+BLOCK_GAP_UM = 6.0
+ROUTE_GAP_UM = 1.5
+STRAP_UM     = 0.5
+RING_GAP_UM  = 1.5
+SHIELD_UM    = 3.0
+
+
+def _union(boxes):
+    result = db.Box()
+    for box in boxes:
+        result += box
+    return result
+
+
+class _Router:
+    """Manhattan wires and via stacks on one part, in dbu."""
+
+    def __init__(self, kit, part):
+        self.kit   = kit
+        self.part  = part
+        self.width = kit.dbu_up(STRAP_UM)
+        self.via   = kit.snap_up(max(kit.rule_dbu(f"{cut}.size") + 2 * kit.rule_dbu(f"{cut}.below_end")
+                                     for _, cut in kit.metals[1:]))
+
+    def wire(self, layer, points):
+        half = self.width // 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise ValueError(f"wire segment ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
+            box = db.Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+            self.part.box(layer, box)
+
+    def stack(self, x, y, bottom, top):
+        half = self.via // 2
+        box = db.Box(x - half, y - half, x - half + self.via, y - half + self.via)
+        return via_stack(self.kit, self.part, box, bottom, top)
+
+
+def _strip_labels(kit, part):
+    """Drop a block's own labels and pins so only the sampler's ports are named."""
+    for layers in (kit.labels, kit.pins):
+        for number, datatype in layers.values():
+            part.cell.shapes(part.layout.layer(number, datatype)).clear()
+
+
+def _plate_gap(kit, array, dx, dy, near_x):
+    """A point on an array's bottom plate between two columns of units.
+
+    A via onto the plate must keep clear of the MIM layer, and the plate's
+    rim is narrower than that, so the via lands in the gap nearest near_x.
+    """
+    units = sorted(box.moved(db.Vector(dx, dy)) for box in array.region("mim").each()
+                   for box in [box.bbox()])
+    lefts = sorted({box.left for box in units})
+    rights = sorted({box.right for box in units})
+    gaps = [(right + left) // 2 for right, left in zip(rights, lefts[1:])]
+    if not gaps:
+        raise ValueError("the array has one column, so no gap holds a via onto its plate")
+    x = min(gaps, key=lambda gap: abs(gap - near_x))
+    bottom = min(box.bottom for box in units)
+    return kit.snap(x), kit.snap(bottom + kit.rule_dbu("mim.width"))
+
+
+def sampler(kit, record, layout):
+    stage = record["switch"]
+    part = Part(kit, layout, "sampler")
+    route = _Router(kit, part)
+    snap = kit.snap
+    gap = kit.dbu(BLOCK_GAP_UM)
+    route_gap = kit.dbu(ROUTE_GAP_UM)
+    plate_space = kit.rule_dbu("mim.unrelated_bottom_space")
+    space3 = kit.rule_dbu("metal3.space")
+
+    # ------------------------------------------------------------------
+    # Blocks
+    # ------------------------------------------------------------------
+
+    probe = follower(kit, record, layout)
+    bootstrapped = switch(kit, record, layout)
+    hold = cap_array(kit, record, layout)
+    for block in (probe, bootstrapped, hold):
+        _strip_labels(kit, block)
+
+    unit = stage["hold"]["unit_um"]
+    units = stage["bootstrap"]["units"]
+    columns = math.ceil(math.sqrt(units))
+    while units % columns:
+        columns += 1
+    boost = mim_array(kit, layout, unit, units // columns, columns, name="bootstrap_units")
+    reference = mim_array(kit, layout, unit, 1, stage["reference"]["units"], name="reference_units")
+
+    follower_box = probe.bbox()
+    follower_ports = part.place(probe)
+
+    switch_box = bootstrapped.bbox()
+    switch_x = snap(follower_box.right + gap - switch_box.left)
+    switch_y = snap(follower_box.bottom - switch_box.bottom)
+    switch_ports = part.place(bootstrapped, switch_x, switch_y)
+    switch_box = switch_box.moved(db.Vector(switch_x, switch_y))
+
+    # CB above the switch, clear of CT's climb at its left
+    ct_port = switch_ports["CT"].box
+    boost_x = snap(ct_port.right + route.via + plate_space - boost.outline.left)
+    boost_y = snap(switch_box.top + 2 * route_gap + plate_space - boost.outline.bottom)
+    boost_ports = part.place(boost, boost_x, boost_y)
+    boost_box = boost.outline.moved(db.Vector(boost_x, boost_y))
+
+    # CH to the right of the switch, turned so that TOP faces HOLD
+    hold_port = switch_ports["HOLD"].box
+    hold_y = hold_port.center().y
+    hold_stack_x = snap(switch_box.right + route.via)
+    turned = db.Trans(1, False, 0, 0)
+    hold_local = hold.bbox().transformed(turned)
+    top_local = hold.ports["TOP"].box.transformed(turned)
+    hold_x = snap(hold_stack_x + route.via // 2 + plate_space + route_gap - hold_local.left)
+    hold_y0 = snap(hold_y - top_local.center().y)
+    hold_ports = part.place(hold, hold_x, hold_y0, rotation=1)
+    hold_box = hold_local.moved(db.Vector(hold_x, hold_y0))
+
+    # CREF above CH, turned the same way
+    reference_local = reference.outline.transformed(turned)
+    reference_x = snap(hold_box.left - reference_local.left)
+    reference_y = snap(hold_box.top + 2 * route_gap + plate_space - reference_local.bottom)
+    reference_ports = part.place(reference, reference_x, reference_y, rotation=1)
+    reference_box = reference_local.moved(db.Vector(reference_x, reference_y))
+
+    core = _union([follower_box, switch_box, boost_box, hold_box, reference_box])
+    bus_y = snap(core.bottom - 2 * route_gap)
+    top_y = snap(boost_box.top + 2 * route_gap + plate_space)
+
+    # ------------------------------------------------------------------
+    # S from the follower to the switch
+    # ------------------------------------------------------------------
+
+    out = follower_ports["OUT"].box
+    s_port = switch_ports["S"].box
+    s_low = snap(min(follower_box.bottom, switch_box.bottom) - route_gap)
+    s_x = snap(switch_box.left - route_gap)
+    route.wire("metal2", [(out.center().x, out.top), (out.center().x, s_low), (s_x, s_low),
+                          (s_x, s_port.center().y), (s_port.right, s_port.center().y)])
+
+    # ------------------------------------------------------------------
+    # HOLD to CH and down to the bottom edge, over VSS metal
+    # ------------------------------------------------------------------
+
+    route.wire("metal2", [(hold_port.left, hold_y), (hold_stack_x, hold_y)])
+    hold_pads = route.stack(hold_stack_x, hold_y, "metal2", "metal4")
+    top_port = hold_ports["TOP"].box
+    entry = hold_box.left - kit.rule_dbu("mim.plate_space") - route.width
+    route.wire("metal4", [(hold_stack_x, hold_y), (entry, hold_y)])
+    part.box("metal4", db.Box(entry - route.width // 2, top_port.bottom, top_port.right, top_port.top))
+
+    # CH's bottom plate runs on under the route to HOLD's via pad, so the
+    # route sees VSS below it and not the substrate.
+    pad = hold_pads["metal3"]
+    wide_space = max(space3, kit.rule_dbu("mim.plate_space"))
+    shield = db.Box(pad.right + wide_space, hold_y - kit.dbu(SHIELD_UM), hold_box.left + route.width,
+                    hold_y + kit.dbu(SHIELD_UM))
+    part.box("metal3", shield)
+
+    # ------------------------------------------------------------------
+    # CB plates
+    # ------------------------------------------------------------------
+
+    # BOT steps left out of the way of its neighbours before it meets
+    # the plate, then lands on it through via2.
+    bottom_port = switch_ports["BOT"].box
+    bottom_y = snap(switch_box.top + route_gap)
+    bottom_x, landing = _plate_gap(kit, boost, boost_x, boost_y, bottom_port.center().x - 2 * route.via)
+    narrow = _Router(kit, part)
+    narrow.width = bottom_port.width()
+    narrow.wire("metal2", [(bottom_port.center().x, bottom_port.bottom), (bottom_port.center().x, bottom_y),
+                           (bottom_x, bottom_y), (bottom_x, landing)])
+    route.stack(bottom_x, landing, "metal2", "metal3")
+
+    # CT climbs beside CB and comes down onto its top sheet on metal4
+    ct_x = ct_port.center().x
+    ct_top = snap(boost_box.top + route.via + plate_space)
+    narrow.width = ct_port.width()
+    narrow.wire("metal2", [(ct_x, ct_port.bottom), (ct_x, ct_top)])
+    route.stack(ct_x, ct_top, "metal2", "metal4")
+    sheet = boost_ports["TOP"].box
+    route.wire("metal4", [(ct_x, ct_top), (sheet.center().x, ct_top), (sheet.center().x, sheet.bottom)])
+
+    # ------------------------------------------------------------------
+    # REF to CREF, VSS into CH's plate
+    # ------------------------------------------------------------------
+
+    ref_port = switch_ports["REF"].box
+    ref_top = reference_ports["TOP"].box
+    ref_x = snap(hold_stack_x + route.via + route_gap)
+    ref_y = ref_top.center().y
+    ref_stack_x = snap(reference_box.left - plate_space - route.via)
+    route.wire("metal2", [(ref_port.left, ref_port.center().y), (ref_x, ref_port.center().y), (ref_x, ref_y),
+                          (ref_stack_x, ref_y)])
+    route.stack(ref_stack_x, ref_y, "metal2", "metal4")
+    entry = reference_box.left - kit.rule_dbu("mim.plate_space") - route.width
+    route.wire("metal4", [(ref_stack_x, ref_y), (entry, ref_y)])
+    part.box("metal4", db.Box(entry - route.width // 2, ref_top.bottom, ref_top.right, ref_top.top))
+
+    vss_port = switch_ports["VSS"].box
+    vss_x = snap(vss_port.right + route.via)
+    route.wire("metal2", [(vss_port.left, vss_port.center().y), (vss_x, vss_port.center().y)])
+    route.stack(vss_x, vss_port.center().y, "metal2", "metal3")
+    route.wire("metal3", [(vss_x, vss_port.center().y), (hold_box.left + route.width, vss_port.center().y)])
+    route.wire("metal3", [(hold_box.left + route.width, hold_box.top),
+                          (hold_box.left + route.width, reference_box.bottom + route.width)])
+
+    # ------------------------------------------------------------------
+    # VSS bus along the bottom on metal3
+    # ------------------------------------------------------------------
+
+    vss = follower_ports["VSS"].box
+    left_x = snap(follower_box.left - route_gap)
+    route.wire("metal2", [(vss.right, vss.center().y), (left_x, vss.center().y), (left_x, bus_y)])
+    route.stack(left_x, bus_y, "metal2", "metal3")
+    route.wire("metal3", [(left_x, bus_y), (hold_box.right, bus_y)])
+    route.wire("metal3", [(hold_box.right - route.width, bus_y), (hold_box.right - route.width, hold_box.bottom + route.width)])
+
+    # ------------------------------------------------------------------
+    # VDD bus along the top on metal3, TRACK and IBIAS to the top edge
+    # ------------------------------------------------------------------
+
+    vdd = follower_ports["VDD"].box
+    vdd_x = snap(follower_box.right + route_gap)
+    vdd_y = snap(ct_top + route.via + route_gap)
+    route.wire("metal2", [(vdd.left, vdd.center().y), (vdd_x, vdd.center().y), (vdd_x, vdd_y)])
+    vdd_port = switch_ports["VDD"].box
+    narrow.width = vdd_port.width()
+    narrow.wire("metal2", [(vdd_port.center().x, vdd_port.bottom), (vdd_port.center().x, vdd_y)])
+    for x in (vdd_x, vdd_port.center().x):
+        route.stack(x, vdd_y, "metal2", "metal3")
+    route.wire("metal3", [(vdd_x, vdd_y), (vdd_port.center().x, vdd_y)])
+
+    top_y = snap(vdd_y + route.via + route_gap)
+    track = switch_ports["TRACK"].box
+    narrow.width = track.width()
+    narrow.wire("metal2", [(track.center().x, track.bottom), (track.center().x, top_y)])
+    ibias = follower_ports["IBIAS"].box
+    route.wire("metal2", [(ibias.center().x, ibias.bottom), (ibias.center().x, top_y)])
+
+    # ------------------------------------------------------------------
+    # Guard ring and ports
+    # ------------------------------------------------------------------
+
+    everything = grow(part.bbox(), kit.dbu(RING_GAP_UM))
+    ring = guard_ring(kit, layout, everything, name="sampler_guard_ring")
+    ring_ports = part.place(ring)
+    edge = ring.outline
+    label = kit.dbu_up(0.5)
+
+    def side_label(name, layer, x, y, side):
+        half = route.width // 2
+        if side == "left":
+            route.wire(layer, [(x, y), (edge.left, y)])
+            box = db.Box(edge.left, y - half, edge.left + label, y + half)
+        elif side == "top":
+            route.wire(layer, [(x, y), (x, edge.top)])
+            box = db.Box(x - half, edge.top - label, x + half, edge.top)
+        part.label(name, layer, box)
+
+    inp = follower_ports["IN"].box
+    side_label("IN", "metal2", inp.right, inp.center().y, "left")
+    side_label("VSS", "metal2", left_x, vss.center().y, "left")
+    side_label("TRACK", "metal2", track.center().x, top_y, "top")
+    side_label("IBIAS", "metal2", ibias.center().x, top_y, "top")
+    side_label("VDD", "metal3", vdd_x, vdd_y, "top")
+
+    # HOLD is labelled where it leaves the switch, over the VSS shield,
+    # because a route to the edge would couple it to the substrate.
+    part.label("HOLD", "metal4", db.Box(hold_stack_x, hold_y - route.width // 2, entry,
+                                        hold_y + route.width // 2))
+
+    sub = ring_ports["ring"].box
+    part.label("SUB", kit.first_metal(), db.Box(sub.left + label, sub.bottom, sub.left + 2 * label, sub.top))
+
+    part.box("boundary", edge)
+    return part

@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------
+# capacitors.py    MIM unit-capacitor arrays
+# ----------------------------------------------------------------------
+
+import numbers
+
+import klayout.db as db
+
+from huetap.kits import KitError
+from huetap.primitives.contacts import via_stack
+from huetap.primitives.core import Part, cut_array, grow
+
+
+def plate_layers(kit):
+    """Bottom metal, cut and top metal of the kit's MIM.
+
+    The cut is the routing cut that carries a MIM enclosure rule.
+    """
+    for position in range(1, len(kit.metals)):
+        top, cut = kit.metals[position]
+        if f"{cut}.mim_enclosure" in kit.rules:
+            return kit.metals[position - 1][0], cut, top
+    raise KitError(f"kit {kit.name} has no routing cut with a MIM enclosure rule")
+
+
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise ValueError(f"a MIM array needs at least one unit in its {name}, not {value!r}")
+    return int(value)
+
+
+def _unit(kit, unit_um):
+    if isinstance(unit_um, bool) or not isinstance(unit_um, numbers.Real):
+        raise ValueError(f"MIM unit side {unit_um!r} is not a length in um")
+    unit = kit.dbu(unit_um)
+    if abs(unit * kit.dbu_um - unit_um) > 1e-9:
+        raise ValueError(f"MIM unit side {unit_um} um is off the {kit.grid_um} um grid of {kit.name}")
+    if unit < kit.rule_dbu("mim.width"):
+        raise ValueError(f"MIM unit side {unit_um} um is under the {kit.rule('mim.width')} um width of {kit.name}")
+    return unit
+
+
+def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, name=None):
+    """Square MIM units on one bottom plate, the active tops joined into TOP.
+
+    With a dummy ring, every dummy's top is tied down to the bottom plate
+    outside its own unit. TOP leaves at the top edge on the top metal.
+    """
+    bottom, cut, top = plate_layers(kit)
+    unit    = _unit(kit, unit_um)
+    rows    = _count("rows", rows)
+    columns = _count("columns", columns)
+    part = Part(kit, layout, name or f"mim_{rows}x{columns}")
+
+    enclosure   = kit.rule_dbu(f"{cut}.mim_enclosure")
+    inset       = max(0, enclosure - kit.rule_dbu(f"{cut}.above_enclosure"))
+    plate_space = kit.rule_dbu("mim.plate_space")
+    strap       = kit.rule_dbu(f"{top}.width")
+    normal      = max(kit.rule_dbu(f"{cut}.below_enclosure"), kit.rule_dbu(f"{cut}.above_enclosure"))
+    end         = max(kit.rule_dbu(f"{cut}.below_end"), kit.rule_dbu(f"{cut}.above_end"))
+    tie_space   = kit.rule_dbu(f"{cut}.mim_space")
+    cut_size    = kit.rule_dbu(f"{cut}.size")
+
+    # ------------------------------------------------------------------
+    # Grid
+    # ------------------------------------------------------------------
+
+    # The gap between units also passes the TOP strap out between two
+    # dummies, at the wide-plate spacing from both.
+    gap   = max(kit.rule_dbu("mim.space"), kit.snap_up(2 * plate_space + strap - 2 * inset))
+    pitch = unit + gap
+    ring  = 1 if dummy_ring else 0
+    grid_rows, grid_columns = rows + 2 * ring, columns + 2 * ring
+
+    margin = kit.rule_dbu("mim.bottom_enclosure")
+    if dummy_ring:
+        margin = max(margin, tie_space + cut_size + max(normal, end))
+    outline = db.Box(-margin, -margin,
+                     grid_columns * pitch - gap + margin, grid_rows * pitch - gap + margin)
+    part.box(bottom, outline)
+
+    def capm(row, column):
+        x, y = column * pitch, row * pitch
+        return db.Box(x, y, x + unit, y + unit)
+
+    plates = {}
+    for row in range(grid_rows):
+        for column in range(grid_columns):
+            box = capm(row, column)
+            part.box("mim", box)
+            if cut_array(kit, part, cut, grow(box, -enclosure)) is None:
+                raise ValueError(f"no {cut} fits in a MIM unit of {unit_um} um on {kit.name}")
+            plates[row, column] = grow(box, -inset)
+            part.box(top, plates[row, column])
+
+    # ------------------------------------------------------------------
+    # Active tops
+    # ------------------------------------------------------------------
+
+    first = plates[ring, ring]
+    last  = plates[ring + rows - 1, ring + columns - 1]
+    sheet = db.Box(first.left, first.bottom, last.right, last.top)
+    part.box(top, sheet)
+
+    # TOP strap in the gap left of the middle column, up to the top edge
+    middle = ring + columns // 2
+    width  = gap + 2 * inset - 2 * plate_space
+    if middle > 0:
+        left = plates[0, middle - 1].right + plate_space
+    else:
+        left = kit.snap(sheet.center().x - width // 2)
+    highest = plates[ring + rows - 1, middle]
+    part.box(top, db.Box(left, highest.bottom, sheet.right, highest.top))
+    part.box(top, db.Box(left, highest.bottom, left + width, outline.top))
+    part.port("TOP", top, db.Box(left, sheet.top, left + width, outline.top))
+    part.port("BOTTOM", bottom, outline)
+
+    # ------------------------------------------------------------------
+    # Dummy ties
+    # ------------------------------------------------------------------
+
+    # corners tie up or down, sides outwards
+    for (row, column), plate in plates.items():
+        if ring <= row < ring + rows and ring <= column < ring + columns:
+            continue
+        box = capm(row, column)
+        if row == 0:
+            tie = db.Box(plate.left, box.bottom - tie_space - cut_size - normal,
+                         plate.right, box.bottom - tie_space + normal)
+        elif row == grid_rows - 1:
+            tie = db.Box(plate.left, box.top + tie_space - normal,
+                         plate.right, box.top + tie_space + cut_size + normal)
+        elif column == 0:
+            tie = db.Box(box.left - tie_space - cut_size - normal, plate.bottom,
+                         box.left - tie_space + normal, plate.top)
+        else:
+            tie = db.Box(box.right + tie_space - normal, plate.bottom,
+                         box.right + tie_space + cut_size + normal, plate.top)
+        via_stack(kit, part, tie, bottom, top)
+        part.box(top, plate + tie)
+
+    part.outline = outline
+    return part

@@ -17,7 +17,7 @@ The two commands below build and test the project from a fresh clone.
 | Command | Action |
 |---|---|
 | `make` | Creates the project's Python environment in build/venv when it is missing, then sizes each block and writes its design record, netlists and layouts into build/ |
-| `make test` | Runs the unit tests, the ring check on every layout, then `signoff run` on both kits' configurations side by side, all in that environment |
+| `make test` | Runs the unit tests, the ring check on the follower and sampler layouts, the stress bench on the SKY130 sampler, then `signoff run` on both kits' configurations side by side, all in that environment |
 
 The environment holds the package with its test extras, installed from
 PyPI by pip. Nothing else is installed by hand.
@@ -43,6 +43,11 @@ The project needs the tools below on the machine.
 The commands expect the Debian packages make and patch, and python3-venv
 where `python3` is the system Python. `make lock` also needs rsync.
 
+The stress bench is the project's own check of the voltage across
+every device terminal pair and of junction forward bias, which `signoff`
+does not judge. A stress failure that signoff/pending lists as a miss
+does not stop `make test`, and a listed miss that passes does.
+
 The sign-off is the `signoff` command. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has
 rows in signoff/pending, which lists every row, fault and view not yet
@@ -55,10 +60,11 @@ The repository is laid out as below.
 | Path | Contents |
 |---|---|
 | huetap/kits/ | Rules table, design choices, sweep biases and device constants for each kit |
-| huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring) |
-| huetap/blocks/ | Block generators |
+| huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring, MIM array) |
+| huetap/blocks/ | Block generators (follower, switch, cap_array, sampler) |
 | huetap/sizing.py, huetap/netlist.py | Sizing and the netlist writer |
-| huetap/checks/ | The ring check |
+| huetap/checks/ | The ring check, the stress bench and the track AC check |
+| huetap/measure/ | Fourier figures that the track and linearity benches print after their runs |
 | benches/ | ngspice benches |
 | netlists/ | Committed schematic netlists, held equal to the rebuilt ones |
 | signoff/ | Sign-off configurations, locked limits and the pending list |

@@ -141,9 +141,10 @@ The findings are listed below in the order of the review.
        transient, faults that rebuild only their own kit, and a timed
        two-core run at step 3.
      - A whole run of `signoff run signoff/sampler_sky130.toml` under
-       `taskset -c 0,1`, seven faults included, took 9 min 1 s, which is
-       18.0 core-minutes against the 30 core-minute budget. Its spec step
-       took 281 s and its faults 259 s. SG13G2 is not timed yet
+       `taskset -c 0,1` at commit 0d9babf, seven faults included, took
+       9 min 1 s, which is 18.0 core-minutes against the 30 core-minute
+       budget. Its spec step took 281 s and its faults 259 s. SG13G2 is not
+       timed yet
    * - R13
      - The reference current is counted twice, which lets the follower
        current grow until the supply bench reads 320 uA.

@@ -4,53 +4,43 @@
 
 import pytest
 
-from huetap import kits, netlist, sizing
+from huetap import netlist, sizing
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
-
-
-@pytest.fixture(scope="module")
-def record(kit):
-    return sizing.size(kit, sizing.load_constants(kit))
-
-
-def _single_estimate(kit, strap_af_um):
-    table = dict(kit.coupling, strap_af_um=strap_af_um)
-    original, kit.coupling = kit.coupling, table
+def _single_estimate(sky130, strap_af_um):
+    table = dict(sky130.coupling, strap_af_um=strap_af_um)
+    original, sky130.coupling = sky130.coupling, table
     try:
-        return sizing.topology(kit, kit.design["switch"]["fingers"])
+        return sizing.topology(sky130, sky130.design["switch"]["fingers"])
     finally:
-        kit.coupling = original
+        sky130.coupling = original
 
 
 # ----------------------------------------------------------------------
 # Topology
 # ----------------------------------------------------------------------
 
-def test_topology_turns_to_a_t_switch_just_past_the_budget(kit):
-    width = kit.design["switch"]["w_um"] * kit.design["switch"]["fingers"]
-    others = sum(sizing.coupling(kit, 1, 1).values()) - sizing.coupling(kit, 1, 1)["switch_straps"]
+def test_topology_turns_to_a_t_switch_just_past_the_budget(sky130):
+    width = sky130.design["switch"]["w_um"] * sky130.design["switch"]["fingers"]
+    others = sum(sizing.coupling(sky130, 1, 1).values()) - sizing.coupling(sky130, 1, 1)["switch_straps"]
     at_budget = (sizing.COUPLING_BUDGET_FF - others) * 1000 / width
 
-    series, single = _single_estimate(kit, at_budget * 1.01)
+    series, single = _single_estimate(sky130, at_budget * 1.01)
     assert series == 2 and single > sizing.COUPLING_BUDGET_FF
-    series, single = _single_estimate(kit, at_budget * 0.99)
+    series, single = _single_estimate(sky130, at_budget * 0.99)
     assert series == 1 and single < sizing.COUPLING_BUDGET_FF
 
 
-def test_t_switch_couples_less_than_a_single_switch(kit):
-    single = sizing.coupling(kit, 8, 1)["switch_straps"]
-    tee = sizing.coupling(kit, 8, 2)["switch_straps"]
+def test_t_switch_couples_less_than_a_single_switch(sky130):
+    single = sizing.coupling(sky130, 8, 1)["switch_straps"]
+    tee = sizing.coupling(sky130, 8, 2)["switch_straps"]
     assert tee < single / 5
 
 
-def test_chosen_topology_fits_the_budget(record):
-    coupling = record["switch"]["coupling_ff"]
+def test_chosen_topology_fits_the_budget(sky130_record):
+    coupling = sky130_record["switch"]["coupling_ff"]
     assert coupling["total"] <= coupling["budget"] == 0.37
-    assert record["switch"]["topology"] == "t_switch"
+    assert sky130_record["switch"]["topology"] == "t_switch"
     assert coupling["single_switch_estimate"] > coupling["budget"]
 
 
@@ -58,22 +48,22 @@ def test_chosen_topology_fits_the_budget(record):
 # Capacitors
 # ----------------------------------------------------------------------
 
-def test_mim_unit_by_hand(kit):
+def test_mim_unit_by_hand(sky130):
     side = 5.62 - 0.025
-    assert sizing.mim_ff(kit, 1) == pytest.approx(2.0 * side * side + 0.19 * 4 * side)
-    assert sizing.mim_ff(kit, 4, "high") > sizing.mim_ff(kit, 4) > sizing.mim_ff(kit, 4, "low")
+    assert sizing.mim_ff(sky130, 1) == pytest.approx(2.0 * side * side + 0.19 * 4 * side)
+    assert sizing.mim_ff(sky130, 4, "high") > sizing.mim_ff(sky130, 4) > sizing.mim_ff(sky130, 4, "low")
 
 
-def test_hold_capacitor_is_the_planned_value(record):
-    assert record["switch"]["hold"]["ff"]["tt"] == pytest.approx(sizing.HOLD_FF, rel=0.01)
+def test_hold_capacitor_is_the_planned_value(sky130_record):
+    assert sky130_record["switch"]["hold"]["ff"]["tt"] == pytest.approx(sizing.HOLD_FF, rel=0.01)
 
 
-def test_bootstrap_is_the_fewest_units_for_the_target(kit, record):
-    switch = record["switch"]
+def test_bootstrap_is_the_fewest_units_for_the_target(sky130, sky130_record):
+    switch = sky130_record["switch"]
     cap = switch["bootstrap"]
-    target = kit.switch["boost_target"]
+    target = sky130.switch["boost_target"]
     assert cap["boost_fraction"] >= target
-    fewer = sizing.mim_ff(kit, cap["units"] - 1)
+    fewer = sizing.mim_ff(sky130, cap["units"] - 1)
     assert fewer / (fewer + cap["gate_load_ff"]) < target
 
 
@@ -81,17 +71,17 @@ def test_bootstrap_is_the_fewest_units_for_the_target(kit, record):
 # Fingers
 # ----------------------------------------------------------------------
 
-def test_fingers_are_the_fewest_that_meet_the_target(kit, record):
-    switch = record["switch"]
+def test_fingers_are_the_fewest_that_meet_the_target(sky130, sky130_record):
+    switch = sky130_record["switch"]
     fingers = switch["ms"]["fingers"]
-    constants = sizing.load_constants(kit)
+    constants = sizing.load_constants(sky130)
     corner = sizing.SIZING_CORNER
-    follower = record["follower"]["hand"][corner]
+    follower = sky130_record["follower"]["hand"][corner]
     series = 2 if switch["topology"] == "t_switch" else 1
 
     def bandwidth(count):
-        cap = sizing.bootstrap(kit, count, series)
-        return sizing.path(kit, constants["corners"][corner], corner, follower, count, series,
+        cap = sizing.bootstrap(sky130, count, series)
+        return sizing.path(sky130, constants["corners"][corner], corner, follower, count, series,
                            cap["boost_fraction"])["bandwidth_mhz"]
 
     assert switch["target_met"]
@@ -99,30 +89,30 @@ def test_fingers_are_the_fewest_that_meet_the_target(kit, record):
     assert switch["path_bandwidth_mhz_sized"] == pytest.approx(bandwidth(fingers))
 
 
-def test_series_resistance_slows_the_path(kit, record):
-    constants = sizing.load_constants(kit)
+def test_series_resistance_slows_the_path(sky130, sky130_record):
+    constants = sizing.load_constants(sky130)
     corner = sizing.SIZING_CORNER
-    follower = record["follower"]["hand"][corner]
-    single = sizing.path(kit, constants["corners"][corner], corner, follower, 8, 1, 0.88)
-    tee = sizing.path(kit, constants["corners"][corner], corner, follower, 8, 2, 0.88)
+    follower = sky130_record["follower"]["hand"][corner]
+    single = sizing.path(sky130, constants["corners"][corner], corner, follower, 8, 1, 0.88)
+    tee = sizing.path(sky130, constants["corners"][corner], corner, follower, 8, 2, 0.88)
     assert tee["bandwidth_mhz"] < single["bandwidth_mhz"]
 
 
-def test_boost_fraction_outside_the_sweep_fails(kit, record):
-    constants = sizing.load_constants(kit)
+def test_boost_fraction_outside_the_sweep_fails(sky130, sky130_record):
+    constants = sizing.load_constants(sky130)
     data = constants["corners"]["tt"]
     with pytest.raises(sizing.SizingError, match="boost fraction"):
-        sizing.switch_ron(kit, data, 0.8, 8, 0.5)
+        sizing.switch_ron(sky130, data, 0.8, 8, 0.5)
 
 
 # ----------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------
 
-def test_switch_netlist_carries_the_record(kit, record):
-    text = netlist.switch(kit, record)
-    fingers = record["switch"]["ms"]["fingers"]
-    assert f"XMS1 M G S VSS {kit.devices['nmos']} w=3 l=0.15 m={fingers}" in text
-    assert f"XMS2 HOLD G M VSS {kit.devices['nmos']} w=3 l=0.15 m={fingers}" in text
-    sampler = netlist.sampler(kit, record)
-    assert f"m={record['switch']['bootstrap']['units']}" in sampler
+def test_switch_netlist_carries_the_record(sky130, sky130_record):
+    text = netlist.switch(sky130, sky130_record)
+    fingers = sky130_record["switch"]["ms"]["fingers"]
+    assert f"XMS1 M G S VSS {sky130.devices['nmos']} w=3 l=0.15 m={fingers}" in text
+    assert f"XMS2 HOLD G M VSS {sky130.devices['nmos']} w=3 l=0.15 m={fingers}" in text
+    sampler = netlist.sampler(sky130, sky130_record)
+    assert f"m={sky130_record['switch']['bootstrap']['units']}" in sampler

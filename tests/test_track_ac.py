@@ -7,23 +7,13 @@ import pathlib
 
 import pytest
 
-from huetap import kits, sizing
+from huetap import sizing
 from huetap.checks import track_ac
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
-
-
-@pytest.fixture(scope="module")
-def record(kit):
-    return sizing.size(kit, sizing.load_constants(kit))
-
-
-@pytest.fixture(scope="module")
-def figures(kit, record, tmp_path_factory):
-    return track_ac.run(kit, record, tmp_path_factory.mktemp("track_ac"), "tt")
+def figures(sky130, sky130_record, tmp_path_factory):
+    return track_ac.run(sky130, sky130_record, tmp_path_factory.mktemp("track_ac"), "tt")
 
 
 def test_boost_fraction_by_hand(figures):
@@ -38,8 +28,8 @@ def test_track_bandwidth_by_hand(figures):
     sizing.compare("track bandwidth", figures["bandwidth_mhz_hand"], figures["bandwidth_mhz"])
 
 
-def test_forced_voltage_is_the_tracked_one(figures, kit):
-    assert 0.8 * kit.supply["vdd_nominal"] < figures["boost_v"] < kit.supply["vdd_nominal"]
+def test_forced_voltage_is_the_tracked_one(figures, sky130):
+    assert 0.8 * sky130.supply["vdd_nominal"] < figures["boost_v"] < sky130.supply["vdd_nominal"]
 
 
 def test_sampler_text_without_its_end_fails():
@@ -49,13 +39,13 @@ def test_sampler_text_without_its_end_fails():
 
 def test_unknown_corner_fails():
     with pytest.raises(track_ac.TrackError, match="unknown corner"):
-        track_ac.sizing_corner("nokit_corner")
+        track_ac.corner_condition("nokit_corner")
 
 
-def test_record_without_a_switch_fails(kit, record, tmp_path):
-    follower_only = {key: value for key, value in record.items() if key != "switch"}
+def test_record_without_a_switch_fails(sky130, sky130_record, tmp_path):
+    follower_only = {key: value for key, value in sky130_record.items() if key != "switch"}
     with pytest.raises(track_ac.TrackError, match="no switch"):
-        track_ac.run(kit, follower_only, tmp_path)
+        track_ac.run(sky130, follower_only, tmp_path)
 
 
 # ----------------------------------------------------------------------
@@ -70,12 +60,12 @@ def _bisection_tool():
     return module
 
 
-def test_multitone_transient_matches_forced_ac(kit, figures, tmp_path):
+def test_multitone_transient_matches_forced_ac(sky130, figures, tmp_path):
     tool = _bisection_tool()
     root = tool.ROOT
-    netlists = [root / "netlists" / kit.name / f"{cell}.spice" for cell in tool.CELLS]
-    head = tool.header(kit, netlists, root / "build" / kit.name / "bench.spice")
-    transient = tool.multitone_bandwidth(kit, head, tool.TRACK_BENCH.read_text(), tmp_path) / 1e6
+    netlists = [root / "netlists" / sky130.name / f"{cell}.spice" for cell in tool.CELLS]
+    head = tool.header(sky130, netlists, root / "build" / sky130.name / "bench.spice")
+    transient = tool.multitone_bandwidth(sky130, head, tool.TRACK_BENCH.read_text(), tmp_path) / 1e6
     print(f"track bandwidth at tt: multitone transient {transient:.1f} MHz, "
           f"AC with CB forced {figures['bandwidth_mhz']:.1f} MHz")
     assert transient == pytest.approx(figures["bandwidth_mhz"], rel=0.05)

@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from huetap.primitives import Part, grow, guard_ring, mosfet, nwell_ring, tap, tap_width, via_stack
+from huetap.primitives import Part, grow, guard_ring, mirror, mosfet, nwell_ring, tap, tap_width, via_stack
 
 PORTS = ["IN", "OUT", "IBIAS", "VDD", "VSS", "SUB"]
 
@@ -26,7 +26,6 @@ def follower(kit, record, layout):
     part = Part(kit, layout, "follower")
     metal1, metal2 = "metal1", "metal2"
     space1 = kit.rule_dbu("metal1.space")
-    space2 = kit.rule_dbu("metal2.space")
     via = kit.snap_up(kit.rule_dbu("via1.size") + 2 * kit.rule_dbu("via1.below_end"))
     strap = kit.dbu_up(0.3)
     well_enclosure = max(kit.rule_dbu("nwell.pdiffusion_enclosure"), kit.rule_dbu("nwell.ntap_enclosure"))
@@ -37,8 +36,8 @@ def follower(kit, record, layout):
     # ------------------------------------------------------------------
 
     mf = mosfet(kit, layout, "pmos", stage["mf"]["w_um"], stage["mf"]["l_um"], stage["mf"]["fingers"], "MF")
-    mb = mosfet(kit, layout, "pmos", stage["mb"]["w_um"], stage["mb"]["l_um"], stage["mb"]["fingers"], "MB")
-    mr = mosfet(kit, layout, "pmos", stage["mr"]["w_um"], stage["mr"]["l_um"], stage["mr"]["fingers"], "MR")
+    mb = mirror(kit, layout, "pmos", stage["mb"]["w_um"], stage["mb"]["l_um"], stage["mb"]["fingers"],
+                stage["mr"]["fingers"], name="MB_MR")
 
     mf_ports = part.place(mf, 0, 0)
 
@@ -53,48 +52,46 @@ def follower(kit, record, layout):
     mf_well = grow(_union([mf.diffusion, tie]), well_enclosure)
     part.box("nwell", mf_well)
 
-    # bias pair in a second well, one well spacing to the right
+    # bias mirror in a second well, one well spacing to the right
     well_space = kit.rule_dbu("nwell.space")
     mb_x = kit.snap_up(mf_well.right + well_space + well_enclosure)
     mb_ports = part.place(mb, mb_x, 0)
-    link_gap = kit.snap_up(2 * space1 + strap + 2 * kit.rule_dbu("poly.space"))
-    mr_x = kit.snap_up(mb_x + mb.diffusion.width() + link_gap)
-    mr_ports = part.place(mr, mr_x, 0)
+    mb_diffusion = mb.diffusion.moved(mb_x, 0)
 
-    bias_tap = tap(kit, layout, "n", width * kit.dbu_um, mb.diffusion.height() * kit.dbu_um, "bias_tie")
-    tap_x = kit.snap_up(mr_x + mr.bbox().right + tap_space)
+    bias_tap = tap(kit, layout, "n", width * kit.dbu_um, mb_diffusion.height() * kit.dbu_um, "bias_tie")
+    tap_x = kit.snap_up(mb_x + mb.bbox().right + tap_space)
     bias_tap_ports = part.place(bias_tap, tap_x, 0)
     bias_tie = bias_tap_ports["T"].box
-    bias_well = grow(_union([db.Box(mb_x, 0, mr_x + mr.diffusion.width(), mb.diffusion.height()), bias_tie]),
-                     well_enclosure)
+    bias_well = grow(_union([mb_diffusion, bias_tie]), well_enclosure)
     part.box("nwell", bias_well)
 
     # ------------------------------------------------------------------
     # Wiring inside the rings
     # ------------------------------------------------------------------
 
-    # OUT: MF source bar to MB drain bar
-    source, drain = mf_ports["A"].box, mb_ports["A"].box
-    bottom, top = max(source.bottom, drain.bottom), min(source.top, drain.top)
-    if top - bottom < kit.rule_dbu("metal1.width"):
-        raise ValueError("the source bars of MF and MB do not line up")
-    out_line = db.Box(source.left, bottom, drain.right, top)
+    # OUT: MF source bar to a via between the wells, MB's drain strap to it
+    x = kit.snap((mf_well.right + bias_well.left) // 2 - via // 2)
+    source = mf_ports["A"].box
+    out_line = db.Box(source.left, source.bottom, x + via, source.top)
     part.box(metal1, out_line)
+    out_stack = _via(kit, part, x, out_line.top - via, via)
+    drain = mb_ports["OUT"].box
+    part.box(metal2, db.Box(out_stack[metal2].left, drain.bottom, drain.right, drain.top))
 
-    # IBIAS: MB and MR gates, and MR's drain up to its gate
-    gate_line = db.Box(mb_ports["G"].box.left, mb_ports["G"].box.bottom,
-                       mr_ports["G"].box.right, mb_ports["G"].box.top)
-    link = db.Box(mr_x - space1 - strap, mr_ports["A"].box.bottom, mr_x - space1, gate_line.top)
-    part.box(metal1, gate_line)
-    part.box(metal1, link)
-    part.box(metal1, db.Box(link.left, mr_ports["A"].box.bottom, mr_ports["A"].box.right, mr_ports["A"].box.top))
+    # IBIAS: MR's drain up to the gate line
+    gate_line = mb_ports["G"].box
+    diode = mb_ports["DIODE"].box
+    link = _via(kit, part, kit.snap(diode.center().x - via // 2), gate_line.bottom, via)
+    part.box(metal2, db.Box(link[metal2].left, diode.bottom, link[metal2].right, link[metal2].top))
 
-    # VDD: source bars of MB and MR to the bias tie
-    vdd_line = db.Box(mb_ports["B"].box.left, mb_ports["B"].box.bottom,
-                      bias_tie.right, mb_ports["B"].box.top)
+    # VDD: the source bar under the bias tie, and across it on metal2
+    source = mb_ports["S"].box
+    part.box(metal1, db.Box(source.left, source.bottom, bias_tie.right, source.top))
+    part.box(metal1, db.Box(bias_tie.left, source.bottom, bias_tie.right, bias_tie.top))
+    middle = kit.snap(bias_tie.center().y - via // 2)
+    vdd_line = db.Box(bias_tie.left, middle, bias_tie.right, middle + via)
     part.box(metal2, vdd_line)
-    _via(kit, part, bias_tie.left + (bias_tie.width() - via) // 2,
-         kit.snap(vdd_line.center().y - via // 2), via)
+    _via(kit, part, bias_tie.left + (bias_tie.width() - via) // 2, middle, via)
 
     # ------------------------------------------------------------------
     # Rings
@@ -130,17 +127,13 @@ def follower(kit, record, layout):
     part.box(metal2, line)
     part.label("VSS", metal2, db.Box(edge.left, line.bottom, edge.left + label, line.top))
 
-    # OUT from the source line, between the wells, to the bottom edge
-    x = kit.snap((mf_well.right + bias_well.left) // 2 - via // 2)
-    stack = _via(kit, part, x, out_line.top - via, via)
-    line = db.Box(stack[metal2].left, edge.bottom, stack[metal2].right, stack[metal2].top)
+    # OUT from the via between the wells to the bottom edge
+    line = db.Box(out_stack[metal2].left, edge.bottom, out_stack[metal2].right, out_stack[metal2].top)
     part.box(metal2, line)
     part.label("OUT", metal2, db.Box(line.left, edge.bottom, line.right, edge.bottom + label))
 
     # IBIAS from the gate line up to the top edge
-    x = kit.snap(link.left)
-    stack = _via(kit, part, x, gate_line.bottom, via)
-    line = db.Box(stack[metal2].left, stack[metal2].bottom, stack[metal2].right, edge.top)
+    line = db.Box(link[metal2].left, link[metal2].bottom, link[metal2].right, edge.top)
     part.box(metal2, line)
     part.label("IBIAS", metal2, db.Box(line.left, edge.top - label, line.right, edge.top))
 

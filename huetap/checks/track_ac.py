@@ -4,11 +4,10 @@
 
 import argparse
 import json
-import math
 import pathlib
 import sys
 
-from huetap import kits, netlist, sizing, spice
+from huetap import kits, netlist, spice
 
 CELLS = ("follower", "switch", "cap_array", "sampler")
 
@@ -40,23 +39,25 @@ def _forced(sampler_text, volts):
                                    ".ends sampler"]) + "\n"
 
 
+CORNERS = {
+    "tt":           {"process": "tt", "temperature_c": 27,  "supply": "vdd_nominal"},
+    "ss_hot_low":   {"process": "ss", "temperature_c": 125, "supply": "vdd_low"},
+    "ss_cold_low":  {"process": "ss", "temperature_c": -40, "supply": "vdd_low"},
+    "ff_cold_high": {"process": "ff", "temperature_c": -40, "supply": "vdd_high"},
+    "ff_hot_high":  {"process": "ff", "temperature_c": 125, "supply": "vdd_high"},
+}
+
+
+def corner_condition(corner):
+    if corner not in CORNERS:
+        raise TrackError(f"unknown corner '{corner}'")
+    return CORNERS[corner]
+
+
 def _header(kit, corner, vdd):
-    condition = sizing_corner(corner)
+    condition = corner_condition(corner)
     return [spice.library(kit, condition["process"]), f".temp {condition['temperature_c']}",
             f".param vdd={vdd}"]
-
-
-def sizing_corner(corner):
-    table = {
-        "tt":           {"process": "tt", "temperature_c": 27},
-        "ss_hot_low":   {"process": "ss", "temperature_c": 125},
-        "ss_cold_low":  {"process": "ss", "temperature_c": -40},
-        "ff_cold_high": {"process": "ff", "temperature_c": -40},
-        "ff_hot_high":  {"process": "ff", "temperature_c": 125},
-    }
-    if corner not in table:
-        raise TrackError(f"unknown corner '{corner}'")
-    return table[corner]
 
 
 # ----------------------------------------------------------------------
@@ -105,9 +106,7 @@ def run(kit, record, folder, corner="tt"):
     """Boost fraction and AC bandwidth of the schematic at one corner."""
     if "switch" not in record:
         raise TrackError(f"the design record of {kit.name} holds no switch")
-    supply = {"tt": "vdd_nominal", "ss_hot_low": "vdd_low", "ss_cold_low": "vdd_low",
-              "ff_cold_high": "vdd_high", "ff_hot_high": "vdd_high"}[corner]
-    vdd = kit.supply[supply]
+    vdd = kit.supply[corner_condition(corner)["supply"]]
     folder = pathlib.Path(folder)
     output = spice.run(kit, folder, "transient", transient_deck(kit, record, corner, vdd))
     settled = spice.values(output, ["boost_v", "gate_v"], where="track transient")

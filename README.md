@@ -60,7 +60,7 @@ The repository is laid out as below.
 | Path | Contents |
 |---|---|
 | huetap/kits/ | Rules table, design choices, sweep biases and device constants for each kit |
-| huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring, MIM array) |
+| huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring, MIM array, common-centroid mirror and pair) |
 | huetap/blocks/ | Block generators (follower, switch, cap_array, sampler) |
 | huetap/sizing.py, huetap/netlist.py | Sizing and the netlist writer |
 | huetap/checks/ | The ring check, the stress bench and the track AC check |

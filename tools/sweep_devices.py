@@ -14,18 +14,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from huetap import kits, spice  # noqa: E402
+from huetap.corners import CORNERS  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Conditions
 # ----------------------------------------------------------------------
-
-CORNERS = {
-    "tt":           {"process": "tt", "temperature_c":  27, "supply": "vdd_nominal"},
-    "ss_hot_low":   {"process": "ss", "temperature_c": 125, "supply": "vdd_low"},
-    "ss_cold_low":  {"process": "ss", "temperature_c": -40, "supply": "vdd_low"},
-    "ff_cold_high": {"process": "ff", "temperature_c": -40, "supply": "vdd_high"},
-    "ff_hot_high":  {"process": "ff", "temperature_c": 125, "supply": "vdd_high"},
-}
 
 DENSITIES_UA_UM = [0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0,
                    6.0, 7.0, 8.0, 10.0, 12.0, 15.0, 20.0]

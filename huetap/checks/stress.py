@@ -11,6 +11,7 @@ import sys
 import numpy
 
 from huetap import kits, spice
+from huetap.corners import CORNERS
 
 TOP          = "sampler"
 INSTANCE     = "XDUT"
@@ -52,11 +53,6 @@ REFERENCE_UA = 20
 # A run cut short writes fewer rows than the largest step allows.
 MIN_POINTS   = 1000
 
-CORNERS = {
-    "ff_cold_high": ("ff", -40, "vdd_high"),
-    "ff_hot_high":  ("ff", 125, "vdd_high"),
-    "ss_hot_low":   ("ss", 125, "vdd_low"),
-}
 
 
 class StressError(Exception):
@@ -74,14 +70,14 @@ class Case:
 
     @property
     def process(self):
-        return CORNERS[self.corner][0]
+        return CORNERS[self.corner]["process"]
 
     @property
     def temperature_c(self):
-        return CORNERS[self.corner][1]
+        return CORNERS[self.corner]["temperature_c"]
 
     def vdd(self, kit):
-        return kit.supply[CORNERS[self.corner][2]]
+        return kit.supply[CORNERS[self.corner]["supply"]]
 
 
 CASES = tuple(Case(corner, mv) for corner in ("ff_cold_high", "ff_hot_high")

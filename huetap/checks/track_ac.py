@@ -8,6 +8,7 @@ import pathlib
 import sys
 
 from huetap import kits, netlist, spice
+from huetap.corners import CORNERS
 
 CELLS = ("follower", "switch", "cap_array", "sampler")
 
@@ -37,15 +38,6 @@ def _forced(sampler_text, volts):
     return "\n".join(lines[:-1] + [f"VFORCE CT FORCE DC {volts:.6f}",
                                    f"LFORCE FORCE BOT {FORCE_HENRY}",
                                    ".ends sampler"]) + "\n"
-
-
-CORNERS = {
-    "tt":           {"process": "tt", "temperature_c": 27,  "supply": "vdd_nominal"},
-    "ss_hot_low":   {"process": "ss", "temperature_c": 125, "supply": "vdd_low"},
-    "ss_cold_low":  {"process": "ss", "temperature_c": -40, "supply": "vdd_low"},
-    "ff_cold_high": {"process": "ff", "temperature_c": -40, "supply": "vdd_high"},
-    "ff_hot_high":  {"process": "ff", "temperature_c": 125, "supply": "vdd_high"},
-}
 
 
 def corner_condition(corner):

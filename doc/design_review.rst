@@ -87,8 +87,10 @@ The findings are listed below in the order of the review.
      - medium
      - Couplings to HOLD are budgeted, and a T-switch is sized with both
        resistances in tau from the start.
-     - huetap.sizing estimates 0.997 fF for a single switch's straps,
-       over the 0.37 fF budget, so it sizes a T-switch: 8 fingers of
+     - huetap.sizing first sizes a single switch for the target, 4
+       fingers, and estimates 1.83 fF of coupling to HOLD for it
+       (``python -m huetap.sizing --kit sky130``). That is over the
+       0.37 fF budget, so it sizes a T-switch: 8 fingers of
        3/0.15 um in each device, both resistances in tau and CB of 12 units
        on the combined gate load (tests/test_switch_sizing.py). The
        schematic reaches 668 MHz at ss_hot_low

@@ -38,8 +38,8 @@ HAND_TOLERANCE    = 0.20
 BOLTZMANN         = 1.380649e-23
 
 # Coupling to HOLD allowed at the low-capacitance corner: the -50 dB row
-# allows 0.75 fF, and 6 dB of margin leaves 0.37 fF. HOLD leaves the
-# shielded array for this length of unshielded route to its port.
+# allows 0.75 fF, and 6 dB of margin leaves 0.37 fF. The route and
+# substrate parts allow this length of HOLD wiring over bare substrate.
 COUPLING_BUDGET_FF = 0.37
 HOLD_EXPOSED_UM    = 2.0
 
@@ -408,17 +408,33 @@ def path(kit, data, corner, follower, fingers, series, boost):
             "hold_ff": hold * 1e15, "bandwidth_mhz": 1 / (2 * math.pi * tau) / 1e6}
 
 
-def size_switch(kit, constants, follower_hand, target_mhz):
-    """Topology, finger count and CB for the track target at the sizing corner."""
-    corners = constants["corners"]
-    estimate_fingers = kit.design["switch"]["fingers"]
-    series, single_ff = topology(kit, estimate_fingers)
+def fewest_fingers(kit, constants, follower_hand, target_mhz, series):
+    """Fewest switch fingers, with their CB, for the target at the sizing corner.
+
+    Where no count up to the kit's largest reaches the target, the largest
+    is taken.
+    """
+    data = constants["corners"][SIZING_CORNER]
     for fingers in range(1, kit.switch["fingers_max"] + 1):
         cap = bootstrap(kit, fingers, series)
-        sized = path(kit, corners[SIZING_CORNER], SIZING_CORNER, follower_hand[SIZING_CORNER],
-                     fingers, series, cap["boost_fraction"])
+        sized = path(kit, data, SIZING_CORNER, follower_hand[SIZING_CORNER], fingers, series,
+                     cap["boost_fraction"])
         if sized["bandwidth_mhz"] >= target_mhz:
             break
+    return fingers, cap
+
+
+def size_switch(kit, constants, follower_hand, target_mhz):
+    """Topology, finger count and CB for the track target at the sizing corner.
+
+    The single switch is sized first, and its coupling at that size
+    decides whether a T-switch is sized in its place.
+    """
+    corners = constants["corners"]
+    fingers, cap = fewest_fingers(kit, constants, follower_hand, target_mhz, 1)
+    series, single_ff = topology(kit, fingers)
+    if series == 2:
+        fingers, cap = fewest_fingers(kit, constants, follower_hand, target_mhz, 2)
     hand = {corner: path(kit, corners[corner], corner, follower_hand[corner], fingers, series,
                          cap["boost_fraction"]) for corner in CORNERS}
     parts = coupling(kit, fingers, series)

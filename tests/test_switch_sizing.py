@@ -116,3 +116,12 @@ def test_switch_netlist_carries_the_record(sky130, sky130_record):
     assert f"XMS2 HOLD G M VSS {sky130.devices['nmos']} w=3 l=0.15 m={fingers}" in text
     sampler = netlist.sampler(sky130, sky130_record)
     assert f"m={sky130_record['switch']['bootstrap']['units']}" in sampler
+
+
+def test_topology_is_judged_on_the_single_switch_sized_for_the_target(sky130, sky130_record):
+    constants = sizing.load_constants(sky130)
+    follower = sky130_record["follower"]["hand"]
+    fingers, _ = sizing.fewest_fingers(sky130, constants, follower, sizing.TARGET_MHZ, 1)
+    single = sum(sizing.coupling(sky130, fingers, 1).values())
+    assert sky130_record["switch"]["coupling_ff"]["single_switch_estimate"] == pytest.approx(single)
+    assert fingers > sky130.design["switch"]["fingers"]

@@ -9,12 +9,13 @@ Design review findings
 --------
 
 This table follows the findings of the design review of the probe sampler
-plan, R1 to R14. Each row gives the failing case, its severity, the fix in
-the plan or the reason for none, and the test or run that covers it in this
-repository today. A row that names no test says "not covered yet". The
-follower is built on both kits and the whole sampler on SKY130. The
-extracted figures below come from `signoff run
-signoff/sampler_sky130.toml` on the tree that holds this table.
+plan, R1 to R14, and of its review of the first SKY130 sampler, R15 to R19.
+Each row gives the failing case, its severity, the fix in the plan or the
+reason for none, and the test or run that covers it in this repository
+today. A row that names no test says "not covered yet". The follower is
+built on both kits and the whole sampler on SKY130. The extracted figures
+below come from `signoff run signoff/sampler_sky130.toml` on the tree that
+holds this table, and the stress figures from `make stress`.
 
 2. Findings
 -----------
@@ -47,11 +48,13 @@ The findings are listed below in the order of the review.
      - The NOR input is fed through an NMOS with its gate on VDD or from the
        pull-down's control node; the stress bench fails any pair above the
        kit maximum.
-     - The NOR takes GL through MLIM, an NMOS with its gate on VDD in a
-       p-well of its own (Z), so GL stays below VDD. The stress bench
-       (huetap/checks/stress.py) judges every pair; it fails on rail
-       overshoots at clock edges, up to 2.070 V, which stand in
-       signoff/pending
+     - MBOT is driven by an inverter of GL (MNP2 and MNN2), which takes
+       GL through MLIM, an NMOS with its gate on VDD in a p-well of its
+       own (Z), so the inverter's input stays below VDD. The NOR with the
+       delayed TRACK was dropped because it let BOT float below VSS at the
+       track edge (Section 3). The stress bench (huetap/checks/stress.py)
+       judges every pair. It fails 43 pairs on rail overshoots at clock
+       edges, up to 2.041 V, which stand in signoff/pending
    * - R3
      - The bootstrap PMOS has no well of its own, and its junction is
        forward-biased by about 0.5 V at ss_hot_low.
@@ -69,7 +72,7 @@ The findings are listed below in the order of the review.
        SG13G2; the patch changes the mirror ratio in the writers.
      - On SKY130 the follower_bias_half fault, MB drawn with half its
        fingers by the writers, is caught by spec:track_bandwidth at
-       328 MHz. The SG13G2 entry and the bias check are not written yet
+       323.9 MHz. The SG13G2 entry and the bias check are not written yet
    * - R5
      - The bandwidth bench can pass a failing bandwidth through its
        reference tone or its bracket.
@@ -93,7 +96,7 @@ The findings are listed below in the order of the review.
        0.37 fF budget, so it sizes a T-switch: 8 fingers of
        3/0.15 um in each device, both resistances in tau and CB of 12 units
        on the combined gate load (tests/test_switch_sizing.py). The
-       schematic reaches 668 MHz at ss_hot_low
+       schematic reaches 664.5 MHz at ss_hot_low
    * - R7
      - The datasheet cannot be rebuilt before the sign-off run that feeds
        it.
@@ -116,11 +119,10 @@ The findings are listed below in the order of the review.
      - high
      - A budget of 0.35 fF on SG13G2 and 0.37 fF on SKY130, split into three
        estimated parts, with the straps on opposite sides of the gate.
-     - Extracted couplings to HOLD against the sizing estimates: switch
-       straps 0.13 fF through the T-switch (0.096 fF estimated), follower
-       route 0.006 fF (0.050), substrate 0.551 fF (0.111). The substrate
-       part is five times its estimate and the total is over the budget;
-       the row still holds at -51.5 dB at ff_cold_high
+     - The spec row hold_coupling, read from the extracted sampler by
+       huetap.measure.coupling, holds the total to 0.37 fF at every corner.
+       It reads 0.321 fF at ff_cold_high (Section 4), and the feedthrough
+       row holds at -59.2 dB
    * - R10
      - A T-switch with its midpoint on VSS breaks droop at 125 C.
      - high
@@ -143,10 +145,10 @@ The findings are listed below in the order of the review.
        transient, faults that rebuild only their own kit, and a timed
        two-core run at step 3.
      - A whole run of `signoff run signoff/sampler_sky130.toml` under
-       `taskset -c 0,1` at commit 0d9babf, seven faults included, took
-       9 min 1 s, which is 18.0 core-minutes against the 30 core-minute
-       budget. Its spec step took 281 s and its faults 259 s. SG13G2 is not
-       timed yet
+       `taskset -c 0,1` on the tree of this table, seven faults included,
+       took 4 min 39 s, which is 9.3 core-minutes against the 30
+       core-minute budget. Its spec step took 149 s and its faults 130 s.
+       SG13G2 is not timed yet
    * - R13
      - The reference current is counted twice, which lets the follower
        current grow until the supply bench reads 320 uA.
@@ -155,7 +157,8 @@ The findings are listed below in the order of the review.
        the reference once.
      - tests/test_sizing.py checks that the supply estimate holds the
        reference once. benches/supply.sp reads the mean VDD current over
-       one 220 ns cycle, at most 270 uA after extraction
+       one 220 ns cycle. With the follower at 260 uA it reads at most
+       291.1 uA after extraction, at ff_hot_high
    * - R14
      - HOLD is signed off unloaded, but the release 2 comparator's input
        and route hang on it, and 25 fF there takes an extracted sampler
@@ -168,3 +171,228 @@ The findings are listed below in the order of the review.
        In ``python -m huetap.sizing --kit sky130`` that moved the follower
        from 220 to 240 uA and its row from 670 to 700 MHz. The follower bench runs into CH and 30 fF. The sampler's
        track, gain and linearity benches load HOLD with 30 fF
+   * - R15
+     - The gate-to-bulk exception passes a limit that SG13G2 states.
+     - high
+     - The stress limit is the kit's stated maximum, read from its model
+       files, and the exception applies only where the kit states none. On
+       SG13G2 the switch body follows CB's bottom plate.
+     - not covered yet (the SG13G2 sampler is not built). On SKY130 the
+       stress bench judges every pair against 1.98 V, as the models state
+       no limit for the 1.8 V devices
+   * - R16
+     - The kit's LVS of an isolated NMOS is fragile on SG13G2.
+     - medium
+     - The pocket stays, drawn and netlisted in the kit's isolation-box
+       convention, with a 'tool:' row and an own check where LVS fails.
+     - not covered yet (the SG13G2 switch is not built)
+   * - R17
+     - The schematic and the hand sizing overstate the extracted bandwidth.
+     - medium
+     - The schematic netlists carry the drawn junctions, and the sizing
+       counts the same junctions.
+     - huetap.junctions gives the netlists and the sizing the same areas
+       and perimeters, and they agree with Magic's on every net of the
+       sampler. Junctions explain only about 40 MHz of the gap, so the
+       sizing also adds the extracted wiring of the kit table (Section 5).
+       tests/test_sizing.py holds the hand figure within 10 % of the
+       extracted one and, without wiring, of the schematic one
+   * - R18
+     - The pedestal follows the probe's own supply.
+     - medium
+     - The design record states the pedestal and its change per 100 mV of
+       VDD, and the pedestal bench prints its mean.
+     - not covered yet (the pedestal bench is not written)
+   * - R19
+     - The extracted coupling to HOLD is twice its budget.
+     - medium
+     - CH over the pocket and HOLD's route over VSS metal, with each budget
+       part reported from the extracted netlist.
+     - CH sits over the pocket and HOLD rises to it from MS2's middle bar.
+       The spec row hold_coupling holds the extracted total to 0.37 fF and
+       reads 0.321 fF at ff_cold_high (Section 4,
+       tests/test_coupling.py)
+
+3. Stress at the clock edges
+----------------------------
+
+The stress bench first failed 61 pairs, all at the TRACK edges and all at
+the fast corners. The worst was MXP and MXS gate to drain, 2.070 V at
+ff_cold_high with IN at -160 mV. Timelines of the worst cases give the
+causes in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Nodes
+     - Cause
+   * - BOT, and X through MXS, below VSS as tracking starts
+     - The NOR released BOT when the delayed TRACK rose, after MTOP had
+       begun to move CB's charge onto G but before G turned MBIN on. BOT
+       was held by nothing, and CB pulled it to -0.08 V as CT fell.
+   * - X, TRACKB, TRACKD and NR past a rail
+     - A sharp input edge couples through gate-drain overlap into an output
+       still held at a rail. The kick is the coupling times the input slope
+       times the holding resistance, which widths do not change to first
+       order.
+   * - CT above VDD at the hold edge
+     - G reaches VSS while BOT still floats at 0.2 to 0.3 V, because MBOT
+       turns on late, so CT sits at BOT plus the stored 1.76 V.
+   * - GL, NR and CT ringing
+     - Nodes with time constants of a few picoseconds ring at the 30 to
+       50 ps steps of the trapezoidal integration. A run with gear
+       integration still failed 61 pairs, so most of the overshoot is
+       physical.
+
+Each attempt below was run with `make stress` on the schematic. The track
+bandwidth is the schematic's multitone figure at ss_hot_low, 739.4 MHz
+before any attempt, and the extracted figure where a layout was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 12 12 18
+
+   * - Attempt
+     - Change
+     - Pairs
+     - Worst
+     - Track bandwidth
+   * - 1
+     - Sizes only: MBOT at 8 fingers, MTOP at 1, both, a slower MXS or a
+       weaker MIP2
+     - 61 to 63
+     - 2.061 to 2.370 V
+     - not run
+   * - 2
+     - A later BOT release, by a slow TRACKD or a weak MNN1
+     - 61
+     - 2.208 to 2.267 V
+     - not run
+   * - 3
+     - BOT released on GL alone, with the NOR's TRACKD inputs tied off
+     - 57
+     - 2.061 V
+     - not run
+   * - 4
+     - The delayed-TRACK inverter and the NOR's TRACKD half removed, so
+       that MBOT follows an inverter of GL, with MTOP at 1 finger
+     - 43
+     - 2.043 V
+     - 740.6 MHz schematic, 512.9 MHz extracted
+
+The fourth attempt is kept. It removes the BOT dip, so the largest
+remaining overshoot is X above VDD as TRACK rises. With the follower at 13
+fingers the bench fails 43 pairs and reads at most 2.041 V, XMXS drain to
+source and XMTOP gate to drain at ff_cold_high. The 43 pairs are kicks of
+10 to 60 mV past a rail on 100 ps edges, and a stage that holds a rail
+within the 0.5 mV to which the bench judges would need edges of several
+nanoseconds or picofarads on every node. The row stays listed with this
+figure. The bench's largest step of 50 ps also under-samples the edges. A
+run of the fourth attempt at a 5 ps largest step read 2.060 V, and one of
+the first design 2.129 V. The bench and its step are left as the
+specification's review set them, and this is written here and in
+signoff/pending.
+
+4. Coupling to HOLD
+-------------------
+
+The three parts of the coupling budget are read from the extracted sampler
+by huetap.measure.coupling, the report behind the spec row hold_coupling.
+The straps reach HOLD through the divider of CREF at the corner's MIM skew.
+The table below gives each part at ff_cold_high, the low-capacitance
+corner, against the sizing's estimate. The earlier floorplan is the
+sampler with CH beside the pocket and the stress fix of Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Part
+     - Estimate
+     - CH beside the pocket
+     - CH over the pocket
+   * - Switch straps through CREF
+     - 0.096 fF
+     - 0.151 fF
+     - 0.151 fF
+   * - Follower route, S and IN to HOLD
+     - 0.050 fF
+     - 0.006 fF
+     - 0.026 fF
+   * - Substrate, SUB to HOLD
+     - 0.111 fF
+     - 0.541 fF
+     - 0.144 fF
+   * - Total, budget 0.37 fF
+     - 0.258 fF
+     - 0.698 fF
+     - 0.321 fF
+
+Two parts still exceed their estimates. The straps' extracted S to M and M
+to HOLD capacitances are 4.31 and 4.24 fF, against 3.34 fF from the line
+pairs of tools/coupling_lines.py. The metal1 bars and the middle bar of
+each device add about 29 %, which the divider squares. The substrate part
+comes from Magic's model rather than from any exposed wire. A metal4 line
+5 um inside a grounded metal3 plate extracts about 10 aF per micrometre of
+edge to the substrate. The same holds over the pocket, because Magic draws
+a p-well only around diffusion and taps, so bare pocket counts as
+substrate. CH's top-plate sheet alone gives about 0.07 fF this way. HOLD
+to SUB read 0.191 fF with HOLD's landing one track beside MS2, over bare
+pocket, and 0.129 fF with it over MS2's own diffusion, both before the
+stress fix moved the switch's devices.
+
+The feedthrough row gives a second calculation. With CH at 225 fF at the
+low corner and 31 fF of wiring and junctions on HOLD, 0.321 fF gives
+-58.1 dB against the simulated -59.2 dB. On the earlier floorplan 0.698 fF
+gave -51.4 dB against -51.5 dB.
+
+5. Track bandwidth at ss_hot_low
+--------------------------------
+
+The table below gives the hand, schematic and extracted track bandwidth at
+ss_hot_low for each step of this repair. The hand figure is the sizing's
+path figure, the schematic figure is `signoff sim
+signoff/sampler_sky130.toml track --schematic --corner ss_hot_low`, and
+the extracted figure is the spec item track_bandwidth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Design
+     - Hand
+     - Schematic
+     - Extracted
+   * - First sampler, no junctions
+     - 660.0 MHz
+     - 667.9 MHz
+     - 512.6 MHz
+   * - Junctions in netlists and sizing
+     - 657.9 MHz
+     - 627.9 MHz
+     - 512.6 MHz
+   * - CH over the pocket, stress fix
+     - not run
+     - not run
+     - 505.3 MHz
+   * - Follower at 260 uA, wiring in the sizing
+     - 576.0 MHz
+     - 664.5 MHz
+     - 534.1 MHz
+
+The junctions close only about 40 MHz of the gap. An extracted deck with
+every wiring capacitor removed reads the schematic's 627.9 MHz, and putting
+back the wiring on CB's plates and G, S, HOLD and M in turn accounts for
+the rest. The sizing therefore adds the kit table's extracted wiring on S,
+on BOT (which sits on S through MBIN while tracking), on HOLD and on M.
+Without it the same design's hand figure is 690.7 MHz, 3.9 % over the
+schematic, and with it 576.0 MHz, 7.8 % over the extracted sampler.
+
+CH over the pocket costs 7.6 MHz, 1.5 %. Its bottom plate covers the
+switch's second-metal wiring and adds 3.7 fF on S, 3.8 fF on BOT, 2.9 fF on
+G and 1.6 fF on M. The sizing now reserves 20 uA for the driver instead of
+40 uA, because the supply bench read 270.5 uA with 240 uA of follower
+current and the 20 uA reference, which leaves about 10 uA for the driver.
+The follower then takes 260 uA. That gives the bandwidth back with
+a margin of 6.8 % over the row, and leaves the supply row at 291.1 uA.

@@ -2,7 +2,9 @@
 # netlist.py    Schematic netlists from the design record
 # ----------------------------------------------------------------------
 
-from huetap import command
+import sys
+
+from huetap import command, junctions
 
 FOLLOWER_PORTS = ["IN", "OUT", "IBIAS", "VDD", "VSS", "SUB"]
 
@@ -11,11 +13,20 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def _mos(kit, name, drain, gate, source, bulk, kind, device):
+def _mos(kit, name, drain, gate, source, bulk, kind, device, drain_even=False, islands=None):
+    """One device as m = fingers instances, each with its share of the drawn junctions.
+
+    The drain is on the odd strips of the drawn row unless drain_even;
+    islands are the finger counts of the rows it is drawn as, one row of
+    all its fingers by default.
+    """
     model = kit.devices[kind]
-    unit = "u" if kit.devices["mos_units"] == "m" else ""
+    unit, area = ("u", "p") if kit.devices["mos_units"] == "m" else ("", "")
+    share = junctions.instance(kit, device, drain_even, islands, name)
     return (f"X{name} {drain} {gate} {source} {bulk} {model} "
             f"w={_number(device['w_um'])}{unit} l={_number(device['l_um'])}{unit} "
+            f"ad={_number(share['ad'])}{area} as={_number(share['as'])}{area} "
+            f"pd={_number(share['pd'])}{unit} ps={_number(share['ps'])}{unit} "
             f"m={device['fingers']}")
 
 
@@ -27,14 +38,18 @@ def follower(kit, record):
     """Subcircuit text of the probe follower.
 
     MF sits in its own n-well tied to its source (OUT); MB and MR share a
-    well on VDD. MB's finger count sets the mirror ratio against MR.
+    well on VDD. MB's finger count sets the mirror ratio against MR. MF
+    is one row with its source on the even strips; MB is the mirror's two
+    output rows and MR its diode row, sources on their even strips too.
     """
     stage = record["follower"]
+    mb = stage["mb"]
     lines = [
         f"* follower for {kit.name}, written by huetap.netlist from the design record",
         f".subckt follower {' '.join(FOLLOWER_PORTS)}",
         _mos(kit, "MF", "VSS", "IN", "OUT", "OUT", "pmos", stage["mf"]),
-        _mos(kit, "MB", "OUT", "IBIAS", "VDD", "VDD", "pmos", stage["mb"]),
+        _mos(kit, "MB", "OUT", "IBIAS", "VDD", "VDD", "pmos", mb,
+             islands=junctions.mirror_islands(mb["fingers"])),
         _mos(kit, "MR", "IBIAS", "IBIAS", "VDD", "VDD", "pmos", stage["mr"]),
         ".ends follower",
     ]
@@ -50,6 +65,10 @@ SWITCH_PORTS = ["S", "HOLD", "TRACK", "VDD", "VSS", "CT", "BOT", "REF"]
 # Drain, gate, source and bulk of each driver device. The pocket holds
 # three p-wells: VSS, CB's bottom plate BOT and the pull-down node Z, so
 # that no NMOS diffusion or gate sees the boosted gate G against VSS.
+# MBOT holds BOT on VSS until GL passes the threshold of the MNP2 and
+# MNN2 inverter, and grounds it again only once G is down. Released on a
+# delayed TRACK instead, BOT floated while CB charged G, and CB pulled it
+# below VSS at the track edge.
 DRIVER_NETS = {
     "MCH":  ("CT",     "G",      "VDD", "CT"),
     "MTOP": ("G",      "X",      "CT",  "CT"),
@@ -62,17 +81,34 @@ DRIVER_NETS = {
     "MLIM": ("G",      "VDD",    "GL",  "Z"),
     "MGD":  ("Z",      "TRACKB", "VSS", "VSS"),
     "MBOT": ("BOT",    "NR",     "VSS", "VSS"),
-    "MNP1": ("N1",     "TRACKD", "VDD", "VDD"),
-    "MNP2": ("NR",     "GL",     "N1",  "VDD"),
-    "MNN1": ("NR",     "TRACKD", "VSS", "VSS"),
+    "MNP2": ("NR",     "GL",     "VDD", "VDD"),
     "MNN2": ("NR",     "GL",     "VSS", "VSS"),
     "MIP1": ("TRACKB", "TRACK",  "VDD", "VDD"),
     "MIN1": ("TRACKB", "TRACK",  "VSS", "VSS"),
-    "MIP2": ("TRACKD", "TRACKB", "VDD", "VDD"),
-    "MIN2": ("TRACKD", "TRACKB", "VSS", "VSS"),
 }
 
 T_SWITCH_ONLY = ("MREF", "MSH")
+
+# A device's source is on the even strips of its row (the bar below it in
+# the layout) and its drain on the odd strips, but for these: MS1 is
+# turned round, so that S leaves on its middle bar.
+DRAIN_BELOW = {"MS1"}
+
+
+def switch_devices(stage):
+    """Each switch device as (name, kind, size, drain, gate, source, bulk, drain_even)."""
+    t_switch = stage["topology"] == "t_switch"
+    if t_switch:
+        devices = [("MS1", "nmos", stage["ms"], "M", "G", "S", "VSS"),
+                   ("MS2", "nmos", stage["ms"], "HOLD", "G", "M", "VSS")]
+    else:
+        devices = [("MS", "nmos", stage["ms"], "HOLD", "G", "S", "VSS")]
+    for name, nets in DRIVER_NETS.items():
+        if name in T_SWITCH_ONLY and not t_switch:
+            continue
+        device = stage["driver"][name]
+        devices.append((name, device["kind"], device, *nets))
+    return [(*device, device[0] in DRAIN_BELOW) for device in devices]
 
 
 def _mim(kit, name, top, bottom, units, unit_um):
@@ -88,21 +124,12 @@ def switch(kit, record):
     REF while holding; REF follows S through MREF while tracking.
     """
     stage = record["switch"]
-    t_switch = stage["topology"] == "t_switch"
     lines = [
         f"* switch for {kit.name}, written by huetap.netlist from the design record",
         f".subckt switch {' '.join(SWITCH_PORTS)}",
     ]
-    if t_switch:
-        lines += [_mos(kit, "MS1", "M", "G", "S", "VSS", "nmos", stage["ms"]),
-                  _mos(kit, "MS2", "HOLD", "G", "M", "VSS", "nmos", stage["ms"])]
-    else:
-        lines.append(_mos(kit, "MS", "HOLD", "G", "S", "VSS", "nmos", stage["ms"]))
-    for name, nets in DRIVER_NETS.items():
-        if name in T_SWITCH_ONLY and not t_switch:
-            continue
-        device = stage["driver"][name]
-        lines.append(_mos(kit, name, *nets, device["kind"], device))
+    for name, kind, device, drain, gate, source, bulk, drain_even in switch_devices(stage):
+        lines.append(_mos(kit, name, drain, gate, source, bulk, kind, device, drain_even))
     lines.append(".ends switch")
     return "\n".join(lines) + "\n"
 
@@ -165,7 +192,11 @@ CELLS = {"follower": follower, "switch": switch, "cap_array": cap_array, "sample
 def main(argv=None):
     kit, record, cell, out = command.read("netlist", "Write a cell's netlist or the bench parameters",
                                           CELLS, argv)
-    out.write_text(CELLS[cell](kit, record))
+    try:
+        text = CELLS[cell](kit, record)
+    except junctions.JunctionError as error:
+        sys.exit(f"netlist: {error}")
+    out.write_text(text)
 
 
 if __name__ == "__main__":

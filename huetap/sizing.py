@@ -10,7 +10,7 @@ import sys
 
 import numpy
 
-from huetap import kits
+from huetap import junctions, kits, netlist
 
 # ----------------------------------------------------------------------
 # Rows
@@ -31,11 +31,15 @@ HOLD_FF           = 267.0
 EXTERNAL_LOAD_FF  = 30.0
 ROUTE_FF          = 10.0
 REFERENCE_UA      = 20.0
-DRIVER_RESERVE_UA = 40.0
+DRIVER_RESERVE_UA = 20.0
 INPUT_HIGH_V      = 0.16
 BOOST_FRACTION    = 0.85
 HAND_TOLERANCE    = 0.20
 BOLTZMANN         = 1.380649e-23
+
+# The driver reserve is twice the driver's share of the supply bench,
+# which read 270.5 uA at ff_hot_high with 240 uA of follower current and
+# the 20 uA reference.
 
 # Coupling to HOLD allowed at the low-capacitance corner: the -50 dB row
 # allows 0.75 fF, and 6 dB of margin leaves 0.37 fF. The route and
@@ -56,6 +60,11 @@ LOAD_FF           = HOLD_FF + EXTERNAL_LOAD_FF
 # scan written to the record, with a narrower MF than the least needs,
 # because MF's n-well capacitance to the substrate grows with width and no
 # schematic holds it.
+#
+# Source and drain junctions are counted from the areas and perimeters
+# that huetap.netlist writes (huetap.junctions), at the kit's JUNCTION
+# figures: the swept follower figures hold only the gate edges, and on
+# kits whose models take strips of their own without areas, those strips.
 
 CORNERS = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high")
 PMOS_KEYS = ("id_per_w_ua_um", "gm_over_id_per_v", "vsg_v", "vdsat_v", "gds_us_um",
@@ -163,6 +172,22 @@ def switch_ron(kit, data, vsb, fingers=None, boost=BOOST_FRACTION):
 # Follower figures
 # ----------------------------------------------------------------------
 
+def drain_junction_ff(kit, fingers, mirror):
+    """MF's (VSS to its well on OUT) or MB's (OUT to VDD) drain junction on OUT.
+
+    This is the drawn drain's junction less the one-finger devices' that
+    the swept figures already hold, both without their gate edges, which
+    the sweep holds too. MB is the mirror's two output rows.
+    """
+    finger = kit.design["finger_w_um"]
+    device = {"w_um": finger, "fingers": fingers}
+    islands = junctions.mirror_islands(fingers) if mirror else None
+    drawn = junctions.terminals(kit, device, islands=islands, name="MB" if mirror else "MF")["drain"]
+    swept = junctions.unlisted(kit, finger)
+    return (junctions.capacitance_ff(kit, "pmos", drawn, gate_edge=False)
+            - fingers * junctions.capacitance_ff(kit, "pmos", swept, gate_edge=False))
+
+
 def figures(kit, data, ratio, fingers):
     """Hand figures of the follower and the track path at one corner.
 
@@ -187,6 +212,8 @@ def figures(kit, data, ratio, fingers):
     parts = {
         "mf_source_well": _at_density(follower, "source_well_ff_um", density_follower) * width_follower,
         "mb_drain":       _at_density(mirror, "drain_ff_um", density_mirror) * width_source,
+        "mf_drain_junction": drain_junction_ff(kit, fingers, mirror=False),
+        "mb_drain_junction": drain_junction_ff(kit, ratio, mirror=True),
         "route":          ROUTE_FF,
         "mf_well_substrate": well_substrate_ff(kit, data, fingers),
     }
@@ -273,6 +300,9 @@ def _scan(kit, data, target_mhz):
     mirror_ff_per_ua = _at_density(mirror, "drain_ff_um", density_mirror) * finger / REFERENCE_UA
     mirror_us_per_ua = _at_density(mirror, "gds_us_um", density_mirror) * finger / REFERENCE_UA
     well_ff_per_um = (well_substrate_ff(kit, data, 2) - well_substrate_ff(kit, data, 1)) / finger
+    # junctions per finger of a long row, their strip pattern repeating every four fingers
+    mf_junction_per_um = (drain_junction_ff(kit, 8, False) - drain_junction_ff(kit, 4, False)) / 4 / finger
+    mirror_ff_per_ua += (drain_junction_ff(kit, 8, True) - drain_junction_ff(kit, 4, True)) / 4 / REFERENCE_UA
     for density in follower["id_per_w_ua_um"]:
         vout = _at_density(follower, "vsg_v", density)
         ron = switch_ron(kit, data, vout)[0]
@@ -281,7 +311,7 @@ def _scan(kit, data, target_mhz):
                            + _at_density(follower, "gds_us_um", density) / density)
         conductance_per_ua = (follower_per_ua + mirror_us_per_ua) * 1e-6
         capacitance_per_ua = (_at_density(follower, "source_well_ff_um", density) / density
-                              + mirror_ff_per_ua + well_ff_per_um / density) * 1e-15
+                              + mirror_ff_per_ua + (well_ff_per_um + mf_junction_per_um) / density) * 1e-15
         spare = conductance_per_ua * tau - capacitance_per_ua
         current = (LOAD_FF + ROUTE_FF) * 1e-15 / spare if tau > 0 and spare > 0 else None
         rows.append({"density_ua_um": density,
@@ -317,13 +347,33 @@ def _gate_ff(kit, w_um, l_um, fingers):
     return fingers * w_um * (l_um * table["gate_ff_um2"] + 2 * table["overlap_ff_um"])
 
 
-def _junction_ff(kit, w_um, fingers):
-    return fingers * w_um * kit.switch["junction_ff_um"]
-
-
 def _driver(kit, name):
     kind, w_um, l_um, fingers = kit.driver[name]
     return {"kind": kind, "w_um": w_um, "l_um": l_um, "fingers": fingers}
+
+
+def _switch_stage(kit, fingers, series):
+    switch = kit.design["switch"]
+    return {"topology": "t_switch" if series == 2 else "single",
+            "ms": {"w_um": switch["w_um"], "l_um": switch["l_um"], "fingers": fingers},
+            "driver": {name: _driver(kit, name) for name in kit.driver}}
+
+
+def junction_ff(kit, fingers, series, net):
+    """Source and drain junctions of the switch's devices on one net.
+
+    The areas and perimeters are those that the netlist writes. A drain or
+    source counts where it or its device's bulk is on the net and the
+    other is not; one tied to its own bulk has no junction to charge.
+    """
+    total = 0.0
+    for name, kind, device, drain, _, source, bulk, drain_even in netlist.switch_devices(
+            _switch_stage(kit, fingers, series)):
+        ends = junctions.terminals(kit, device, drain_even, name=name)
+        for terminal, side in ((drain, ends["drain"]), (source, ends["source"])):
+            if terminal != bulk and net in (terminal, bulk):
+                total += junctions.capacitance_ff(kit, kind, side)
+    return total
 
 
 def gate_load_ff(kit, fingers, series):
@@ -333,22 +383,18 @@ def gate_load_ff(kit, fingers, series):
     for name in ("MBIN", "MCH"):
         device = _driver(kit, name)
         load += _gate_ff(kit, device["w_um"], device["l_um"], device["fingers"])
-    for name in ("MTOP", "MGC", "MLIM"):
-        device = _driver(kit, name)
-        load += _junction_ff(kit, device["w_um"], device["fingers"])
-    return load
+    return load + junction_ff(kit, fingers, series, "G")
 
 
-def top_plate_ff(kit):
+def top_plate_ff(kit, fingers, series):
     """CB's top plate: the P+ junctions of the devices in its own well."""
-    return sum(_junction_ff(kit, _driver(kit, name)["w_um"], _driver(kit, name)["fingers"])
-               for name in ("MCH", "MTOP"))
+    return junction_ff(kit, fingers, series, "CT")
 
 
 def bootstrap(kit, fingers, series):
     """CB in MIM units for the boost fraction target, and the fraction it gives."""
     target = kit.switch["boost_target"]
-    load = gate_load_ff(kit, fingers, series) + top_plate_ff(kit)
+    load = gate_load_ff(kit, fingers, series) + top_plate_ff(kit, fingers, series)
     need = target / (1 - target) * load
     units = math.ceil(need / mim_ff(kit, 1) - 1e-9)
     capacitance = mim_ff(kit, units)
@@ -392,20 +438,36 @@ def topology(kit, fingers):
 # Track path
 # ----------------------------------------------------------------------
 
+def _wiring(kit, follower):
+    """Wiring beyond the follower's route allowance on S, HOLD and M, in fF.
+
+    The kit's extracted wiring replaces the allowance on S, where BOT's
+    bottom plate also sits while tracking. A kit without it adds none.
+    """
+    if kit.wiring is None:
+        return {"S": 0.0, "HOLD": 0.0, "M": 0.0}
+    for net in ("S", "BOT", "HOLD", "M"):
+        if net not in kit.wiring:
+            raise SizingError(f"kit {kit.name} WIRING table has no '{net}'")
+    route = follower["output_parts_ff"]["route"]
+    return {"S": kit.wiring["S"] + kit.wiring["BOT"] - route, "HOLD": kit.wiring["HOLD"],
+            "M": kit.wiring["M"]}
+
+
 def path(kit, data, corner, follower, fingers, series, boost):
     """Track bandwidth from the follower's figures and the sized switch."""
     ron = switch_ron(kit, data, follower["out_v"], fingers, boost)[0]
     conductance = (follower["gm_ms"] + follower["gds_ms"]) * 1e-3
-    switch = kit.design["switch"]
-    junction = _junction_ff(kit, switch["w_um"], fingers)
-    bottom = sum(_junction_ff(kit, _driver(kit, name)["w_um"], _driver(kit, name)["fingers"])
-                 for name in ("MBIN", "MREF"))
-    output = (follower["output_ff"] + junction + bottom) * 1e-15
-    hold = (hold_ff(kit, corner) + EXTERNAL_LOAD_FF + junction) * 1e-15
-    middle = 2 * junction * 1e-15 if series == 2 else 0.0
+    nets = ("S", "M", "HOLD") if series == 2 else ("S", "HOLD")
+    junction = {net: junction_ff(kit, fingers, series, net) for net in nets}
+    wiring = _wiring(kit, follower)
+    output = (follower["output_ff"] + junction["S"] + wiring["S"]) * 1e-15
+    hold = (hold_ff(kit, corner) + EXTERNAL_LOAD_FF + junction["HOLD"] + wiring["HOLD"]) * 1e-15
+    middle = (junction.get("M", 0.0) + wiring["M"]) * 1e-15 if series == 2 else 0.0
     tau = (1 / conductance + series * ron) * hold + output / conductance + ron * middle
     return {"ron_ohm": ron, "series": series, "fingers": fingers,
-            "hold_ff": hold * 1e15, "bandwidth_mhz": 1 / (2 * math.pi * tau) / 1e6}
+            "hold_ff": hold * 1e15, "junction_ff": junction, "wiring_ff": wiring,
+            "bandwidth_mhz": 1 / (2 * math.pi * tau) / 1e6}
 
 
 def fewest_fingers(kit, constants, follower_hand, target_mhz, series):

@@ -34,11 +34,11 @@ def _label(sky130, drawn, top, layer, text):
     return found[0].trans.disp
 
 
-def _units(sky130, drawn, top):
+def _units(sky130, drawn, top, layer="metal4"):
     """Active and dummy MIM boxes, split by the metal that carries TOP."""
     mim    = _region(sky130, drawn, top, "mim")
     metal4 = _region(sky130, drawn, top, "metal4")
-    at = _label(sky130, drawn, top, "metal4", "TOP")
+    at = _label(sky130, drawn, top, layer, "TOP")
     probe = db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1))
     top_net = metal4.interacting(probe)
     active = [polygon.bbox() for polygon in mim.interacting(top_net).each()]
@@ -64,7 +64,7 @@ def _hand_ff(sky130, boxes, passive):
 def test_active_units_match_record(sky130, sky130_record, cell):
     drawn, top = cell
     hold = sky130_record["switch"]["hold"]
-    active, _, _, _ = _units(sky130, drawn, top)
+    active, _, _, _ = _units(sky130, drawn, top, "metal2")
     side = sky130.dbu(hold["unit_um"])
     assert len(active) == hold["units"]
     assert all(box.width() == side and box.height() == side for box in active)
@@ -76,11 +76,12 @@ def test_dummy_ring_surrounds_block(sky130, sky130_record, cell):
     drawn, top = cell
     units = sky130_record["switch"]["hold"]["units"]
     side = round(units ** 0.5)
-    active, dummy, _, _ = _units(sky130, drawn, top)
+    active, dummy, _, _ = _units(sky130, drawn, top, "metal2")
     block = db.Box()
     for box in active:
         block += box
-    assert len(dummy) == 4 * side + 4
+    # the landing of TOP takes one place of the ring
+    assert len(dummy) == 4 * side + 3
     assert not any(box.overlaps(block) for box in dummy)
     ring = db.Box()
     for box in dummy:
@@ -91,10 +92,12 @@ def test_dummy_ring_surrounds_block(sky130, sky130_record, cell):
 
 def test_dummies_sit_on_bottom_plate(sky130, cell):
     drawn, top = cell
-    _, dummy, top_net, metal4 = _units(sky130, drawn, top)
+    _, dummy, top_net, metal4 = _units(sky130, drawn, top, "metal2")
     mim  = _region(sky130, drawn, top, "mim")
-    ties = _region(sky130, drawn, top, "via3") - mim
     plate = _region(sky130, drawn, top, "metal3")
+    at = _label(sky130, drawn, top, "metal2", "TOP")
+    landing = plate.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
+    ties = (_region(sky130, drawn, top, "via3") - mim).not_interacting(landing)
     assert (ties - plate).is_empty()
     for box in dummy:
         tops = metal4.interacting(db.Region(box))
@@ -104,21 +107,59 @@ def test_dummies_sit_on_bottom_plate(sky130, cell):
 
 def test_hand_capacitance_equals_record(sky130, sky130_record, cell):
     drawn, top = cell
-    active, _, _, _ = _units(sky130, drawn, top)
+    active, _, _, _ = _units(sky130, drawn, top, "metal2")
     drawn_ff = _hand_ff(sky130, active, sky130.passives["tt"])
     assert drawn_ff == pytest.approx(sky130_record["switch"]["hold"]["ff"]["tt"], rel=1e-9)
     assert drawn_ff == pytest.approx(sizing.mim_ff(sky130, sky130_record["switch"]["hold"]["units"]), rel=1e-9)
 
 
-def test_ports_labelled_at_edge(sky130, cell):
+def test_vss_labelled_at_edge_and_top_on_its_landing(sky130, cell):
     drawn, top = cell
     edge = _region(sky130, drawn, top, "boundary").bbox()
-    at_top = _label(sky130, drawn, top, "metal4", "TOP")
+    at_top = _label(sky130, drawn, top, "metal2", "TOP")
     at_vss = _label(sky130, drawn, top, "metal3", "VSS")
     reach = sky130.dbu_up(0.5)
-    assert edge.top - at_top.y <= reach
     assert at_vss.x - edge.left <= reach
     assert edge.contains(at_top) and edge.contains(at_vss)
+    plate = _region(sky130, drawn, top, "metal3")
+    assert not plate.interacting(db.Region(db.Box(at_top.x - 1, at_top.y - 1, at_top.x + 1, at_top.y + 1))).is_empty()
+
+
+def test_landing_pad_clears_every_unit_by_the_plate_rule(sky130, cell):
+    drawn, top = cell
+    at = _label(sky130, drawn, top, "metal2", "TOP")
+    plate = _region(sky130, drawn, top, "metal3")
+    pad = plate.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
+    mim = _region(sky130, drawn, top, "mim")
+    reach = sky130.rule_dbu("mim.unrelated_bottom_space")
+    assert mim.interacting(pad.sized(reach - 1)).is_empty()
+    assert not mim.interacting(pad.sized(reach + sky130.dbu_up(0.05))).is_empty()
+
+
+def test_landing_pad_sits_in_a_hole_of_the_plate(sky130, cell):
+    drawn, top = cell
+    at = _label(sky130, drawn, top, "metal2", "TOP")
+    plate = _region(sky130, drawn, top, "metal3")
+    pads = plate.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
+    assert len(list(pads.each())) == 1
+    assert pads.bbox().width() < sky130.dbu(1.0)
+
+
+def test_landing_without_dummy_ring_is_refused(sky130):
+    with pytest.raises(ValueError, match="needs the dummy ring"):
+        mim_array(sky130, _fresh(sky130), 5.62, 2, 2, landing=True)
+
+
+def test_landing_beside_units_of_minimum_width_is_refused(sky130):
+    # the dummies above and below come within the plate rule of the pad
+    with pytest.raises(ValueError, match="landing sits within"):
+        mim_array(sky130, _fresh(sky130), sky130.rule("mim.width"), 1, 1, dummy_ring=True, landing=True)
+
+
+def test_landing_beside_units_of_the_hold_size_is_drawn(sky130):
+    part = mim_array(sky130, _fresh(sky130), 5.62, 1, 1, dummy_ring=True, landing=True)
+    assert part.ports["TOP"].layer == "metal2"
+    assert len(list(part.region("mim").each())) == 8
 
 
 def test_block_refuses_units_that_are_not_square(sky130, sky130_record):

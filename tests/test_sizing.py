@@ -2,11 +2,24 @@
 # test_sizing.py    Follower sizing and its design record
 # ----------------------------------------------------------------------
 
+import copy
 import json
 
 import pytest
 
-from huetap import kits, sizing
+from huetap import junctions, kits, netlist, sizing
+
+# Track bandwidth of the SKY130 sampler at ss_hot_low, spec item
+# track_bandwidth of signoff run signoff/sampler_sky130.toml on the tree of
+# the commit that set this figure, with CH over the pocket and MF and MB at
+# 13 fingers.
+EXTRACTED_TRACK_MHZ = 534.133
+
+# The same design on its schematic netlists: signoff sim
+# signoff/sampler_sky130.toml track --schematic --corner ss_hot_low.
+SCHEMATIC_TRACK_MHZ = 664.496
+
+TRACK_TOLERANCE = 0.10
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +87,97 @@ def test_external_load_in_time_constant(kit, constants):
     tau = (1 / conductance + ron) * load + loaded["output_ff"] * 1e-15 / conductance
     assert loaded["bandwidth_mhz"] == pytest.approx(1 / (2 * 3.141592653589793 * tau) / 1e6)
     assert sizing.LOAD_FF == 297.0
+
+
+# ----------------------------------------------------------------------
+# Track bandwidth against simulation
+# ----------------------------------------------------------------------
+
+def _bare_path(kit, constants, record):
+    """The record's track path at ss_hot_low with no wiring counted."""
+    bare = copy.copy(kit)
+    bare.wiring = None
+    switch = record["switch"]
+    series = 2 if switch["topology"] == "t_switch" else 1
+    return sizing.path(bare, constants["corners"]["ss_hot_low"], "ss_hot_low",
+                       record["follower"]["hand"]["ss_hot_low"], switch["ms"]["fingers"], series,
+                       switch["bootstrap"]["boost_fraction"])
+
+
+def test_hand_track_bandwidth_without_wiring_against_the_schematic(kit, constants, record):
+    # the schematic netlists carry junctions but no wiring
+    hand = _bare_path(kit, constants, record)["bandwidth_mhz"]
+    sizing.compare("track bandwidth at ss_hot_low", hand, SCHEMATIC_TRACK_MHZ, TRACK_TOLERANCE)
+
+
+def test_hand_track_bandwidth_against_the_extracted_sampler(record):
+    hand = record["switch"]["hand"]["ss_hot_low"]["bandwidth_mhz"]
+    sizing.compare("track bandwidth at ss_hot_low", hand, EXTRACTED_TRACK_MHZ, TRACK_TOLERANCE)
+
+
+def test_wiring_replaces_the_route_allowance_on_s(kit, record):
+    path = record["switch"]["hand"]["ss_hot_low"]
+    route = record["follower"]["output_parts_ff"]["route"]
+    assert path["wiring_ff"]["S"] == pytest.approx(kit.wiring["S"] + kit.wiring["BOT"] - route)
+    assert path["wiring_ff"]["HOLD"] == kit.wiring["HOLD"]
+    assert path["wiring_ff"]["M"] == kit.wiring["M"]
+
+
+def test_wiring_slows_the_hand_path(kit, constants, record):
+    bare = _bare_path(kit, constants, record)
+    assert bare["wiring_ff"] == {"S": 0.0, "HOLD": 0.0, "M": 0.0}
+    assert record["switch"]["hand"]["ss_hot_low"]["bandwidth_mhz"] < bare["bandwidth_mhz"]
+
+
+@pytest.mark.parametrize("net", ["S", "BOT", "HOLD", "M"])
+def test_wiring_table_without_a_net_fails(kit, constants, net):
+    broken = copy.copy(kit)
+    broken.wiring = {name: value for name, value in kit.wiring.items() if name != net}
+    with pytest.raises(sizing.SizingError, match=f"no '{net}'"):
+        sizing.size(broken, constants)
+
+
+def _netlist_sides(kit, text, net):
+    """Each device side on net in a written cell, as (kind, totals, bulk)."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("XM"):
+            continue
+        words = line.split()
+        drain, source, bulk = words[1], words[3], words[4]
+        kind = "pmos" if words[5] == kit.devices["pmos"] else "nmos"
+        values = dict(word.split("=") for word in words[6:])
+        m, w = int(values["m"]), float(values["w"])
+        for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            if terminal == net:
+                side = junctions.Side(m * float(values[area]), m * float(values[perimeter]), m * w)
+                found.append((kind, side, bulk))
+    return found
+
+
+@pytest.mark.parametrize("net", ["S", "M", "HOLD", "G"])
+def test_switch_junctions_are_the_netlists(kit, record, net):
+    text = netlist.switch(kit, record)
+    written = sum(junctions.capacitance_ff(kit, kind, side)
+                  for kind, side, bulk in _netlist_sides(kit, text, net) if bulk != net)
+    switch = record["switch"]
+    series = 2 if switch["topology"] == "t_switch" else 1
+    assert written > 0
+    assert sizing.junction_ff(kit, switch["ms"]["fingers"], series, net) == pytest.approx(written, rel=1e-4)
+
+
+def test_follower_junctions_are_the_netlists(kit, record):
+    # MF's drain on VSS lies in its well on OUT, MB's drain on OUT in its well on VDD
+    text = netlist.follower(kit, record)
+    follower = record["follower"]
+    swept = junctions.capacitance_ff(kit, "pmos", junctions.unlisted(kit, follower["mf"]["w_um"]),
+                                     gate_edge=False)
+    for name, net, part in (("MF", "VSS", "mf_drain_junction"), ("MB", "OUT", "mb_drain_junction")):
+        line = next(line for line in text.splitlines() if line.startswith(f"X{name} "))
+        (kind, side, _), = _netlist_sides(kit, line, net)
+        written = (junctions.capacitance_ff(kit, kind, side, gate_edge=False)
+                   - follower[name.lower()]["fingers"] * swept)
+        assert follower["output_parts_ff"][part] == pytest.approx(written, rel=1e-4)
 
 
 # ----------------------------------------------------------------------

@@ -71,22 +71,34 @@ def test_bootstrap_is_the_fewest_units_for_the_target(sky130, sky130_record):
 # Fingers
 # ----------------------------------------------------------------------
 
-def test_fingers_are_the_fewest_that_meet_the_target(sky130, sky130_record):
-    switch = sky130_record["switch"]
-    fingers = switch["ms"]["fingers"]
+def _bandwidth(sky130, sky130_record, count):
     constants = sizing.load_constants(sky130)
     corner = sizing.SIZING_CORNER
     follower = sky130_record["follower"]["hand"][corner]
-    series = 2 if switch["topology"] == "t_switch" else 1
+    series = 2 if sky130_record["switch"]["topology"] == "t_switch" else 1
+    cap = sizing.bootstrap(sky130, count, series)
+    return sizing.path(sky130, constants["corners"][corner], corner, follower, count, series,
+                       cap["boost_fraction"])["bandwidth_mhz"]
 
-    def bandwidth(count):
-        cap = sizing.bootstrap(sky130, count, series)
-        return sizing.path(sky130, constants["corners"][corner], corner, follower, count, series,
-                           cap["boost_fraction"])["bandwidth_mhz"]
 
-    assert switch["target_met"]
-    assert bandwidth(fingers) >= sizing.TARGET_MHZ > bandwidth(fingers - 1)
-    assert switch["path_bandwidth_mhz_sized"] == pytest.approx(bandwidth(fingers))
+def test_fingers_are_the_largest_where_the_target_is_out_of_reach(sky130, sky130_record):
+    # the extracted wiring in the hand path keeps SKY130 short of 650 MHz
+    switch = sky130_record["switch"]
+    fingers = switch["ms"]["fingers"]
+    assert not switch["target_met"]
+    assert fingers == sky130.switch["fingers_max"]
+    assert _bandwidth(sky130, sky130_record, fingers) < sizing.TARGET_MHZ
+    assert switch["path_bandwidth_mhz_sized"] == pytest.approx(_bandwidth(sky130, sky130_record, fingers))
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_fingers_are_the_fewest_that_meet_a_reachable_target(sky130, sky130_record, count):
+    constants = sizing.load_constants(sky130)
+    series = 2 if sky130_record["switch"]["topology"] == "t_switch" else 1
+    reach = _bandwidth(sky130, sky130_record, count)
+    follower = sky130_record["follower"]["hand"]
+    assert sizing.fewest_fingers(sky130, constants, follower, reach * 0.999, series)[0] == count
+    assert sizing.fewest_fingers(sky130, constants, follower, reach * 1.001, series)[0] == count + 1
 
 
 def test_series_resistance_slows_the_path(sky130, sky130_record):
@@ -112,8 +124,10 @@ def test_boost_fraction_outside_the_sweep_fails(sky130, sky130_record):
 def test_switch_netlist_carries_the_record(sky130, sky130_record):
     text = netlist.switch(sky130, sky130_record)
     fingers = sky130_record["switch"]["ms"]["fingers"]
-    assert f"XMS1 M G S VSS {sky130.devices['nmos']} w=3 l=0.15 m={fingers}" in text
-    assert f"XMS2 HOLD G M VSS {sky130.devices['nmos']} w=3 l=0.15 m={fingers}" in text
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("XMS")}
+    assert lines["XMS1"].startswith(f"XMS1 M G S VSS {sky130.devices['nmos']} w=3 l=0.15 ad=")
+    assert lines["XMS2"].startswith(f"XMS2 HOLD G M VSS {sky130.devices['nmos']} w=3 l=0.15 ad=")
+    assert lines["XMS1"].endswith(f" m={fingers}") and lines["XMS2"].endswith(f" m={fingers}")
     sampler = netlist.sampler(sky130, sky130_record)
     assert f"m={sky130_record['switch']['bootstrap']['units']}" in sampler
 

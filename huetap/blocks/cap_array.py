@@ -19,7 +19,8 @@ def cap_array(kit, record, layout):
         raise ValueError(f"CH of {units} units is not a square block")
 
     part = Part(kit, layout, "cap_array")
-    array = mim_array(kit, layout, hold["unit_um"], side, side, dummy_ring=True, name="cap_array_units")
+    array = mim_array(kit, layout, hold["unit_um"], side, side, dummy_ring=True, landing=True,
+                      name="cap_array_units")
     ports = part.place(array)
     edge = array.outline
 
@@ -29,8 +30,9 @@ def cap_array(kit, record, layout):
 
     label = kit.dbu_up(0.5)
 
+    # TOP on its landing pad inside the array, where HOLD comes up
     top = ports["TOP"]
-    part.label("TOP", top.layer, db.Box(top.box.left, edge.top - label, top.box.right, edge.top))
+    part.label("TOP", top.layer, top.box)
 
     # VSS on the rim of the bottom plate, clear of every unit
     plate = ports["BOTTOM"]

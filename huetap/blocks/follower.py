@@ -52,17 +52,20 @@ def follower(kit, record, layout):
     mf_well = grow(_union([mf.diffusion, tie]), well_enclosure)
     part.box("nwell", mf_well)
 
-    # bias mirror in a second well, one well spacing to the right
+    # Bias mirror in a second well, one well spacing to the right, with a
+    # tie at each end of its row, because a long row puts its end dummies
+    # past the latch-up distance from a single tie.
     well_space = kit.rule_dbu("nwell.space")
-    mb_x = kit.snap_up(mf_well.right + well_space + well_enclosure)
+    bias_tap = tap(kit, layout, "n", width * kit.dbu_um, mb.diffusion.height() * kit.dbu_um, "bias_tie")
+    left_x = kit.snap_up(mf_well.right + well_space + well_enclosure)
+    left_tie = part.place(bias_tap, left_x, 0)["T"].box
+    mb_x = kit.snap_up(left_tie.right + tap_space - mb.bbox().left)
     mb_ports = part.place(mb, mb_x, 0)
     mb_diffusion = mb.diffusion.moved(mb_x, 0)
 
-    bias_tap = tap(kit, layout, "n", width * kit.dbu_um, mb_diffusion.height() * kit.dbu_um, "bias_tie")
     tap_x = kit.snap_up(mb_x + mb.bbox().right + tap_space)
-    bias_tap_ports = part.place(bias_tap, tap_x, 0)
-    bias_tie = bias_tap_ports["T"].box
-    bias_well = grow(_union([mb_diffusion, bias_tie]), well_enclosure)
+    bias_tie = part.place(bias_tap, tap_x, 0)["T"].box
+    bias_well = grow(_union([mb_diffusion, left_tie, bias_tie]), well_enclosure)
     part.box("nwell", bias_well)
 
     # ------------------------------------------------------------------
@@ -84,10 +87,12 @@ def follower(kit, record, layout):
     link = _via(kit, part, kit.snap(diode.center().x - via // 2), gate_line.bottom, via)
     part.box(metal2, db.Box(link[metal2].left, diode.bottom, link[metal2].right, link[metal2].top))
 
-    # VDD: the source bar under the bias tie, and across it on metal2
+    # VDD: the source bar under both bias ties, and across the right one
+    # on metal2
     source = mb_ports["S"].box
-    part.box(metal1, db.Box(source.left, source.bottom, bias_tie.right, source.top))
-    part.box(metal1, db.Box(bias_tie.left, source.bottom, bias_tie.right, bias_tie.top))
+    part.box(metal1, db.Box(left_tie.left, source.bottom, bias_tie.right, source.top))
+    for tie_box in (left_tie, bias_tie):
+        part.box(metal1, db.Box(tie_box.left, source.bottom, tie_box.right, tie_box.top))
     middle = kit.snap(bias_tie.center().y - via // 2)
     vdd_line = db.Box(bias_tie.left, middle, bias_tie.right, middle + via)
     part.box(metal2, vdd_line)

@@ -20,7 +20,6 @@ BLOCK_GAP_UM = 6.0
 ROUTE_GAP_UM = 1.5
 STRAP_UM     = 0.5
 RING_GAP_UM  = 1.5
-SHIELD_UM    = 3.0
 
 
 def _union(boxes):
@@ -87,7 +86,6 @@ def sampler(kit, record, layout):
     gap = kit.dbu(BLOCK_GAP_UM)
     route_gap = kit.dbu(ROUTE_GAP_UM)
     plate_space = kit.rule_dbu("mim.unrelated_bottom_space")
-    space3 = kit.rule_dbu("metal3.space")
 
     # ------------------------------------------------------------------
     # Blocks
@@ -123,22 +121,22 @@ def sampler(kit, record, layout):
     boost_ports = part.place(boost, boost_x, boost_y)
     boost_box = boost.outline.moved(db.Vector(boost_x, boost_y))
 
-    # CH to the right of the switch, turned so that TOP faces HOLD
+    # CH over the pocket, its TOP landing on HOLD's pad
     hold_port = switch_ports["HOLD"].box
-    hold_y = hold_port.center().y
-    hold_stack_x = snap(switch_box.right + route.via)
-    turned = db.Trans(1, False, 0, 0)
-    hold_local = hold.bbox().transformed(turned)
-    top_local = hold.ports["TOP"].box.transformed(turned)
-    hold_x = snap(hold_stack_x + route.via // 2 + plate_space + route_gap - hold_local.left)
-    hold_y0 = snap(hold_y - top_local.center().y)
-    hold_ports = part.place(hold, hold_x, hold_y0, rotation=1)
-    hold_box = hold_local.moved(db.Vector(hold_x, hold_y0))
+    top_local = hold.ports["TOP"].box
+    hold_dx = snap(hold_port.center().x - top_local.center().x)
+    hold_dy = snap(hold_port.center().y - top_local.center().y)
+    hold_ports = part.place(hold, hold_dx, hold_dy)
+    hold_box = hold.bbox().moved(db.Vector(hold_dx, hold_dy))
 
-    # CREF above CH, turned the same way
-    reference_local = reference.outline.transformed(turned)
-    reference_x = snap(hold_box.left - reference_local.left)
-    reference_y = snap(hold_box.top + 2 * route_gap + plate_space - reference_local.bottom)
+    # CREF to the right of the switch and CH, TOP facing REF
+    ref_port = switch_ports["REF"].box
+    ref_stack_x = snap(max(switch_box.right + route.via, hold_box.right + plate_space + route.via // 2))
+    left_turn = db.Trans(1, False, 0, 0)
+    reference_local = reference.outline.transformed(left_turn)
+    reference_top = reference.ports["TOP"].box.transformed(left_turn)
+    reference_x = snap(ref_stack_x + route.via // 2 + plate_space + route_gap - reference_local.left)
+    reference_y = snap(ref_port.center().y - reference_top.center().y)
     reference_ports = part.place(reference, reference_x, reference_y, rotation=1)
     reference_box = reference_local.moved(db.Vector(reference_x, reference_y))
 
@@ -156,25 +154,6 @@ def sampler(kit, record, layout):
     s_x = snap(switch_box.left - route_gap)
     route.wire("metal2", [(out.center().x, out.top), (out.center().x, s_low), (s_x, s_low),
                           (s_x, s_port.center().y), (s_port.right, s_port.center().y)])
-
-    # ------------------------------------------------------------------
-    # HOLD to CH and down to the bottom edge, over VSS metal
-    # ------------------------------------------------------------------
-
-    route.wire("metal2", [(hold_port.left, hold_y), (hold_stack_x, hold_y)])
-    hold_pads = route.stack(hold_stack_x, hold_y, "metal2", "metal4")
-    top_port = hold_ports["TOP"].box
-    entry = hold_box.left - kit.rule_dbu("mim.plate_space") - route.width
-    route.wire("metal4", [(hold_stack_x, hold_y), (entry, hold_y)])
-    part.box("metal4", db.Box(entry - route.width // 2, top_port.bottom, top_port.right, top_port.top))
-
-    # CH's bottom plate runs on under the route to HOLD's via pad, so the
-    # route sees VSS below it and not the substrate.
-    pad = hold_pads["metal3"]
-    wide_space = max(space3, kit.rule_dbu("mim.plate_space"))
-    shield = db.Box(pad.right + wide_space, hold_y - kit.dbu(SHIELD_UM), hold_box.left + route.width,
-                    hold_y + kit.dbu(SHIELD_UM))
-    part.box("metal3", shield)
 
     # ------------------------------------------------------------------
     # CB plates
@@ -201,28 +180,22 @@ def sampler(kit, record, layout):
     route.wire("metal4", [(ct_x, ct_top), (sheet.center().x, ct_top), (sheet.center().x, sheet.bottom)])
 
     # ------------------------------------------------------------------
-    # REF to CREF, VSS into CH's plate
+    # REF to CREF, the switch's VSS
     # ------------------------------------------------------------------
 
-    ref_port = switch_ports["REF"].box
     ref_top = reference_ports["TOP"].box
-    ref_x = snap(hold_stack_x + route.via + route_gap)
-    ref_y = ref_top.center().y
-    ref_stack_x = snap(reference_box.left - plate_space - route.via)
-    route.wire("metal2", [(ref_port.left, ref_port.center().y), (ref_x, ref_port.center().y), (ref_x, ref_y),
-                          (ref_stack_x, ref_y)])
+    ref_y = ref_port.center().y
+    route.wire("metal2", [(ref_port.left, ref_y), (ref_stack_x, ref_y)])
     route.stack(ref_stack_x, ref_y, "metal2", "metal4")
-    entry = reference_box.left - kit.rule_dbu("mim.plate_space") - route.width
-    route.wire("metal4", [(ref_stack_x, ref_y), (entry, ref_y)])
-    part.box("metal4", db.Box(entry - route.width // 2, ref_top.bottom, ref_top.right, ref_top.top))
+    part.box("metal4", db.Box(ref_stack_x - route.via // 2, ref_top.bottom, ref_top.right, ref_top.top))
 
+    # The switch's VSS passes under CREF and drops to the bus beyond it,
+    # clear of every MIM unit
     vss_port = switch_ports["VSS"].box
-    vss_x = snap(vss_port.right + route.via)
-    route.wire("metal2", [(vss_port.left, vss_port.center().y), (vss_x, vss_port.center().y)])
-    route.stack(vss_x, vss_port.center().y, "metal2", "metal3")
-    route.wire("metal3", [(vss_x, vss_port.center().y), (hold_box.left + route.width, vss_port.center().y)])
-    route.wire("metal3", [(hold_box.left + route.width, hold_box.top),
-                          (hold_box.left + route.width, reference_box.bottom + route.width)])
+    vss_y = vss_port.center().y
+    vss_x = snap(reference_box.right + plate_space + route.via)
+    route.wire("metal2", [(vss_port.left, vss_y), (vss_x, vss_y)])
+    route.stack(vss_x, vss_y, "metal2", "metal3")
 
     # ------------------------------------------------------------------
     # VSS bus along the bottom on metal3
@@ -232,8 +205,10 @@ def sampler(kit, record, layout):
     left_x = snap(follower_box.left - route_gap)
     route.wire("metal2", [(vss.right, vss.center().y), (left_x, vss.center().y), (left_x, bus_y)])
     route.stack(left_x, bus_y, "metal2", "metal3")
-    route.wire("metal3", [(left_x, bus_y), (hold_box.right, bus_y)])
-    route.wire("metal3", [(hold_box.right - route.width, bus_y), (hold_box.right - route.width, hold_box.bottom + route.width)])
+    route.wire("metal3", [(left_x, bus_y), (vss_x, bus_y), (vss_x, vss_y)])
+    for box in (hold_box, reference_box):
+        x = box.center().x
+        route.wire("metal3", [(x, bus_y), (x, box.bottom + route.width)])
 
     # ------------------------------------------------------------------
     # VDD bus along the top on metal3, TRACK and IBIAS to the top edge
@@ -284,10 +259,9 @@ def sampler(kit, record, layout):
     side_label("IBIAS", "metal2", ibias.center().x, top_y, "top")
     side_label("VDD", "metal3", vdd_x, vdd_y, "top")
 
-    # HOLD is labelled where it leaves the switch, over the VSS shield,
-    # because a route to the edge would couple it to the substrate.
-    part.label("HOLD", "metal4", db.Box(hold_stack_x, hold_y - route.width // 2, entry,
-                                        hold_y + route.width // 2))
+    # HOLD is labelled on its pad inside the pocket, because a route to
+    # the edge would couple it to the substrate.
+    part.label("HOLD", hold_ports["TOP"].layer, hold_ports["TOP"].box)
 
     sub = ring_ports["ring"].box
     part.label("SUB", kit.first_metal(), db.Box(sub.left + label, sub.bottom, sub.left + 2 * label, sub.top))

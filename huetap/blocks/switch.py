@@ -6,7 +6,7 @@ import heapq
 
 import klayout.db as db
 
-from huetap.netlist import DRIVER_NETS
+from huetap.netlist import DRAIN_BELOW, DRIVER_NETS
 from huetap.primitives import Part, grow, mosfet, nwell_ring, tap
 
 # Drain, gate, source and bulk of the two series switches.
@@ -16,9 +16,9 @@ SWITCH_NETS = {
 }
 
 # The source of a device lands on the bar below it (port A) and the drain
-# on the second-metal bar across its middle (port B). MS1 is turned round,
-# so that S leaves on its middle bar to the left and M joins MS2 below.
-DRAIN_BELOW = {"MS1"}
+# on the second-metal bar across its middle (port B). MS1 is turned round
+# (huetap.netlist's DRAIN_BELOW, which its junctions follow), so that S
+# leaves on its middle bar to the left and M joins MS2 below.
 
 # P-wells of the pocket from left to right, and the n-wells outside it.
 # Each well holds rows of devices from the bottom up; a device sits in
@@ -28,9 +28,9 @@ OUTSIDE = ["CT", "VDD"]
 ROWS = {
     "Z":   [[], ["MGC"], ["MLIM"]],
     "BOT": [[], ["MBIN"], ["MXS"]],
-    "VSS": [["MS1", "MS2"], ["MREF", "MSH", "MIN1", "MIN2"], ["MGD", "MBOT", "MNN1", "MNN2"]],
+    "VSS": [["MS1", "MS2"], ["MREF", "MSH", "MIN1"], ["MGD", "MBOT", "MNN2"]],
     "CT":  [["MCH", "MTOP"]],
-    "VDD": [["MXP", "MIP1", "MIP2", "MNP1", "MNP2"]],
+    "VDD": [["MXP", "MIP1", "MNP2"]],
 }
 
 # Cell edge on which each routed port leaves.
@@ -45,7 +45,7 @@ PORT_SIDES = {
 
 # Nets in routing order: the switch nodes first, the supplies last,
 # because the supplies reach the ring and the taps from almost anywhere.
-ROUTE_ORDER = ["M", "S", "G", "X", "BOT", "Z", "GL", "NR", "N1", "TRACKD", "TRACKB",
+ROUTE_ORDER = ["M", "S", "G", "X", "BOT", "Z", "GL", "NR", "TRACKB",
                "TRACK", "REF", "CT", "VSS", "VDD"]
 
 # Free routing tracks between devices in a row, between rows, round the
@@ -625,16 +625,20 @@ def switch(kit, record, layout):
     grid = _Grid(kit, grow(core, edge))
     boundary = grid.area
 
-    # S leaves to the left and HOLD to the right, on their middle bars
+    # S leaves to the left on its middle bar. HOLD is taken up to CH from
+    # a pad on the middle of MS2's bar, over MS2's own diffusion, because
+    # HOLD metal over bare pocket couples to the substrate in extraction.
     label = kit.dbu_up(0.5)
     middle = round(ms1["B"].box.center().y / pitch) * pitch
     s_line = db.Box(boundary.left, middle - pitch // 2, ms1["B"].box.right, middle + pitch // 2)
-    hold_line = db.Box(ms2["B"].box.left, ms2["B"].box.bottom, boundary.right, ms2["B"].box.top)
+    hold_bar = ms2["B"].box
+    centre = hold_bar.center()
+    hold_pad = db.Box(centre.x - pitch // 2, centre.y - pitch // 2, centre.x + pitch // 2, centre.y + pitch // 2)
     part.box("metal2", s_line)
-    part.box("metal2", hold_line)
+    part.box("metal2", hold_pad)
     nets.add("S", {"metal2": db.Region(s_line)})
     part.label("S", "metal2", db.Box(boundary.left, s_line.bottom, boundary.left + label, s_line.top))
-    part.label("HOLD", "metal2", db.Box(boundary.right - label, hold_line.bottom, boundary.right, hold_line.top))
+    part.label("HOLD", "metal2", hold_pad)
 
     # ------------------------------------------------------------------
     # Routing
@@ -651,7 +655,8 @@ def switch(kit, record, layout):
                 known += region
         grid.block(layer, part.region(layer) - known)
     grid.block_vias(part.region("via1"))
-    grid.keep_out(nets.region("HOLD", "metal2") + db.Region(hold_line), HOLD_KEEPOUT_TRACKS * pitch)
+    grid.keep_out(nets.region("HOLD", "metal2") + db.Region(hold_bar) + db.Region(hold_pad),
+                  HOLD_KEEPOUT_TRACKS * pitch)
 
     routes = _route(grid, terminals, touches)
     for net, paths in routes.items():

@@ -7,6 +7,9 @@ import math
 
 KNOWN = ("sky130", "sg13g2")
 
+# Columns of a kit's JUNCTION table, a row for each device kind.
+JUNCTION_COLUMNS = ("area_ff_um2", "perimeter_ff_um", "gate_edge_ff_um")
+
 
 class KitError(Exception):
     pass
@@ -30,6 +33,8 @@ class Kit:
         self.passives    = getattr(module, "PASSIVES", None)
         self.coupling    = getattr(module, "COUPLING", None)
         self.extraction  = getattr(module, "EXTRACTION", None)
+        self.wiring      = getattr(module, "WIRING", None)
+        self.junction    = _junction(module.NAME, getattr(module, "JUNCTION", None))
         self.layers      = dict(module.LAYERS)
         self.labels      = dict(module.LABELS)
         self.pins        = dict(module.PINS)
@@ -99,6 +104,21 @@ class Kit:
 
     def snap_up(self, value_dbu):
         return int(math.ceil(value_dbu / self.grid)) * self.grid
+
+
+def _junction(name, table):
+    """The JUNCTION table's rows as named columns, every figure checked."""
+    if table is None:
+        return None
+    rows = {}
+    for kind, row in table.items():
+        if (not isinstance(row, tuple) or len(row) != len(JUNCTION_COLUMNS)
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                           and math.isfinite(v) and v >= 0 for v in row)):
+            raise KitError(f"kit {name} JUNCTION row '{kind}' is not {len(JUNCTION_COLUMNS)} "
+                           f"figures ({', '.join(JUNCTION_COLUMNS)})")
+        rows[kind] = dict(zip(JUNCTION_COLUMNS, row))
+    return rows
 
 
 def load(name):

@@ -22,12 +22,23 @@ SUPPLY = {
 # ----------------------------------------------------------------------
 
 # The MOS subcircuits take w and l in metres, so sizes carry a u suffix.
+# An instance without as takes strips of z1 = 0.34 um of its subcircuit's
+# own, as = ad = w z1 and ps = pd = 2 (w + z1) for one finger.
 DEVICES = {
     "pmos":        "sg13_lv_pmos",
     "nmos":        "sg13_lv_nmos",
     "mim":         "cap_cmim",
     "mos_element": "X",
     "mos_units":   "m",
+    "default_strip_um": 0.34,
+}
+
+# Source and drain junctions per drawn area, per perimeter past the gate
+# edges and per gate edge: tools/junction_caps.py, ss at 125 C, 0.5 V reverse.
+JUNCTION = {
+    #        area_ff_um2  perimeter_ff_um  gate_edge_ff_um
+    "nmos":  (0.9472,      0.02547,         0.02751),
+    "pmos":  (0.8342,      0.03152,         0.02578),
 }
 
 SIMULATION = {
@@ -65,7 +76,8 @@ SWEEP = {
     "nmos_vgs_v":      {"from": 0.10, "step": 0.025, "points": 57},
     "nmos_vsb_v":      [0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9],
     "instance":        "@n.x{tag}.n{device}",
-    "outputs":         {"gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss"},
+    "outputs":         {"gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdss",
+                        "junction": "cjd"},
     "notes": {
         "vdsat": "vdsat_v is PSP's drain saturation voltage at the bias, its operating-point output vdss",
     },

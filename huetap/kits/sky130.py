@@ -21,12 +21,14 @@ SUPPLY = {
 # Devices
 # ----------------------------------------------------------------------
 
+# An instance without ad and pd has no source or drain area in the models.
 DEVICES = {
     "pmos":        "sky130_fd_pr__pfet_01v8",
     "nmos":        "sky130_fd_pr__nfet_01v8",
     "mim":         "sky130_fd_pr__cap_mim_m3_1",
     "mos_element": "X",
     "mos_units":   "um",
+    "default_strip_um": None,
 }
 
 SIMULATION = {
@@ -49,9 +51,27 @@ DESIGN = {
     "density_ua_um": 4.0,
 }
 
+# Source and drain junctions per drawn area, per perimeter past the gate
+# edges and per gate edge: tools/junction_caps.py, ss at 125 C, 0.7 V reverse.
+JUNCTION = {
+    #        area_ff_um2  perimeter_ff_um  gate_edge_ff_um
+    "nmos":  (1.192,       0.04216,         0.1762),
+    "pmos":  (0.6402,      0.08728,         0.1764),
+}
+
 # ----------------------------------------------------------------------
 # Switch and capacitors
 # ----------------------------------------------------------------------
+
+# Wiring on the track path's nets in fF, which the hand figures add:
+# tools/wiring_caps.py on the extracted sampler with CH over the pocket
+# and MF and MB at 13 fingers. BOT sits on S through MBIN while tracking.
+WIRING = {
+    "S":     47.7,
+    "BOT":   45.3,
+    "HOLD":  22.9,
+    "M":     13.7,
+}
 
 # Switch fingers stay at 3 um: an nfet finger of 5 to 7 um at L 0.15
 # falls in a model bin that fails at -40 C and 125 C.
@@ -63,13 +83,12 @@ SWITCH = {
     "reference_units": 2,
     "gate_ff_um2":     8.32,
     "overlap_ff_um":   0.254,
-    "junction_ff_um":  0.5,
     }
 
 # Driver devices as (kind, w_um, l_um, fingers), named as in the netlist.
 DRIVER = {
     "MCH":   ("pmos", 2.0,  0.15, 1),
-    "MTOP":  ("pmos", 3.0,  0.15, 2),
+    "MTOP":  ("pmos", 3.0,  0.15, 1),
     "MXP":   ("pmos", 1.0,  0.15, 1),
     "MXS":   ("nmos", 0.5,  0.15, 1),
     "MBIN":  ("nmos", 3.0,  0.15, 2),
@@ -79,14 +98,10 @@ DRIVER = {
     "MLIM":  ("nmos", 1.0,  0.15, 1),
     "MGD":   ("nmos", 3.0,  0.15, 2),
     "MBOT":  ("nmos", 3.0,  0.15, 4),
-    "MNP1":  ("pmos", 2.0,  0.15, 1),
     "MNP2":  ("pmos", 2.0,  0.15, 1),
-    "MNN1":  ("nmos", 1.0,  0.15, 1),
     "MNN2":  ("nmos", 1.0,  0.15, 1),
     "MIP1":  ("pmos", 2.0,  0.15, 1),
     "MIN1":  ("nmos", 1.0,  0.15, 1),
-    "MIP2":  ("pmos", 2.0,  0.15, 1),
-    "MIN2":  ("nmos", 1.0,  0.15, 1),
 }
 
 # MIM capacitance by passive corner. The model narrows each side by
@@ -132,7 +147,8 @@ SWEEP = {
     "nmos_vgs_v":      {"from": 0.20, "step": 0.025, "points": 73},
     "nmos_vsb_v":      [0.0, 0.3, 0.6, 0.9, 1.2],
     "instance":        "@m.x{tag}.m{device}",
-    "outputs":         {"gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat"},
+    "outputs":         {"gm": "gm", "gds": "gds", "vth": "vth", "vdsat": "vdsat",
+                        "junction": "capbd"},
 }
 
 # ----------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # capacitors.py    MIM unit-capacitor arrays
 # ----------------------------------------------------------------------
 
+import math
 import numbers
 
 import klayout.db as db
@@ -40,13 +41,16 @@ def _unit(kit, unit_um):
     return unit
 
 
-def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, name=None):
+def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, landing=False, name=None):
     """Square MIM units on one bottom plate, the active tops joined into TOP.
 
     With a dummy ring, every dummy's top is tied down to the bottom plate
-    outside its own unit. TOP leaves at the top edge on the top metal.
+    outside its own unit. TOP leaves at the top edge on the top metal, or
+    with a landing comes up from the metal below the plate.
     """
     bottom, cut, top = plate_layers(kit)
+    if landing and not dummy_ring:
+        raise ValueError("a TOP landing takes the place of a dummy, so it needs the dummy ring")
     unit    = _unit(kit, unit_um)
     rows    = _count("rows", rows)
     columns = _count("columns", columns)
@@ -83,9 +87,14 @@ def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, name=None):
         x, y = column * pitch, row * pitch
         return db.Box(x, y, x + unit, y + unit)
 
+    # A landing takes the dummy right of the lowest active unit
+    skipped = (ring, ring + columns) if landing else None
+
     plates = {}
     for row in range(grid_rows):
         for column in range(grid_columns):
+            if (row, column) == skipped:
+                continue
             box = capm(row, column)
             part.box("mim", box)
             if cut_array(kit, part, cut, grow(box, -enclosure)) is None:
@@ -102,6 +111,13 @@ def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, name=None):
     sheet = db.Box(first.left, first.bottom, last.right, last.top)
     part.box(top, sheet)
 
+    if landing:
+        _landing(kit, part, bottom, top, outline, sheet, capm(ring, ring + columns - 1),
+                 [capm(*place) for place in plates])
+        _ties(kit, part, plates, capm, ring, rows, columns, grid_rows, bottom, top)
+        part.outline = outline
+        return part
+
     # TOP strap in the gap left of the middle column, up to the top edge
     middle = ring + columns // 2
     width  = gap + 2 * inset - 2 * plate_space
@@ -115,11 +131,21 @@ def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, name=None):
     part.port("TOP", top, db.Box(left, sheet.top, left + width, outline.top))
     part.port("BOTTOM", bottom, outline)
 
-    # ------------------------------------------------------------------
-    # Dummy ties
-    # ------------------------------------------------------------------
+    _ties(kit, part, plates, capm, ring, rows, columns, grid_rows, bottom, top)
+    part.outline = outline
+    return part
 
-    # corners tie up or down, sides outwards
+
+# ----------------------------------------------------------------------
+# Dummy ties
+# ----------------------------------------------------------------------
+
+def _ties(kit, part, plates, capm, ring, rows, columns, grid_rows, bottom, top):
+    """Every dummy's top down to the plate; corners up or down, sides outwards."""
+    _, cut, _ = plate_layers(kit)
+    normal    = max(kit.rule_dbu(f"{cut}.below_enclosure"), kit.rule_dbu(f"{cut}.above_enclosure"))
+    tie_space = kit.rule_dbu(f"{cut}.mim_space")
+    cut_size  = kit.rule_dbu(f"{cut}.size")
     for (row, column), plate in plates.items():
         if ring <= row < ring + rows and ring <= column < ring + columns:
             continue
@@ -139,5 +165,49 @@ def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, name=None):
         via_stack(kit, part, tie, bottom, top)
         part.box(top, plate + tie)
 
-    part.outline = outline
-    return part
+
+# ----------------------------------------------------------------------
+# TOP landing
+# ----------------------------------------------------------------------
+
+def _landing(kit, part, bottom, top, outline, sheet, last, units):
+    """TOP up through a hole in the plate, right of the lowest active unit.
+
+    The pad keeps the spacing of unrelated plate metal from every MIM
+    unit, so the top-metal strap to it stays about that long; extraction
+    gives each micrometre of TOP's top-metal edge some coupling to the
+    substrate even over the plate.
+    """
+    below = kit.metals[kit.metal_index(bottom) - 1][0]
+    size  = kit.snap_up(max(kit.rule_dbu(f"{cut}.size") + 2 * kit.rule_dbu(f"{cut}.below_end")
+                            for _, cut in kit.metals[1:]))
+    for metal in (below, bottom, top):
+        if f"{metal}.min_area" in kit.rules:
+            size = max(size, kit.snap_up(math.isqrt(int(kit.rule(f"{metal}.min_area") / kit.dbu_um ** 2)) + 1))
+    reach = kit.rule_dbu("mim.unrelated_bottom_space")
+    left   = last.right + reach
+    middle = kit.snap(last.center().y - size // 2)
+    pad  = db.Box(left, middle, left + size, middle + size)
+    hole = grow(pad, kit.rule_dbu("mim.plate_space"))
+
+    mim = db.Region()
+    for box in units:
+        mim.insert(box)
+    if not mim.interacting(db.Region(grow(pad, reach - 1))).is_empty():
+        raise ValueError(f"the TOP landing sits within {kit.rule('mim.unrelated_bottom_space')} um "
+                         f"of a MIM unit on {kit.name}")
+    if not (outline.contains(hole.p1) and outline.contains(hole.p2)):
+        raise ValueError(f"the TOP landing's hole leaves the bottom plate on {kit.name}")
+
+    plate = part.cell.shapes(part.layout.layer(*kit.layer(bottom)))
+    kept = db.Region(plate) - db.Region(hole)
+    plate.clear()
+    plate.insert(kept)
+    boxes = via_stack(kit, part, pad, below, top)
+    if boxes[bottom] != pad:
+        raise ValueError(f"the TOP landing's {bottom} pad grew past its hole on {kit.name}")
+
+    strap = boxes[top]
+    part.box(top, db.Box(sheet.right, strap.bottom, strap.right, strap.top))
+    part.port("TOP", below, boxes[below])
+    part.port("BOTTOM", bottom, outline)

@@ -6,6 +6,7 @@ from collections import namedtuple
 
 import klayout.db as db
 
+from huetap.junctions import mirror_islands
 from huetap.primitives.contacts import via_stack
 from huetap.primitives.core import Part
 from huetap.primitives.mosfet import IMPLANT, mosfet
@@ -143,7 +144,7 @@ def mirror(kit, layout, kind, w_um, l_um, outputs, diode=1, dummies=1, name=None
     # pitch left of the diode. Widening the right gap to cancel that would
     # give the diode unequal neighbours, and a lone ninth island anywhere
     # in the row moves the centroid further.
-    left, right = (outputs + 1) // 2, outputs // 2
+    left, right = (mirror_islands(outputs) + [0])[:2]
     groups = [("dummy", dummies), ("output", left), ("diode", diode), ("output", right), ("dummy", dummies)]
     islands = _row(kit, layout, part, kind, w_um, l_um, [group for group in groups if group[1] > 0])
     devices = [island for island in islands if island.role != "dummy"]

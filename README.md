@@ -62,12 +62,12 @@ The repository is laid out as below.
 | huetap/kits/ | Rules table, design choices, sweep biases and device constants for each kit |
 | huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring, MIM array, common-centroid mirror and pair) |
 | huetap/blocks/ | Block generators (follower, switch, cap_array, sampler) |
-| huetap/sizing.py, huetap/netlist.py | Sizing and the netlist writer |
+| huetap/sizing.py, huetap/netlist.py, huetap/junctions.py | Sizing, the netlist writer and the source and drain junctions that both count |
 | huetap/checks/ | The ring check, the stress bench and the track AC check |
-| huetap/measure/ | Fourier figures that the track and linearity benches print after their runs |
+| huetap/measure/ | Fourier figures that the track and linearity benches print after their runs, and the coupling to HOLD read from the extracted sampler |
 | benches/ | ngspice benches |
 | netlists/ | Committed schematic netlists, held equal to the rebuilt ones |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | Unit tests, own cases, fixtures and fault patches |
-| tools/ | Generators of committed data |
+| tools/ | Generators of committed data, such as the device sweep, the junction and line-pair capacitances and the extracted wiring of the kit tables |
 | doc/ | Design review table |

@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------
 
 import copy
-import importlib.util
 import pathlib
 
 import pytest
 
 from huetap import sizing
 from huetap.measure import coupling
+from toolbox import load_tool
 
 CASES = pathlib.Path(__file__).parent / "cases" / "coupling"
 
@@ -119,21 +119,13 @@ def test_command_without_netlist_fails(monkeypatch):
 # Wiring on the track path
 # ----------------------------------------------------------------------
 
-def _wiring_tool():
-    path = pathlib.Path(__file__).resolve().parent.parent / "tools" / "wiring_caps.py"
-    spec = importlib.util.spec_from_file_location("wiring_caps", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_wiring_sums_each_net_and_leaves_out_cb_plates():
-    tool = _wiring_tool()
+    tool = load_tool("wiring_caps")
     found = tool.wiring_ff(coupling.read_capacitors(CASES / "wiring.spice"))
     assert found == pytest.approx({"S": 19.0, "BOT": 25.0, "HOLD": 24.0, "M": 11.0})
 
 
 def test_wiring_of_a_netlist_without_bot_fails():
-    tool = _wiring_tool()
+    tool = load_tool("wiring_caps")
     with pytest.raises(coupling.CouplingError, match="no capacitance on bot"):
         tool.wiring_ff(coupling.read_capacitors(CASES / "sampler.spice"))

@@ -2,7 +2,6 @@
 # test_measure.py    Multitone, linearity and droop measurements
 # ----------------------------------------------------------------------
 
-import importlib.util
 import math
 import pathlib
 import re
@@ -14,12 +13,12 @@ import pytest
 from huetap import kits, spice
 from huetap.measure import linearity, multitone, waveform
 from huetap.measure.waveform import MeasureError
+from toolbox import load_tool
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases"
 TRACK  = ROOT / "benches" / "track.sp"
 DROOP  = ROOT / "benches" / "droop.sp"
-TOOL   = ROOT / "tools" / "bandwidth_bisection.py"
 
 TONES     = [tone * 1e6 for tone in multitone.TONES_MHZ]
 REFERENCE = multitone.REFERENCE_MHZ * 1e6
@@ -27,13 +26,6 @@ AMPLITUDE = multitone.AMPLITUDE_V
 
 # the track bench's window: 100 ns from 150 ns on a 10 ps grid
 WINDOW = numpy.linspace(150e-9, 250e-9, 10001)
-
-
-def _tool():
-    spec = importlib.util.spec_from_file_location("bandwidth_bisection", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def single_pole(pole, time=WINDOW, amplitude=AMPLITUDE, frequencies=TONES):
@@ -353,7 +345,7 @@ def test_bench_segments_match_table():
 # ----------------------------------------------------------------------
 
 def test_bisection_finds_single_pole():
-    tool = _tool()
+    tool = load_tool("bandwidth_bisection")
     found, trials = tool.bisect(lambda f: -10 * math.log10(1 + (f / 700e6) ** 2), 100e6, 3e9, 10)
     assert found == pytest.approx(700e6, rel=0.005)
     assert len(trials) == 10
@@ -361,7 +353,7 @@ def test_bisection_finds_single_pole():
 
 @pytest.mark.parametrize("pole", [50e6, 5e9])
 def test_bisection_outside_bracket_fails(pole):
-    tool = _tool()
+    tool = load_tool("bandwidth_bisection")
     with pytest.raises(tool.BisectionError, match="outside"):
         tool.bisect(lambda f: -10 * math.log10(1 + (f / pole) ** 2), 100e6, 3e9, 10)
 

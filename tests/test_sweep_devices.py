@@ -2,7 +2,6 @@
 # test_sweep_devices.py    Device sweep decks and written constants
 # ----------------------------------------------------------------------
 
-import importlib.util
 import json
 import pathlib
 import re
@@ -12,22 +11,15 @@ import pytest
 
 from huetap import kits
 from huetap.kits import sky130
+from toolbox import load_tool
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TOOL = ROOT / "tools" / "sweep_devices.py"
 
 CORNERS = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high")
 DEVICES = ("pmos_follower", "pmos_mirror", "nmos_switch")
 
 
-def _tool():
-    spec = importlib.util.spec_from_file_location("sweep_devices", TOOL)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-sweep_devices = _tool()
+sweep_devices = load_tool("sweep_devices")
 
 
 def _constants(kit):

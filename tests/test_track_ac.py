@@ -2,13 +2,12 @@
 # test_track_ac.py    Track AC with CB forced, by hand and transient
 # ----------------------------------------------------------------------
 
-import importlib.util
-import pathlib
 
 import pytest
 
 from huetap import sizing
 from huetap.checks import track_ac
+from toolbox import load_tool
 
 
 @pytest.fixture(scope="module")
@@ -52,16 +51,8 @@ def test_record_without_a_switch_fails(sky130, sky130_record, tmp_path):
 # Transient against AC
 # ----------------------------------------------------------------------
 
-def _bisection_tool():
-    path = pathlib.Path(__file__).resolve().parent.parent / "tools" / "bandwidth_bisection.py"
-    spec = importlib.util.spec_from_file_location("bandwidth_bisection", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_multitone_transient_matches_forced_ac(sky130, figures, tmp_path):
-    tool = _bisection_tool()
+    tool = load_tool("bandwidth_bisection")
     root = tool.ROOT
     netlists = [root / "netlists" / sky130.name / f"{cell}.spice" for cell in tool.CELLS]
     head = tool.header(sky130, netlists, root / "build" / sky130.name / "bench.spice")

@@ -302,7 +302,9 @@ by huetap.measure.coupling, the report behind the spec row hold_coupling.
 The straps reach HOLD through the divider of CREF at the corner's MIM skew.
 The table below gives each part at ff_cold_high, the low-capacitance
 corner, against the sizing's estimate. The earlier floorplan is the
-sampler with CH beside the pocket and the stress fix of Section 3.
+sampler with CH beside the pocket and the stress fix of Section 3, read
+from a `signoff run --only drc,lvs,pex,spec` of commit f5f9798 with that
+fix applied. The later column is the tree of this table.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +356,10 @@ The table below gives the hand, schematic and extracted track bandwidth at
 ss_hot_low for each step of this repair. The hand figure is the sizing's
 path figure, the schematic figure is `signoff sim
 signoff/sampler_sky130.toml track --schematic --corner ss_hot_low`, and
-the extracted figure is the spec item track_bandwidth.
+the extracted figure is the spec item track_bandwidth. The first row
+comes from the CI run of commit f5f9798, the second and third from runs of
+that commit with the junctions, and then the floorplan and stress fix,
+applied, and the last from the tree of this table.
 
 .. list-table::
    :header-rows: 1

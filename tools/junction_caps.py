@@ -81,5 +81,6 @@ def main(argv=None):
         numbers = [f"{row[key]:.4g}," for key in ("area_ff_um2", "perimeter_ff_um")]
         print(f'    "{kind}":  ({numbers[0]:<12} {numbers[1]:<16} {row["gate_edge_ff_um"]:.4g}),')
 
+
 if __name__ == "__main__":
     main()

@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import re
 
 import numpy
 import pytest
@@ -313,9 +314,38 @@ def test_deck_clocks_two_whole_cycles(tmp_path, kit):
     assert "VIN    in    0 160m" in text
     assert ".temp 125" in text
     assert "PULSE(0 1.62 1.0n 100p 100p 19.9n 60.0n)" in text
-    assert "tran 10p 121n 0 50p" in text
+    assert "tran 5p 121n 0 5p" in text
     assert "wrdata ss_hot_low_in+160mv.dat " + " ".join(vectors) in text
     assert stress.stop_seconds() >= (1.0 + 2 * 60.0) * 1e-9
+
+
+def _deck_steps(tmp_path, kit):
+    """Clock edge and tran print and largest steps of the deck, in ps."""
+    devices, _ = stress.flatten(kit, stress.read_netlists([_netlist(tmp_path)]))
+    text = stress.deck(kit, stress.CASES[0], tmp_path / "netlist.spice",
+                       stress.columns(kit, devices))
+    pulse = re.search(r"PULSE\(\S+ \S+ \S+n (\S+)p (\S+)p ", text)
+    tran  = re.search(r"^tran (\S+)p (\S+)n 0 (\S+)p$", text, re.MULTILINE)
+    assert pulse and tran, text
+    assert pulse.group(1) == pulse.group(2)
+    return float(pulse.group(1)), float(tran.group(1)), float(tran.group(3))
+
+
+def test_largest_step_is_a_twentieth_of_the_edge(tmp_path, kit):
+    edge, printed, largest = _deck_steps(tmp_path, kit)
+    assert edge == 100
+    assert largest <= edge / 20
+    assert printed <= largest
+
+
+@pytest.mark.parametrize("edge_ps", [40, 100, 250])
+def test_largest_step_follows_the_edge(tmp_path, kit, monkeypatch, edge_ps):
+    monkeypatch.setattr(stress, "EDGE_PS", edge_ps)
+    edge, printed, largest = _deck_steps(tmp_path, kit)
+    assert edge == edge_ps
+    assert largest == pytest.approx(edge_ps / 20)
+    assert printed == pytest.approx(largest)
+    assert stress.least_rows(stress.stop_seconds()) == round(121e3 / largest) + 1
 
 
 def test_cases_cover_the_stress_corners():
@@ -392,10 +422,12 @@ VECTORS = ["v(hold)", "v(xdut.s)", "@m.xdut.xsw.xms.msky130_fd_pr__nfet_01v8[vth
 STOP    = 1e-7
 
 
-def _wrdata(path, points=stress.MIN_POINTS, stop=STOP, header=None, row=None):
+def _wrdata(path, points=None, stop=STOP, header=None, row=None, times=None):
     header = header or ["time"] + VECTORS
     lines  = [" ".join(header)]
-    for time in numpy.linspace(0.0, stop, points):
+    if times is None:
+        times = numpy.linspace(0.0, stop, points or stress.least_rows(STOP))
+    for time in times:
         lines.append(" ".join([f"{time:.8e}"] + ["1.00000000e+00"] * (len(header) - 1)))
     if row is not None:
         lines[len(lines) // 2] = row
@@ -405,14 +437,14 @@ def _wrdata(path, points=stress.MIN_POINTS, stop=STOP, header=None, row=None):
 
 def test_waves_read_every_vector(tmp_path):
     time, waves = stress.read_waves(_wrdata(tmp_path / "case.dat"), VECTORS, STOP)
-    assert len(time) == stress.MIN_POINTS
+    assert len(time) == stress.least_rows(STOP) == 20001
     assert set(waves) == {"0", "hold", "xdut.s", VECTORS[2]}
     assert numpy.all(waves["0"] == 0.0)
 
 
 @pytest.mark.parametrize("arguments, message", [
     ({"header": ["time", "v(hold)", VECTORS[2]]},            "1 vectors missing from the output, first v(xdut.s)"),
-    ({"points": stress.MIN_POINTS - 1},                     f"{stress.MIN_POINTS - 1} points, fewer than"),
+    ({"points": stress.least_rows(STOP) - 1},               "20000 points, fewer than 20001"),
     ({"stop": STOP / 2},                                    "the run ends at 50.000 ns"),
     ({"row": "5e-08 1.0 1.0"},                               "3 columns, the header names 4"),
     ({"row": "5e-08 1.0 1.O 1.0"},                           "unreadable number"),
@@ -423,6 +455,51 @@ def test_waves_read_every_vector(tmp_path):
 def test_garbled_waves_raise(tmp_path, arguments, message):
     path = _wrdata(tmp_path / "case.dat", **arguments)
     with pytest.raises(stress.StressError, match=message.replace("(", r"\(").replace(")", r"\)")):
+        stress.read_waves(path, VECTORS, STOP)
+
+
+def _stepped(step, gaps=()):
+    """Times to STOP at an even step, with longer steps after some rows."""
+    times = numpy.arange(0.0, STOP + step / 2, step)
+    for row, gap in gaps:
+        times[row + 1:] += gap - step
+    return times
+
+
+def test_waves_at_the_largest_step_pass(tmp_path):
+    step = stress.EDGE_PS / 20 * 1e-12
+    time, _ = stress.read_waves(_wrdata(tmp_path / "case.dat", times=_stepped(step)),
+                                VECTORS, STOP)
+    assert numpy.diff(time).max() == pytest.approx(step, rel=1e-3)
+
+
+@pytest.mark.parametrize("edge_ps", [100, 200])
+def test_step_just_past_a_twentieth_of_the_edge_fails(tmp_path, monkeypatch, edge_ps):
+    monkeypatch.setattr(stress, "EDGE_PS", edge_ps)
+    gap  = edge_ps / 19 * 1e-12
+    path = _wrdata(tmp_path / "case.dat", times=_stepped(4e-12, [(100, gap)]))
+    with pytest.raises(stress.StressError, match=rf"time step of {gap * 1e12:.3f} ps at "
+                                                 rf"0\.400 ns, longer than the largest step "
+                                                 rf"of {edge_ps / 20:g} ps"):
+        stress.read_waves(path, VECTORS, STOP)
+
+
+def test_longer_edge_allows_a_longer_step(tmp_path, monkeypatch):
+    path = _wrdata(tmp_path / "case.dat", times=_stepped(4e-12, [(100, 100 / 19 * 1e-12)]))
+    monkeypatch.setattr(stress, "EDGE_PS", 200)
+    stress.read_waves(path, VECTORS, STOP)
+    monkeypatch.setattr(stress, "EDGE_PS", 100)
+    with pytest.raises(stress.StressError, match="time step of 5.263 ps"):
+        stress.read_waves(path, VECTORS, STOP)
+
+
+@pytest.mark.parametrize("gaps, message", [
+    ([(100, 6e-12), (200, 5.5e-12)], "6.000 ps at 0.400 ns"),
+    ([(100, 5.5e-12), (200, 6e-12)], "6.000 ps at 0.801 ns"),
+])
+def test_longest_step_is_named(tmp_path, gaps, message):
+    path = _wrdata(tmp_path / "case.dat", times=_stepped(4e-12, gaps))
+    with pytest.raises(stress.StressError, match=message):
         stress.read_waves(path, VECTORS, STOP)
 
 

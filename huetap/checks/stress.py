@@ -5,6 +5,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import math
 import pathlib
 import sys
 
@@ -41,18 +42,21 @@ FORWARD_LIMIT_V = 0.3
 RESOLUTION_V = 1e-3
 
 # Clock in ns: hold first, then two whole cycles of track and hold.
-DELAY_NS     = 1.0
-TRACK_NS     = 20.0
-HOLD_NS      = 40.0
-CYCLES       = 2
-EDGE_PS      = 100
-STEP_PS      = 10
-MAX_STEP_PS  = 50
-REFERENCE_UA = 20
+DELAY_NS       = 1.0
+TRACK_NS       = 20.0
+HOLD_NS        = 40.0
+CYCLES         = 2
+EDGE_PS        = 100
+REFERENCE_UA   = 20
 
-# A run cut short writes fewer rows than the largest step allows.
-MIN_POINTS   = 1000
+# The largest time step is set from the clock edge, because a coarser
+# step cuts the top off the overshoot that the edges kick into the
+# switch driver.
+STEPS_PER_EDGE = 20
 
+# Times are printed to nine digits, so a step at the limit can read a
+# femtosecond long. Steps are judged to this fraction of the limit.
+STEP_TOLERANCE = 0.01
 
 
 class StressError(Exception):
@@ -295,6 +299,15 @@ def stop_seconds():
     return (DELAY_NS + CYCLES * (TRACK_NS + HOLD_NS)) * 1e-9
 
 
+def largest_step_ps():
+    return EDGE_PS / STEPS_PER_EDGE
+
+
+def least_rows(stop):
+    """Fewest rows of a whole run to stop at the largest step."""
+    return math.ceil(stop / (largest_step_ps() * 1e-12) * (1 - 1e-9)) + 1
+
+
 def threshold_vector(kit, device):
     """The model's own threshold voltage of a device at each time point."""
     if not kit.sweep or "instance" not in kit.sweep or "vth" not in kit.sweep.get("outputs", {}):
@@ -318,6 +331,7 @@ def columns(kit, devices):
 def deck(kit, case, netlist_path, vectors):
     vdd    = case.vdd(kit)
     period = TRACK_NS + HOLD_NS
+    step   = largest_step_ps()
     clock  = (f"PULSE(0 {vdd} {DELAY_NS}n {EDGE_PS}p {EDGE_PS}p "
               f"{TRACK_NS - EDGE_PS / 1000}n {period}n)")
     lines = [
@@ -335,7 +349,7 @@ def deck(kit, case, netlist_path, vectors):
             "set wr_singlescale",
             "set wr_vecnames",
             "save " + " ".join(vectors),
-            f"tran {STEP_PS}p {stop_seconds() * 1e9:g}n 0 {MAX_STEP_PS}p",
+            f"tran {step:g}p {stop_seconds() * 1e9:g}n 0 {step:g}p",
             f"wrdata {case.name}.dat " + " ".join(vectors),
         ]),
         ".end",
@@ -376,13 +390,23 @@ def read_waves(path, vectors, stop):
             raise StressError(f"{path}:{number}: unreadable number in '{row.strip()}'") from None
     table = numpy.array(values, dtype=float).reshape(-1, len(header))
 
-    if len(table) < MIN_POINTS:
-        raise StressError(f"{path}: {len(table)} points, fewer than {MIN_POINTS}")
+    # A run cut short writes fewer rows than the largest step allows.
+    rows = least_rows(stop)
+    if len(table) < rows:
+        raise StressError(f"{path}: {len(table)} points, fewer than {rows}")
     if not numpy.all(numpy.isfinite(table)):
         raise StressError(f"{path}: values that are not finite")
-    time = table[:, 0]
-    if numpy.any(numpy.diff(time) < 0):
+    time  = table[:, 0]
+    steps = numpy.diff(time)
+    if numpy.any(steps < 0):
         raise StressError(f"{path}: time runs backwards")
+
+    step  = largest_step_ps() * 1e-12
+    index = int(numpy.argmax(steps))
+    if steps[index] > step * (1 + STEP_TOLERANCE):
+        raise StressError(f"{path}: a time step of {steps[index] * 1e12:.3f} ps at "
+                          f"{time[index] * 1e9:.3f} ns, longer than the largest step of "
+                          f"{step * 1e12:g} ps")
     if time[-1] < stop * (1 - 1e-6):
         raise StressError(f"{path}: the run ends at {time[-1] * 1e9:.3f} ns, "
                           f"before {stop * 1e9:.3f} ns")

@@ -21,6 +21,24 @@ SUBSTRATE = "sub"
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER   = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([afpnum]?)$")
 
+# Capacitor corner files of a model header. SKY130 names its corner in
+# two files, IHP SG13G2 in a section of cornerCAP.lib.
+CAPACITOR_FILE    = re.compile(r"parameters_cap|^res_\w*__cap|^cornercap\.", re.I)
+SKY130_PARAMETERS = re.compile(r"parameters_cap_(nom|high|low)\.spice")
+SKY130_RESCAP     = re.compile(r"res_(?:typical|high|low)__cap_(typical|high|low)(?:__lin)?\.spice")
+SG13G2_SECTION    = re.compile(r"cap_(typ|bcs|wcs)(?:_mismatch)?")
+
+# MIM skew of each corner word. The SG13G2 best case is the smaller MIM.
+SKEWS = {
+    "nom":     "typical",
+    "typical": "typical",
+    "high":    "high",
+    "low":     "low",
+    "typ":     "typical",
+    "bcs":     "low",
+    "wcs":     "high",
+}
+
 
 class CouplingError(Exception):
     pass
@@ -74,6 +92,59 @@ def _require(pairs, nets):
 
 
 # ----------------------------------------------------------------------
+# Model header
+# ----------------------------------------------------------------------
+
+def _capacitor_skew(words, where):
+    """The MIM skew of a line that loads a capacitor corner's model file."""
+    keyword = words[0].lower()
+    name = pathlib.PurePosixPath(words[1]).name.lower() if len(words) > 1 else ""
+    if keyword in (".include", ".inc") and len(words) == 2:
+        match = SKY130_PARAMETERS.fullmatch(name) or SKY130_RESCAP.fullmatch(name)
+    elif keyword == ".lib" and len(words) == 3 and name == "cornercap.lib":
+        match = SG13G2_SECTION.fullmatch(words[2].lower())
+    else:
+        match = None
+    if not match:
+        raise CouplingError(f"{where}: '{' '.join(words)}' names no capacitor corner that the report knows")
+    return SKEWS[match[1]]
+
+
+def read_skew(path):
+    """The MIM skew of the capacitor corner that a model header loads."""
+    if not path:
+        raise CouplingError("no model header given and SIGNOFF_HEADER is not set")
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CouplingError(f"no model header at {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CouplingError(f"model header {path} can't be read: {error}") from None
+
+    # Every line that names a capacitor corner file must parse. A skipped
+    # misspelt line would leave the skew to the kit's other file.
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{number}"
+        if words[0].lower() in (".include", ".inc", ".lib") and len(words) == 1:
+            raise CouplingError(f"{where}: {words[0]} names no file")
+        if not any(CAPACITOR_FILE.search(pathlib.PurePosixPath(word).name) for word in words):
+            continue
+        found.setdefault(_capacitor_skew(words, where), where)
+
+    if not found:
+        raise CouplingError(f"model header {path} names no capacitor corner")
+    if len(found) > 1:
+        named = ", ".join(f"{skew} at {where}" for skew, where in found.items())
+        raise CouplingError(f"model header {path} names more than one capacitor corner: {named}")
+    return next(iter(found))
+
+
+# ----------------------------------------------------------------------
 # Budget parts
 # ----------------------------------------------------------------------
 
@@ -100,16 +171,18 @@ def parts(pairs, reference_ff):
     }
 
 
-def report(kit, record, pairs, corner):
+def report(kit, record, pairs, skew):
     stage = record["switch"]
     if stage["topology"] != "t_switch":
         raise CouplingError(f"the coupling report reads a T-switch, not a {stage['topology']}")
-    if corner not in kit.passives:
-        raise CouplingError(f"corner {corner} has no passive skew on {kit.name}")
-    reference = sizing.mim_ff(kit, stage["reference"]["units"], kit.passives[corner])
+    if kit.mim is None:
+        raise CouplingError(f"kit {kit.name} has no MIM table for CREF")
+    if skew not in kit.mim["area_ff_um2"]:
+        raise CouplingError(f"kit {kit.name} has no MIM skew '{skew}'")
+    reference = sizing.mim_ff(kit, stage["reference"]["units"], skew)
     measured = parts(pairs, reference)
     estimate = stage["coupling_ff"]["parts"]
-    lines = []
+    lines = [f"# cref            {reference:.2f} fF at the {skew} MIM skew"]
     for name, value in measured.items():
         lines.append(f"# {name:<15} extracted {value:.4f} fF, estimate {estimate[name]:.4f} fF")
     lines += [
@@ -130,14 +203,15 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--record", required=True)
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     args = parser.parse_args(argv)
     try:
         if not args.netlist:
             raise CouplingError("no netlist given and SIGNOFF_NETLIST is not set")
         kit = kits.load(args.kit)
         record = json.loads(pathlib.Path(args.record).read_text())
-        lines = report(kit, record, read_capacitors(args.netlist), args.corner)
+        skew = read_skew(args.header)
+        lines = report(kit, record, read_capacitors(args.netlist), skew)
     except (kits.KitError, CouplingError, OSError, ValueError, KeyError) as error:
         sys.exit(f"coupling: {error}")
     print("\n".join(lines))

@@ -27,19 +27,25 @@ SUPPLY_ROW_UA     = 300.0
 # ----------------------------------------------------------------------
 
 SIZING_CORNER     = "ss_hot_low"
+SUPPLY_CORNER     = "ff_hot_high"
 HOLD_FF           = 267.0
 EXTERNAL_LOAD_FF  = 30.0
 ROUTE_FF          = 10.0
 REFERENCE_UA      = 20.0
-DRIVER_RESERVE_UA = 20.0
+DRIVER_RESERVE_UA = 8.0
+SIGMAS            = 3.0
+RATIO_MAX         = 100
 INPUT_HIGH_V      = 0.16
 BOOST_FRACTION    = 0.85
 HAND_TOLERANCE    = 0.20
 BOLTZMANN         = 1.380649e-23
 
-# The driver reserve is twice the driver's share of the supply bench,
-# which read 270.5 uA at ff_hot_high with 240 uA of follower current and
-# the 20 uA reference.
+# The driver reserve is twice the driver's share of the supply bench at
+# ff_hot_high, rounded up. With MB's sources on a supply of their own,
+# the extracted sampler of commit a81e140 drew 291.07 uA in all and
+# 267.32 uA through MB, which leaves 3.75 uA for the driver beside the
+# reference. The 7.3 uA that MB drew above its 260 uA ratio come from its
+# drain conductance, which the follower term holds at the supply corner.
 
 # Coupling to HOLD allowed at the low-capacitance corner: the -50 dB row
 # allows 0.75 fF, and 6 dB of margin leaves 0.37 fF. The route and
@@ -90,10 +96,39 @@ def _require(table, key, where):
     return table[key]
 
 
+def _same(first, second):
+    return abs(first - second) < 1e-9
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check_pmos(table, where):
+    lengths = {len(_require(table, key, where)) for key in PMOS_KEYS}
+    if len(lengths) != 1:
+        raise SizingError(f"device constants: {where} columns differ in length")
+    if not all(_number(value) for key in PMOS_KEYS for value in table[key]):
+        raise SizingError(f"device constants: {where} holds a value that is not a number")
+
+
+def _check_mismatch(table, mirror_lengths, where):
+    lengths = _require(table, "l_um", where)
+    sigmas = _require(table, "vsg_sigma_mv_um", where)
+    if not isinstance(lengths, list) or not isinstance(sigmas, list) or len(lengths) != len(sigmas):
+        raise SizingError(f"device constants: {where} lengths and spreads differ in length")
+    if not all(_number(value) and value > 0 for value in sigmas):
+        raise SizingError(f"device constants: {where} holds a spread that is not a positive number")
+    for length in mirror_lengths:
+        if not any(_same(length, value) for value in lengths):
+            raise SizingError(f"device constants: {where} has no spread at L {length} um")
+
+
 def load_constants(kit, path=None):
     """Device constants written by tools/sweep_devices.py, checked whole."""
     path = pathlib.Path(path or constants_path(kit))
     switch_size = (kit.design["switch"]["w_um"], kit.design["switch"]["l_um"])
+    mirror_lengths = kit.design["mirror_lengths_um"]
     if not path.is_file():
         raise SizingError(f"device constants {path} not found; run tools/sweep_devices.py")
     try:
@@ -106,14 +141,19 @@ def load_constants(kit, path=None):
         data = _require(corners, corner, "corners")
         for key in ("vdd_v", "pmos_follower", "pmos_mirror", "nmos_switch"):
             _require(data, key, corner)
-        for device in ("pmos_follower", "pmos_mirror"):
-            table = data[device]
-            lengths = {len(_require(table, key, f"{corner}.{device}")) for key in PMOS_KEYS}
-            if len(lengths) != 1:
-                raise SizingError(f"device constants: {corner}.{device} columns differ in length")
-            values = [v for key in PMOS_KEYS for v in table[key]]
-            if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
-                raise SizingError(f"device constants: {corner}.{device} holds a value that is not a number")
+        _check_pmos(data["pmos_follower"], f"{corner}.pmos_follower")
+        mirrors = data["pmos_mirror"]
+        if not isinstance(mirrors, list):
+            raise SizingError(f"device constants: {corner}.pmos_mirror is not a list of lengths")
+        swept = [_require(table, "l_um", f"{corner}.pmos_mirror") for table in mirrors]
+        for length in mirror_lengths:
+            if not any(_same(length, value) for value in swept):
+                raise SizingError(f"device constants: {corner}.pmos_mirror has no table at "
+                                  f"L {length} um")
+        for table, length in zip(mirrors, swept):
+            _check_pmos(table, f"{corner}.pmos_mirror at L {length} um")
+        _check_mismatch(_require(data, "mirror_mismatch", corner), mirror_lengths,
+                        f"{corner}.mirror_mismatch")
         switch = data["nmos_switch"]
         for key in NMOS_KEYS:
             _require(switch, key, f"{corner}.nmos_switch")
@@ -188,15 +228,57 @@ def drain_junction_ff(kit, fingers, mirror):
             - fingers * junctions.capacitance_ff(kit, "pmos", swept, gate_edge=False))
 
 
-def figures(kit, data, ratio, fingers):
+# ----------------------------------------------------------------------
+# Bias mirror
+# ----------------------------------------------------------------------
+
+def mirror_table(data, length):
+    """The swept mirror figures at one gate length."""
+    for table in data["pmos_mirror"]:
+        if _same(table["l_um"], length):
+            return table
+    raise SizingError(f"the mirror is not swept at L {length} um")
+
+
+def mirror_spread(kit, data, length, ratio):
+    """One sigma of the follower current over its nominal, from MR and MB.
+
+    The kit's spread of |VGS| at the reference current, scaled by gate
+    area, is taken to current through the diode's gm/Id. MR is one
+    finger and MB ratio fingers, each finger drawing on its own.
+    """
+    table = data["mirror_mismatch"]
+    index = next(i for i, value in enumerate(table["l_um"]) if _same(value, length))
+    finger = kit.design["finger_w_um"]
+    density = REFERENCE_UA / finger
+    vgs_sigma = table["vsg_sigma_mv_um"][index] * 1e-3 / math.sqrt(finger * length)
+    gm_over_id = _at_density(mirror_table(data, length), "gm_over_id_per_v", density)
+    return gm_over_id * vgs_sigma * math.sqrt(1 + 1 / ratio)
+
+
+def mirror_copy_ua(kit, data, length, ratio, out_v):
+    """MB's current at a corner, with its drain-source voltage off MR's.
+
+    MR's drain sits at its own gate, MB's at the follower output, so MB's
+    drain conductance moves its copy off the ratio.
+    """
+    table = mirror_table(data, length)
+    density = REFERENCE_UA / kit.design["finger_w_um"]
+    modulation = _at_density(table, "gds_us_um", density) / density
+    difference = (data["vdd_v"] - out_v) - _at_density(table, "vsg_v", density)
+    return ratio * REFERENCE_UA * (1 + modulation * difference)
+
+
+def figures(kit, data, ratio, fingers, length, scale=1.0):
     """Hand figures of the follower and the track path at one corner.
 
     The follower's output conductance is gm plus both drain conductances:
     MF's well is on its source, so there is no body term, and at L 0.15
     the drain conductances add a tenth to a fifth to gm across the corners.
+    A scale other than one moves the current alone, as mismatch does.
     """
-    follower, mirror = data["pmos_follower"], data["pmos_mirror"]
-    current = ratio * REFERENCE_UA * 1e-6
+    follower, mirror = data["pmos_follower"], mirror_table(data, length)
+    current = ratio * REFERENCE_UA * 1e-6 * scale
     finger = kit.design["finger_w_um"]
     width_follower = fingers * finger
     width_source = ratio * finger
@@ -291,9 +373,9 @@ def well_substrate_ff(kit, data, fingers):
             + well["per_well_af"]) / 1000
 
 
-def _scan(kit, data, target_mhz):
+def _scan(kit, data, target_mhz, length):
     """Least follower current for the target, against current density."""
-    follower, mirror = data["pmos_follower"], data["pmos_mirror"]
+    follower, mirror = data["pmos_follower"], mirror_table(data, length)
     rows = []
     finger = kit.design["finger_w_um"]
     density_mirror = REFERENCE_UA / finger
@@ -524,6 +606,86 @@ def size_switch(kit, constants, follower_hand, target_mhz):
 # Sizing
 # ----------------------------------------------------------------------
 
+def supply_at_corner(kit, corners, length, ratio, fingers):
+    """Mean supply current at the supply corner and its three-sigma margin."""
+    data = corners[SUPPLY_CORNER]
+    out_v = figures(kit, data, ratio, fingers, length)["out_v"]
+    follower = mirror_copy_ua(kit, data, length, ratio, out_v)
+    estimate = supply_estimate(follower)
+    sigma = follower * mirror_spread(kit, data, length, ratio)
+    return {
+        "corner":         SUPPLY_CORNER,
+        "follower_ua":    follower,
+        "estimate_ua":    estimate,
+        "sigma_ua":       sigma,
+        "three_sigma_ua": SIGMAS * sigma,
+        "margin_ua":      SUPPLY_ROW_UA - estimate - SIGMAS * sigma,
+    }
+
+
+def bandwidth_spread(path_of, spread):
+    """One sigma of a bandwidth whose follower current spreads by spread."""
+    return (path_of(1 + spread) - path_of(1 - spread)) / 2
+
+
+def mirror_option(kit, corners, length, ratio, fingers):
+    """One mirror length at one ratio: its supply, headroom and bandwidth."""
+    data = corners[SIZING_CORNER]
+    spread = mirror_spread(kit, data, length, ratio)
+    nominal = figures(kit, data, ratio, fingers, length)["bandwidth_mhz"]
+    sigma = bandwidth_spread(
+        lambda scale: figures(kit, data, ratio, fingers, length, scale)["bandwidth_mhz"], spread)
+    headroom = min(figures(kit, corners[corner], ratio, fingers, length)["mb_headroom_v"]
+                   for corner in CORNERS)
+    return {
+        "l_um":            length,
+        "ratio":           ratio,
+        "supply":          supply_at_corner(kit, corners, length, ratio, fingers),
+        "headroom_v":      headroom,
+        "bandwidth_mhz":   nominal,
+        "bandwidth_sigma_mhz": sigma,
+        "bandwidth_less_three_sigma_mhz": nominal - SIGMAS * sigma,
+    }
+
+
+def choose_mirror(kit, corners, target_mhz):
+    """Mirror ratio and length for the target at the sizing corner.
+
+    The smallest ratio whose bandwidth less three sigma meets the target
+    is taken, else the largest that some length affords. A length affords
+    a ratio when the supply estimate and three sigma of its spread stay
+    inside the supply row and MB keeps its headroom at every corner, and
+    the shortest length that affords the ratio is taken.
+    """
+    chosen, scan = None, []
+    for ratio in range(1, RATIO_MAX + 1):
+        fingers = fingers_for(kit, ratio)
+        options = [mirror_option(kit, corners, length, ratio, fingers)
+                   for length in sorted(kit.design["mirror_lengths_um"])]
+        scan += [{"l_um": option["l_um"], "ratio": ratio,
+                  "supply_margin_ua": round(option["supply"]["margin_ua"], 2),
+                  "headroom_v": round(option["headroom_v"], 3),
+                  "bandwidth_less_three_sigma_mhz": round(option["bandwidth_less_three_sigma_mhz"], 1)}
+                 for option in options]
+        affordable = [option for option in options
+                      if option["supply"]["margin_ua"] >= 0 and option["headroom_v"] > 0]
+        if not affordable:
+            break
+        chosen = dict(affordable[0], fingers=fingers)
+        if chosen["bandwidth_less_three_sigma_mhz"] >= target_mhz:
+            break
+    if chosen is None:
+        raise SizingError(f"no mirror length affords even one reference of follower current "
+                          f"inside the {SUPPLY_ROW_UA:.0f} uA supply row at {SUPPLY_CORNER}")
+    if chosen["bandwidth_less_three_sigma_mhz"] < ROW_MHZ:
+        raise SizingError(
+            f"the {ROW_MHZ:.0f} MHz row at {SIZING_CORNER} needs more follower current than the "
+            f"supply allows: a ratio of {chosen['ratio']} ({chosen['ratio'] * REFERENCE_UA:.0f} uA, "
+            f"L {chosen['l_um']} um) reaches {chosen['bandwidth_mhz']:.0f} MHz less three sigma "
+            f"of {chosen['bandwidth_sigma_mhz']:.1f} MHz")
+    return chosen, scan
+
+
 def size(kit, constants, target_mhz=TARGET_MHZ):
     """The follower's design record, sized for target_mhz at SIZING_CORNER.
 
@@ -533,39 +695,25 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
     """
     corners = constants["corners"]
     data = corners[SIZING_CORNER]
-    limit_ua = SUPPLY_ROW_UA - REFERENCE_UA - DRIVER_RESERVE_UA
-    largest = int(limit_ua // REFERENCE_UA)
-    if largest < 1:
-        raise SizingError(f"the supply row leaves no follower current: {limit_ua:.0f} uA")
-
-    # smallest mirror ratio that meets the target, else the largest affordable
-    for ratio in range(1, largest + 1):
-        fingers = fingers_for(kit, ratio)
-        sized = figures(kit, data, ratio, fingers)
-        if sized["bandwidth_mhz"] >= target_mhz:
-            break
-    if sized["bandwidth_mhz"] < ROW_MHZ:
-        raise SizingError(
-            f"the {ROW_MHZ:.0f} MHz row at {SIZING_CORNER} needs more follower current than the "
-            f"supply allows: at most {limit_ua:.0f} uA ({SUPPLY_ROW_UA:.0f} uA row less "
-            f"{REFERENCE_UA:.0f} uA reference and {DRIVER_RESERVE_UA:.0f} uA driver reserve) "
-            f"reaches {sized['bandwidth_mhz']:.0f} MHz")
-
-    hand = {corner: figures(kit, corners[corner], ratio, fingers) for corner in CORNERS}
+    chosen, mirror_scan = choose_mirror(kit, corners, target_mhz)
+    ratio, fingers, length = chosen["ratio"], chosen["fingers"], chosen["l_um"]
+    sized = figures(kit, data, ratio, fingers, length)
+    hand = {corner: figures(kit, corners[corner], ratio, fingers, length) for corner in CORNERS}
 
     # checks at every corner
     for corner, figure in hand.items():
         if figure["gain_db"] < FOLLOWER_GAIN_DB:
             raise SizingError(f"follower gain {figure['gain_db']:.2f} dB at {corner} is below "
                               f"its {FOLLOWER_GAIN_DB} dB allocation")
-        if figure["mb_headroom_v"] <= 0:
-            raise SizingError(f"MB leaves saturation at {corner} with IN at +{INPUT_HIGH_V} V")
 
     ron = sized["switch_ron_ohm"]
     current = ratio * REFERENCE_UA
     design = kit.design
     switch = design["switch"]
-    mirror = {"w_um": design["finger_w_um"], "l_um": design["mirror_l_um"]}
+    mirror = {"w_um": design["finger_w_um"], "l_um": length}
+    supply = chosen["supply"]
+    spread = {corner: mirror_spread(kit, corners[corner], length, ratio)
+              for corner in (SIZING_CORNER, SUPPLY_CORNER)}
     record = {
         "kit":       kit.name,
         "generator": "huetap.sizing",
@@ -584,13 +732,19 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
             "density_ua_um": sized["density_ua_um"],
             "hand":         hand,
             "density_scan": {"corner": SIZING_CORNER, "target_mhz": target_mhz,
-                             "rows": _scan(kit, data, target_mhz)},
+                             "rows": _scan(kit, data, target_mhz, length)},
+            "mirror_scan":  mirror_scan,
+            "mismatch": {
+                "sigma_over_current": spread,
+                "bandwidth_sigma_mhz": chosen["bandwidth_sigma_mhz"],
+                "bandwidth_less_three_sigma_mhz": chosen["bandwidth_less_three_sigma_mhz"],
+            },
             "allocation": {
                 "path_bandwidth_mhz_target": target_mhz,
                 "path_bandwidth_mhz_row":    ROW_MHZ,
                 "path_bandwidth_mhz_sized":  sized["bandwidth_mhz"],
-                "target_met":                sized["bandwidth_mhz"] >= target_mhz,
-                "margin_over_row":           sized["bandwidth_mhz"] / ROW_MHZ - 1,
+                "target_met":                chosen["bandwidth_less_three_sigma_mhz"] >= target_mhz,
+                "margin_over_row":           chosen["bandwidth_less_three_sigma_mhz"] / ROW_MHZ - 1,
                 "bandwidth_mhz_target":      follower_needed_mhz(data, target_mhz, ron),
                 "bandwidth_mhz_row":         follower_needed_mhz(data, ROW_MHZ, ron),
                 "corner":                    SIZING_CORNER,
@@ -607,17 +761,40 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
             "boost_fraction": BOOST_FRACTION,
             "ron_ohm":        {corner: hand[corner]["switch_ron_ohm"] for corner in CORNERS},
         },
-        "supply": {
-            "follower_ua":       current,
-            "reference_ua":      REFERENCE_UA,
-            "driver_reserve_ua": DRIVER_RESERVE_UA,
-            "estimate_ua":       supply_estimate(current),
-            "row_ua":            SUPPLY_ROW_UA,
-        },
+        "supply": dict(
+            supply,
+            follower_nominal_ua=current,
+            reference_ua=REFERENCE_UA,
+            driver_reserve_ua=DRIVER_RESERVE_UA,
+            row_ua=SUPPLY_ROW_UA,
+        ),
     }
     if kit.switch is not None:
         record["switch"] = size_switch(kit, constants, hand, target_mhz)
+        record["switch"]["mismatch"] = _path_spread(
+            kit, constants, record["switch"], ratio, fingers, length, spread[SIZING_CORNER])
     return record
+
+
+def _path_spread(kit, constants, switch, ratio, fingers, length, spread):
+    """The sampler's track bandwidth at the sizing corner over mismatch."""
+    data = constants["corners"][SIZING_CORNER]
+    series = 2 if switch["topology"] == "t_switch" else 1
+    boost = switch["bootstrap"]["boost_fraction"]
+
+    def path_of(scale):
+        follower = figures(kit, data, ratio, fingers, length, scale)
+        return path(kit, data, SIZING_CORNER, follower, switch["ms"]["fingers"], series,
+                    boost)["bandwidth_mhz"]
+
+    nominal = switch["hand"][SIZING_CORNER]["bandwidth_mhz"]
+    sigma = bandwidth_spread(path_of, spread)
+    return {
+        "corner":                         SIZING_CORNER,
+        "bandwidth_sigma_mhz":            sigma,
+        "bandwidth_less_three_sigma_mhz": nominal - SIGMAS * sigma,
+        "margin_over_row_mhz":            nominal - SIGMAS * sigma - ROW_MHZ,
+    }
 
 
 # ----------------------------------------------------------------------
@@ -663,21 +840,27 @@ def report(record):
             f"{figure['bandwidth_mhz']:>9.0f} {figure['gain_db']:>8.2f}")
     if allocation["target_met"]:
         lines.append(f"  path sized for {allocation['path_bandwidth_mhz_target']:.0f} MHz at "
-                     f"{allocation['corner']}")
+                     f"{allocation['corner']}, three sigma of mismatch included")
     else:
         lines.append(f"  the supply row affords {allocation['path_bandwidth_mhz_sized']:.0f} MHz at "
                      f"{allocation['corner']}, short of the {allocation['path_bandwidth_mhz_target']:.0f} MHz "
-                     f"target and {allocation['margin_over_row']:.0%} over the "
-                     f"{allocation['path_bandwidth_mhz_row']:.0f} MHz row")
+                     f"target; less three sigma of mismatch it is {allocation['margin_over_row']:.0%} "
+                     f"over the {allocation['path_bandwidth_mhz_row']:.0f} MHz row")
     lines += [
         f"  follower bandwidth needed at {allocation['corner']}: "
         f"{allocation['bandwidth_mhz_target']:.0f} MHz for a {allocation['path_bandwidth_mhz_target']:.0f} MHz path, "
         f"{allocation['bandwidth_mhz_row']:.0f} MHz for the {allocation['path_bandwidth_mhz_row']:.0f} MHz row",
         f"  gain allocation: follower {allocation['gain_db_row']} dB, switch and pedestal "
         f"{allocation['switch_and_pedestal_gain_db']:.1f} dB, row {allocation['track_gain_db_row']} dB",
-        f"  supply estimate: follower {supply['follower_ua']:.0f} + reference {supply['reference_ua']:.0f} "
-        f"+ driver reserve {supply['driver_reserve_ua']:.0f} = {supply['estimate_ua']:.0f} uA "
-        f"against the {supply['row_ua']:.0f} uA row",
+        f"  mirror L {follower['mb']['l_um']} um, follower current sigma "
+        + ", ".join(f"{value:.2%} at {corner}"
+                    for corner, value in follower["mismatch"]["sigma_over_current"].items()),
+        f"  supply estimate at {supply['corner']}: follower {supply['follower_ua']:.1f} + reference "
+        f"{supply['reference_ua']:.0f} + driver reserve {supply['driver_reserve_ua']:.0f} = "
+        f"{supply['estimate_ua']:.1f} uA, three sigma {supply['three_sigma_ua']:.1f} uA, "
+        f"{supply['margin_ua']:.1f} uA inside the {supply['row_ua']:.0f} uA row",
+        f"  follower path less three sigma ({follower['mismatch']['bandwidth_sigma_mhz']:.1f} MHz each): "
+        f"{follower['mismatch']['bandwidth_less_three_sigma_mhz']:.0f} MHz at {allocation['corner']}",
         "  switch RON is an estimate for the first-cut switch "
         f"({record['switch_estimate']['fingers']} x {record['switch_estimate']['w_um']}/"
         f"{record['switch_estimate']['l_um']} um, boost fraction {record['switch_estimate']['boost_fraction']})",
@@ -706,6 +889,11 @@ def switch_report(switch):
     for corner, figure in switch["hand"].items():
         lines.append(f"  {corner:<12} {figure['ron_ohm']:>8.0f} {figure['hold_ff']:>8.1f} "
                      f"{figure['bandwidth_mhz']:>9.0f}")
+    if "mismatch" in switch:
+        spread = switch["mismatch"]
+        lines.append(f"  path at {spread['corner']} less three sigma ({spread['bandwidth_sigma_mhz']:.1f} MHz "
+                     f"each): {spread['bandwidth_less_three_sigma_mhz']:.0f} MHz, "
+                     f"{spread['margin_over_row_mhz']:.0f} MHz over the row")
     return lines
 
 

@@ -24,18 +24,23 @@ def _layout(kit):
     return layout
 
 
+# the shortest candidate length of the bias mirror
+def _length_um(kit):
+    return min(kit.design["mirror_lengths_um"])
+
+
 def _size(kit):
-    return kit.design["finger_w_um"], kit.design["mirror_l_um"]
+    return kit.design["finger_w_um"], _length_um(kit)
 
 
 def _pitch(kit):
     inner, _ = kit.source_drain_dbu()
-    return inner + kit.dbu(kit.design["mirror_l_um"])
+    return inner + kit.dbu(_length_um(kit))
 
 
 def _island_pitch(kit, fingers):
     inner, outer = kit.source_drain_dbu()
-    length = kit.dbu(kit.design["mirror_l_um"])
+    length = kit.dbu(_length_um(kit))
     width = 2 * outer + fingers * length + (fingers - 1) * inner
     return width + kit.rule_dbu("diffusion.space")
 

@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------
 
 import copy
+import csv
 import json
+import pathlib
+import statistics
 
 import pytest
 
@@ -11,13 +14,13 @@ from huetap import junctions, kits, netlist, sizing
 
 # Track bandwidth of the SKY130 sampler at ss_hot_low, spec item
 # track_bandwidth of signoff run signoff/sampler_sky130.toml on the tree of
-# the commit that set this figure, with CH over the pocket and MF and MB at
-# 13 fingers.
-EXTRACTED_TRACK_MHZ = 534.133
+# the commit that set this figure, with CH over the pocket, MF and MB at
+# 13 fingers and the mirror at L 1.5 um.
+EXTRACTED_TRACK_MHZ = 546.1
 
 # The same design on its schematic netlists: signoff sim
 # signoff/sampler_sky130.toml track --schematic --corner ss_hot_low.
-SCHEMATIC_TRACK_MHZ = 664.496
+SCHEMATIC_TRACK_MHZ = 674.004
 
 TRACK_TOLERANCE = 0.10
 
@@ -58,29 +61,33 @@ def test_record_keys(record):
     assert follower["allocation"]["gain_db_row"] == -2.0
 
 
-def test_mirror_ratio_sets_current(record):
+def test_mirror_ratio_sets_current(kit, record):
     follower = record["follower"]
     ratio = follower["mirror_ratio"]
     assert isinstance(ratio, int)
     assert follower["mb"]["fingers"] == ratio
     assert follower["mr"]["fingers"] == 1
     assert follower["mb"]["w_um"] == follower["mr"]["w_um"]
+    assert follower["mb"]["l_um"] == follower["mr"]["l_um"]
+    assert follower["mb"]["l_um"] in kit.design["mirror_lengths_um"]
     assert follower["current_ua"] == ratio * 20.0
 
 
 def test_sizing_corner_against_target_and_row(record):
     hand = record["follower"]["hand"]["ss_hot_low"]
     allocation = record["follower"]["allocation"]
+    less = record["follower"]["mismatch"]["bandwidth_less_three_sigma_mhz"]
     assert allocation["path_bandwidth_mhz_sized"] == hand["bandwidth_mhz"]
-    assert allocation["target_met"] == (hand["bandwidth_mhz"] >= 650.0)
-    assert hand["bandwidth_mhz"] > 500.0
-    assert allocation["margin_over_row"] == pytest.approx(hand["bandwidth_mhz"] / 500.0 - 1)
+    assert less < hand["bandwidth_mhz"]
+    assert allocation["target_met"] == (less >= 650.0)
+    assert less > 500.0
+    assert allocation["margin_over_row"] == pytest.approx(less / 500.0 - 1)
     assert allocation["bandwidth_mhz_target"] > allocation["bandwidth_mhz_row"] > 500.0
 
 
-def test_external_load_in_time_constant(kit, constants):
+def test_external_load_in_time_constant(kit, constants, record):
     data = constants["corners"]["ss_hot_low"]
-    loaded = sizing.figures(kit, data, 11, 11)
+    loaded = sizing.figures(kit, data, 11, 11, record["follower"]["mb"]["l_um"])
     ron = loaded["switch_ron_ohm"]
     conductance = (loaded["gm_ms"] + loaded["gds_ms"]) * 1e-3
     load = (267.0 + 30.0) * 1e-15
@@ -186,38 +193,181 @@ def test_follower_junctions_are_the_netlists(kit, record):
 
 def test_reference_counted_once(record):
     supply = record["supply"]
-    current = record["follower"]["current_ua"]
-    assert supply["estimate_ua"] == current + 20.0 + supply["driver_reserve_ua"]
+    assert supply["estimate_ua"] == pytest.approx(supply["follower_ua"] + 20.0 + supply["driver_reserve_ua"])
     assert sizing.supply_estimate(100.0) - 100.0 - sizing.DRIVER_RESERVE_UA == 20.0
-    assert supply["estimate_ua"] <= supply["row_ua"]
+    assert supply["estimate_ua"] + supply["three_sigma_ua"] <= supply["row_ua"]
 
 
-def _largest_reach(kit, constants):
-    data = constants["corners"]["ss_hot_low"]
-    largest = int((300.0 - 20.0 - sizing.DRIVER_RESERVE_UA) // 20.0)
-    return largest, sizing.figures(kit, data, largest, sizing.fingers_for(kit, largest))["bandwidth_mhz"]
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_three_sigma_margins_are_not_negative(kit_name):
+    other = kits.load(kit_name)
+    record = sizing.size(other, sizing.load_constants(other))
+    assert record["supply"]["corner"] == "ff_hot_high"
+    assert record["supply"]["margin_ua"] >= 0
+    assert record["supply"]["three_sigma_ua"] == pytest.approx(3 * record["supply"]["sigma_ua"])
+    assert record["follower"]["allocation"]["margin_over_row"] >= 0
+    if "switch" in record:
+        assert record["switch"]["mismatch"]["margin_over_row_mhz"] >= 0
 
 
-def test_target_just_within_supply(kit, constants):
-    largest, reach = _largest_reach(kit, constants)
-    allocation = sizing.size(kit, constants, target_mhz=reach * 0.99)["follower"]
-    assert allocation["mirror_ratio"] == largest
+def _chosen(kit, constants, record):
+    follower = record["follower"]
+    return sizing.mirror_option(kit, constants["corners"], follower["mb"]["l_um"],
+                                follower["mirror_ratio"], follower["mf"]["fingers"])
+
+
+def test_supply_margin_just_negative_takes_a_longer_mirror_or_less_current(kit, constants, record,
+                                                                           monkeypatch):
+    chosen = _chosen(kit, constants, record)
+    monkeypatch.setattr(sizing, "SUPPLY_ROW_UA", 300.0 - chosen["supply"]["margin_ua"] - 0.01)
+    follower = sizing.size(kit, constants)["follower"]
+    assert (follower["mb"]["l_um"] > chosen["l_um"]
+            or follower["mirror_ratio"] < chosen["ratio"])
+
+
+def test_supply_margin_just_inside_keeps_the_choice(kit, constants, record, monkeypatch):
+    chosen = _chosen(kit, constants, record)
+    monkeypatch.setattr(sizing, "SUPPLY_ROW_UA", 300.0 - chosen["supply"]["margin_ua"] + 0.01)
+    follower = sizing.size(kit, constants)["follower"]
+    assert (follower["mb"]["l_um"], follower["mirror_ratio"]) == (chosen["l_um"], chosen["ratio"])
+
+
+def test_shortest_affordable_length_whatever_the_listed_order(kit, constants, record):
+    reversed_kit = copy.copy(kit)
+    reversed_kit.design = dict(kit.design, mirror_lengths_um=sorted(kit.design["mirror_lengths_um"],
+                                                                     reverse=True))
+    follower = sizing.size(reversed_kit, constants)["follower"]
+    assert follower["mb"]["l_um"] == record["follower"]["mb"]["l_um"]
+    assert follower["mirror_ratio"] == record["follower"]["mirror_ratio"]
+    shorter = [length for length in kit.design["mirror_lengths_um"]
+               if length < record["follower"]["mb"]["l_um"]]
+    for length in shorter:
+        option = sizing.mirror_option(kit, constants["corners"], length, follower["mirror_ratio"],
+                                      follower["mf"]["fingers"])
+        assert option["supply"]["margin_ua"] < 0 or option["headroom_v"] <= 0
+
+
+def test_no_affordable_length_fails(kit, constants, monkeypatch):
+    monkeypatch.setattr(sizing, "SUPPLY_ROW_UA", 20.0)
+    with pytest.raises(sizing.SizingError, match="no mirror length affords"):
+        sizing.size(kit, constants)
+
+
+def _largest_reach(kit, constants, record):
+    """The largest affordable ratio and its bandwidth less three sigma."""
+    chosen = _chosen(kit, constants, record)
+    return chosen["ratio"], chosen["bandwidth_less_three_sigma_mhz"]
+
+
+def test_target_just_within_supply(kit, constants, record):
+    largest, reach = _largest_reach(kit, constants, record)
+    allocation = sizing.size(kit, constants, target_mhz=reach * 0.999)["follower"]
+    assert allocation["mirror_ratio"] <= largest
     assert allocation["allocation"]["target_met"]
 
 
-def test_target_just_past_supply_takes_largest(kit, constants):
-    largest, reach = _largest_reach(kit, constants)
+def test_target_just_past_supply_takes_largest(kit, constants, record):
+    largest, reach = _largest_reach(kit, constants, record)
     follower = sizing.size(kit, constants, target_mhz=reach * 1.01)["follower"]
     assert follower["mirror_ratio"] == largest
     assert not follower["allocation"]["target_met"]
-    assert follower["allocation"]["path_bandwidth_mhz_sized"] == reach
+    assert follower["mismatch"]["bandwidth_less_three_sigma_mhz"] == pytest.approx(reach)
 
 
-def test_row_just_past_supply_fails(kit, constants, monkeypatch):
-    _, reach = _largest_reach(kit, constants)
+def test_row_just_past_supply_fails(kit, constants, record, monkeypatch):
+    _, reach = _largest_reach(kit, constants, record)
     monkeypatch.setattr(sizing, "ROW_MHZ", reach * 1.01)
     with pytest.raises(sizing.SizingError, match="supply allows"):
         sizing.size(kit, constants)
+
+
+# ----------------------------------------------------------------------
+# Mirror matching
+# ----------------------------------------------------------------------
+
+def test_spread_falls_with_length_and_with_output_fingers(kit, constants):
+    data = constants["corners"]["ff_hot_high"]
+    lengths = sorted(kit.design["mirror_lengths_um"])
+    spreads = [sizing.mirror_spread(kit, data, length, 13) for length in lengths]
+    assert spreads == sorted(spreads, reverse=True)
+    assert sizing.mirror_spread(kit, data, lengths[0], 4) > sizing.mirror_spread(kit, data, lengths[0], 13)
+
+
+# MB's current in the supply bench at ff_hot_high, with MB's sources on a
+# supply of their own, on the extracted sampler of commit a81e140 (MR and
+# MB at L 0.5 um, ratio 13).
+MEASURED_COPY_UA = 267.32
+
+
+def test_mirror_copy_against_the_extracted_sampler(kit, constants):
+    data = constants["corners"]["ff_hot_high"]
+    out_v = sizing.figures(kit, data, 13, 13, 0.5)["out_v"]
+    hand = sizing.mirror_copy_ua(kit, data, 0.5, 13, out_v)
+    assert hand > 260.0
+    sizing.compare("MB current at ff_hot_high", hand, MEASURED_COPY_UA, 0.03)
+
+
+# The 30 mismatch samples of both mismatch rows, the lines of
+# spec/values.csv that signoff run signoff/sampler_sky130.toml wrote for
+# the sampler with the mirror at L 1.5 um.
+SAMPLES = pathlib.Path(__file__).resolve().parent / "fixtures" / "sky130_mismatch_samples.csv"
+
+
+def _sample_sigma(path, row, count=30):
+    """Sample standard deviation of one row's mismatch samples."""
+    with open(path, newline="") as handle:
+        lines = list(csv.DictReader(handle))
+    if not lines or set(lines[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise ValueError(f"{path}: not the columns of a signoff values file")
+    values = [float(line["value"]) for line in lines if line["row"] == row]
+    if len(values) != count:
+        raise ValueError(f"{path}: {len(values)} samples of {row}, not {count}")
+    return statistics.stdev(values)
+
+
+def test_hand_supply_sigma_against_the_samples(record):
+    sampled = _sample_sigma(SAMPLES, "supply_current_mismatch")
+    sizing.compare("supply current sigma at ff_hot_high", record["supply"]["sigma_ua"], sampled, 0.4)
+
+
+def test_hand_bandwidth_sigma_against_the_samples(record):
+    sampled = _sample_sigma(SAMPLES, "track_bandwidth_mismatch")
+    sizing.compare("track bandwidth sigma at ss_hot_low", record["switch"]["mismatch"]["bandwidth_sigma_mhz"],
+                   sampled, 0.4)
+
+
+@pytest.mark.parametrize("hand", [1.0, 4.0])
+def test_sigma_comparison_fails_at_a_factor_of_two(hand):
+    with pytest.raises(sizing.SizingError, match="beyond"):
+        sizing.compare("supply current sigma", hand, 2.0, 0.4)
+
+
+def test_samples_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        _sample_sigma(tmp_path / "absent.csv", "supply_current_mismatch")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\nsupply_current_mismatch,ff_hot_high sample 1,high,uA,layout\n")
+    with pytest.raises(ValueError):
+        _sample_sigma(garbled, "supply_current_mismatch", count=1)
+    short = tmp_path / "short.csv"
+    short.write_text(SAMPLES.read_text().rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(ValueError, match="samples of"):
+        _sample_sigma(short, "supply_current_mismatch")
+    headless = tmp_path / "headless.csv"
+    headless.write_text("supply_current_mismatch,ff_hot_high sample 1,280.0,uA,layout\n")
+    with pytest.raises(ValueError, match="columns"):
+        _sample_sigma(headless, "supply_current_mismatch")
+
+
+def test_spread_follows_the_hand_formula(kit, constants):
+    data = constants["corners"]["ff_hot_high"]
+    length = kit.design["mirror_lengths_um"][0]
+    table = data["mirror_mismatch"]
+    index = table["l_um"].index(length)
+    density = 20.0 / kit.design["finger_w_um"]
+    gm_over_id = sizing._at_density(sizing.mirror_table(data, length), "gm_over_id_per_v", density)
+    vgs = table["vsg_sigma_mv_um"][index] * 1e-3 / (kit.design["finger_w_um"] * length) ** 0.5
+    assert sizing.mirror_spread(kit, data, length, 13) == pytest.approx(gm_over_id * vgs * (1 + 1 / 13) ** 0.5)
 
 
 # ----------------------------------------------------------------------
@@ -238,10 +388,33 @@ def test_constants_garbled(kit, tmp_path):
 
 def test_constants_incomplete(kit, tmp_path):
     constants = json.loads(sizing.constants_path(kit).read_text())
-    del constants["corners"]["ss_hot_low"]["pmos_mirror"]["drain_ff_um"]
+    del constants["corners"]["ss_hot_low"]["pmos_mirror"][-1]["drain_ff_um"]
     path = tmp_path / "incomplete.json"
     path.write_text(json.dumps(constants))
     with pytest.raises(sizing.SizingError, match="drain_ff_um"):
+        sizing.load_constants(kit, path)
+
+
+def test_constants_without_a_mirror_length(kit, tmp_path):
+    constants = json.loads(sizing.constants_path(kit).read_text())
+    del constants["corners"]["ff_hot_high"]["pmos_mirror"][-1]
+    path = tmp_path / "short.json"
+    path.write_text(json.dumps(constants))
+    with pytest.raises(sizing.SizingError, match="pmos_mirror has no table at L"):
+        sizing.load_constants(kit, path)
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -2.0, "wide", float("nan")])
+def test_constants_mismatch_garbled_or_missing(kit, tmp_path, value):
+    constants = json.loads(sizing.constants_path(kit).read_text())
+    table = constants["corners"]["ff_hot_high"]["mirror_mismatch"]
+    if value is None:
+        del table["vsg_sigma_mv_um"]
+    else:
+        table["vsg_sigma_mv_um"][0] = value
+    path = tmp_path / "mismatch.json"
+    path.write_text(json.dumps(constants))
+    with pytest.raises(sizing.SizingError, match="mirror_mismatch"):
         sizing.load_constants(kit, path)
 
 

@@ -5,7 +5,9 @@
 import argparse
 import json
 import math
+import os
 import pathlib
+import re
 import sys
 
 import numpy
@@ -20,19 +22,37 @@ from huetap.corners import CORNERS  # noqa: E402
 # Conditions
 # ----------------------------------------------------------------------
 
-DENSITIES_UA_UM = [0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0,
-                   6.0, 7.0, 8.0, 10.0, 12.0, 15.0, 20.0]
-NMOS_VDS_V      = 0.01
-BOOST_FRACTIONS = [0.80, 0.85, 0.90, 0.95, 1.00]
-AC_HZ           = 1.0e6
+DENSITIES_UA_UM     = [0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0,
+                       6.0, 7.0, 8.0, 10.0, 12.0, 15.0, 20.0]
+NMOS_VDS_V          = 0.01
+BOOST_FRACTIONS     = [0.80, 0.85, 0.90, 0.95, 1.00]
+AC_HZ               = 1.0e6
 
 # Three wells, so that the well diode's fixed corner term separates from
 # its area and perimeter terms.
-WELL_SIZES_UM   = [(10.0, 10.0), (20.0, 20.0), (40.0, 10.0)]
+WELL_SIZES_UM       = [(10.0, 10.0), (20.0, 20.0), (40.0, 10.0)]
 
-UNIT_SUFFIXES   = {"um": "", "m": "u"}
-SWEEP_KEYS      = ("pmos_vsd_v", "pmos_vsg_v", "nmos_vgs_v", "nmos_vsb_v", "instance", "outputs")
-OUTPUT_NAMES    = ("gm", "gds", "vth", "vdsat")
+# Mirror mismatch: diode-connected fingers at the reference current,
+# each drawing its own mismatch from the kit's mismatch section.
+MISMATCH_CURRENT_UA = 20.0
+MISMATCH_SAMPLES    = 2000
+MISMATCH_SEED       = 4001
+MISMATCH_SECTIONS   = {
+    "sky130": {"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"},
+    "sg13g2": {"tt": "mos_tt_mismatch", "ss": "mos_ss_mismatch", "ff": "mos_ff_mismatch"},
+}
+
+# At the table's VSD a long mirror needs a larger |VGS| than the kit grid
+# holds to reach the top density, so the mirror copies continue the grid
+# in its own step for this much further. Past the supply these rows are
+# model figures only; the mirror itself runs near 4 uA/um.
+MIRROR_VSG_EXTRA_V  = 1.2
+
+CHANNEL_FRACTION    = 1e-3
+
+UNIT_SUFFIXES       = {"um": "", "m": "u"}
+SWEEP_KEYS          = ("pmos_vsd_v", "pmos_vsg_v", "nmos_vgs_v", "nmos_vsb_v", "instance", "outputs")
+OUTPUT_NAMES        = ("gm", "gds", "vth", "vdsat")
 
 KITS_FOLDER = ROOT / "huetap" / "kits"
 WORK        = ROOT / "build" / "sweep_devices"
@@ -59,16 +79,28 @@ class Plan:
         if missing:
             raise kits.KitError(f"kit {kit.name} SWEEP table lacks {', '.join(missing)}")
 
+        if kit.name not in MISMATCH_SECTIONS:
+            raise kits.KitError(f"kit {kit.name} has no mismatch sections in tools/sweep_devices.py")
         design = kit.design
+        lengths = design.get("mirror_lengths_um")
+        if (not isinstance(lengths, list) or not lengths
+                or not all(isinstance(length, (int, float)) and length > 0 for length in lengths)
+                or any(second <= first for first, second in zip(lengths, lengths[1:]))):
+            raise kits.KitError(f"kit {kit.name} DESIGN mirror_lengths_um is not a rising list "
+                                f"of positive lengths: {lengths!r}")
+
         switch = design["switch"]
         self.kit = kit
-        self.pmos = {
-            "pmos_follower": {"w_um": design["finger_w_um"], "l_um": design["follower_l_um"], "tag": "f"},
-            "pmos_mirror":   {"w_um": design["finger_w_um"], "l_um": design["mirror_l_um"],   "tag": "m"},
-        }
+        span = sweep["pmos_vsg_v"]
+        mirror_span = dict(span, points=span["points"] + round(MIRROR_VSG_EXTRA_V / span["step"]))
+        self.follower = {"w_um": design["finger_w_um"], "l_um": design["follower_l_um"], "tag": "f",
+                         "vsg_v": _grid(span)}
+        self.mirrors = [{"w_um": design["finger_w_um"], "l_um": length, "tag": f"m{index}",
+                         "vsg_v": _grid(mirror_span)}
+                        for index, length in enumerate(lengths)]
+        self.pmos = [self.follower, *self.mirrors]
         self.nmos = {"nmos_switch": {"w_um": switch["w_um"], "l_um": switch["l_um"], "tag": "n"}}
         self.vsd_v    = sweep["pmos_vsd_v"]
-        self.vsg_v    = _grid(sweep["pmos_vsg_v"])
         self.vgs_v    = _grid(sweep["nmos_vgs_v"])
         self.vsb_v    = list(sweep["nmos_vsb_v"])
         self.instance = sweep["instance"]
@@ -95,7 +127,8 @@ def deck(plan, corner):
 
     Every copy has its own sources, so one operating point and one AC
     point read every bias at once. Copy 'a' moves source and well
-    together (the follower output), copy 'd' moves the drain.
+    together (the follower output), copy 'd' moves the drain. Each
+    mirror length carries its own tag (m0, m1 and so on).
     """
     kit = plan.kit
     condition = CORNERS[corner]
@@ -106,8 +139,8 @@ def deck(plan, corner):
     ac_prints = []
 
     # pmos copies
-    for device in plan.pmos.values():
-        for index, vsg in enumerate(plan.vsg_v):
+    for device in plan.pmos:
+        for index, vsg in enumerate(device["vsg_v"]):
             for copy in ("a", "d"):
                 tag = f"{device['tag']}{copy}{index}"
                 source_ac = " ac 1" if copy == "a" else ""
@@ -145,6 +178,52 @@ def deck(plan, corner):
     return "\n".join(lines) + "\n", operating_prints + ac_prints
 
 
+def mismatch_library(kit, process):
+    """The .lib line of a process corner's mismatch section."""
+    spice.library(kit, process)
+    path = pathlib.Path(os.path.expandvars(kit.simulation["library"]))
+    section = MISMATCH_SECTIONS[kit.name][process]
+    heading = re.compile(rf"^\s*\.lib\s+{re.escape(section)}\s*$", re.IGNORECASE | re.MULTILINE)
+    if not heading.search(path.read_text(errors="replace")):
+        raise spice.SpiceError(f"kit model library {path} has no section {section}")
+    return f".lib {kit.simulation['library']} {section}"
+
+
+def mismatch_deck(plan, corner, mirrors=None):
+    """Diode-connected mirror fingers, each on its own current source.
+
+    Every instance draws its own mismatch, so one operating point reads
+    every draw of the lengths given, by default all of them. The source
+    and well sit on the corner's supply; each print is the finger's |VGS|.
+    """
+    kit = plan.kit
+    condition = CORNERS[corner]
+    vdd = kit.supply[condition["supply"]]
+    lines = [f"* mirror mismatch at {corner}",
+             mismatch_library(kit, condition["process"]),
+             f".temp {condition['temperature_c']}",
+             f".option seed={MISMATCH_SEED}",
+             f"Vtop top 0 {vdd}"]
+    prints = {}
+    for mirror in mirrors or plan.mirrors:
+        names = []
+        for draw in range(MISMATCH_SAMPLES):
+            tag = f"{mirror['tag']}_{draw}"
+            lines += [
+                f"X{tag} {tag}d {tag}d top top {kit.devices['pmos']} {plan.size(mirror)}",
+                f"I{tag} {tag}d 0 {MISMATCH_CURRENT_UA:g}u",
+            ]
+            names.append(f"v(top,{tag}d)")
+        prints[mirror["tag"]] = names
+
+    # The default print rounds |VGS| to 1 uV, where draws a few mV apart
+    # collide; ten digits keep them apart.
+    every = [name for names in prints.values() for name in names]
+    lines.append(spice.control(["set numdgt=10", "op", *[f"print {name}" for name in every]]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n", prints
+
+
 def well_deck(plan):
     """Wells of three sizes on the kit's well diode, reverse biased."""
     well = plan.well
@@ -175,7 +254,7 @@ def _pmos_table(plan, device, found):
     width = device["w_um"]
     columns = {key: [] for key in ("id_per_w", "gm", "gds", "vth", "vdsat",
                                    "cgs", "cgd", "cdb", "source_well", "drain")}
-    for index in range(len(plan.vsg_v)):
+    for index in range(len(device["vsg_v"])):
         source = f"{device['tag']}a{index}"
         drain = f"{device['tag']}d{index}"
         columns["id_per_w"].append(-found[f"i(v{source}s)"] / width * 1e6)
@@ -188,10 +267,18 @@ def _pmos_table(plan, device, found):
         columns["cdb"].append(found[f"imag(i(v{drain}s))"] / omega / width * 1e15)
         columns["drain"].append(-found[f"imag(i(v{drain}d))"] / omega / width * 1e15)
 
-    density = numpy.array(columns["id_per_w"])
-    if numpy.any(numpy.diff(density) <= 0) or numpy.any(density <= 0):
-        raise spice.SpiceError(f"{device['tag']}: drain current does not rise with |VGS|")
+    # Deep below threshold gmin and the junctions hold a long device's
+    # current flat near a pA, where printed values repeat, so only the
+    # channel's range from a thousandth of the least tabulated density up
+    # must rise. It must run unbroken to the top of the sweep.
+    swept = numpy.array(columns["id_per_w"])
     low, high = DENSITIES_UA_UM[0], DENSITIES_UA_UM[-1]
+    channel = swept > CHANNEL_FRACTION * low
+    start = int(numpy.argmax(channel))
+    if not channel.any() or not channel[start:].all() or numpy.any(numpy.diff(swept[start:]) <= 0):
+        raise spice.SpiceError(f"{device['tag']}: drain current does not rise with |VGS|")
+    kept = {key: numpy.array(values)[start:] for key, values in columns.items()}
+    density = kept["id_per_w"]
     if density[0] > low or density[-1] < high:
         raise spice.SpiceError(
             f"{device['tag']}: |VGS| sweep covers {density[0]:.3g} to {density[-1]:.3g} uA/um, "
@@ -201,24 +288,23 @@ def _pmos_table(plan, device, found):
     scale = numpy.log(density)
 
     def at(values):
-        return [float(v) for v in numpy.interp(where, scale, numpy.array(values))]
+        return [float(v) for v in numpy.interp(where, scale, values)]
 
-    gm = numpy.array(columns["gm"])
-    gm_over_id = gm / (density * width * 1e-6)
+    gm = kept["gm"]
     return {
         "w_um": device["w_um"], "l_um": device["l_um"], "vsd_v": plan.vsd_v,
         "id_per_w_ua_um":    list(DENSITIES_UA_UM),
-        "gm_over_id_per_v":  at(gm_over_id),
-        "vsg_v":             at(plan.vsg_v),
-        "vth_v":             at(columns["vth"]),
-        "vdsat_v":           at(columns["vdsat"]),
+        "gm_over_id_per_v":  at(gm / (density * width * 1e-6)),
+        "vsg_v":             at(numpy.array(device["vsg_v"])[start:]),
+        "vth_v":             at(kept["vth"]),
+        "vdsat_v":           at(kept["vdsat"]),
         "gm_us_um":          at(gm / width * 1e6),
-        "gds_us_um":         at(numpy.array(columns["gds"]) / width * 1e6),
-        "cgs_ff_um":         at(columns["cgs"]),
-        "cgd_ff_um":         at(columns["cgd"]),
-        "cdb_ff_um":         at(columns["cdb"]),
-        "source_well_ff_um": at(columns["source_well"]),
-        "drain_ff_um":       at(columns["drain"]),
+        "gds_us_um":         at(kept["gds"] / width * 1e6),
+        "cgs_ff_um":         at(kept["cgs"]),
+        "cgd_ff_um":         at(kept["cgd"]),
+        "cdb_ff_um":         at(kept["cdb"]),
+        "source_well_ff_um": at(kept["source_well"]),
+        "drain_ff_um":       at(kept["drain"]),
     }
 
 
@@ -269,6 +355,46 @@ def _nmos_table(plan, device, found, vdd):
     }
 
 
+def vsg_sigma_mv_um(output, names, w_um, l_um, where):
+    """Spread of printed |VGS| over the draws, scaled by sqrt(W L) in mV um.
+
+    At least half the draws must differ, so a model whose mismatch is
+    drawn once for every instance fails instead of reading as a spread.
+    """
+    found = spice.values(output, names, where=where)
+    vsg = numpy.array([found[name] for name in names])
+    if len(vsg) < 2:
+        raise spice.SpiceError(f"{where}: {len(vsg)} draws give no spread")
+    if numpy.any(vsg <= 0):
+        raise spice.SpiceError(f"{where}: a diode |VGS| is not positive")
+    distinct = len(set(vsg.tolist()))
+    sigma = float(numpy.std(vsg, ddof=1))
+    if sigma == 0 or 2 * distinct < len(vsg):
+        raise spice.SpiceError(f"{where}: the mismatch draws do not differ "
+                               f"({distinct} distinct of {len(vsg)}, sigma {sigma:.3g} V)")
+    return sigma * 1e3 * math.sqrt(w_um * l_um)
+
+
+def mirror_mismatch(plan, corner, folder):
+    # One deck for each length, because ngspice's set-up time grows with
+    # the square of the instance count: 8000 fingers in one deck took
+    # eight times as long as 2000.
+    sigmas = []
+    for mirror in plan.mirrors:
+        text, prints = mismatch_deck(plan, corner, [mirror])
+        output = spice.run(plan.kit, folder, f"mirror_mismatch_{mirror['tag']}", text)
+        sigmas.append(vsg_sigma_mv_um(output, prints[mirror["tag"]], mirror["w_um"], mirror["l_um"],
+                                      where=f"mirror mismatch at {corner}, L {mirror['l_um']} um"))
+    return {
+        "current_ua":      MISMATCH_CURRENT_UA,
+        "w_um":            plan.kit.design["finger_w_um"],
+        "samples":         MISMATCH_SAMPLES,
+        "seed":            MISMATCH_SEED,
+        "l_um":            [mirror["l_um"] for mirror in plan.mirrors],
+        "vsg_sigma_mv_um": sigmas,
+    }
+
+
 def sweep(plan, corner, folder):
     kit = plan.kit
     text, names = deck(plan, corner)
@@ -281,8 +407,8 @@ def sweep(plan, corner, folder):
         "temperature_c": condition["temperature_c"],
         "vdd_v":         vdd,
     }
-    for name, device in plan.pmos.items():
-        result[name] = _pmos_table(plan, device, found)
+    result["pmos_follower"] = _pmos_table(plan, plan.follower, found)
+    result["pmos_mirror"] = [_pmos_table(plan, mirror, found) for mirror in plan.mirrors]
     for name, device in plan.nmos.items():
         result[name] = _nmos_table(plan, device, found, vdd)
     return result
@@ -336,6 +462,10 @@ def record(plan, work):
                 "cgd and cdb seen from the drain, drain the whole drain node",
         "nmos": "body on ground; vth extrapolated from the steepest point of Id/VDS at each vsb_v, mu_cox_ua_v2 "
                 "[vsb][boost] the effective value at a gate drive of boost_fraction * vdd_v",
+        "pmos_mirror": "one pmos table per mirror length, in rising l_um",
+        "mirror_mismatch": "sample standard deviation of |VGS| of a diode-connected pmos finger (w_um, l_um, "
+                           "body on source) at current_ua over samples mismatch draws of the kit's mismatch "
+                           "section, times sqrt(w_um l_um), in mV um",
         **plan.notes,
     }
     result = {
@@ -349,6 +479,7 @@ def record(plan, work):
     for corner in CORNERS:
         print(f"sweep_devices: {kit.name} {corner}", flush=True)
         result["corners"][corner] = sweep(plan, corner, work / corner)
+        result["corners"][corner]["mirror_mismatch"] = mirror_mismatch(plan, corner, work / corner)
 
     if plan.well:
         print(f"sweep_devices: {kit.name} well_substrate", flush=True)

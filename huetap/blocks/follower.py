@@ -53,9 +53,13 @@ def follower(kit, record, layout):
     part.box("nwell", mf_well)
 
     # Bias mirror in a second well, one well spacing to the right, with a
-    # tie at each end of its row, because a long row puts its end dummies
-    # past the latch-up distance from a single tie.
+    # tie at each end of its row and a third along the row above its gate
+    # line, because a long row puts its end dummies and its middle past the
+    # latch-up distance from the end ties. The three ties stay apart on
+    # diffusion and join on metal1: merged into one U, they would read as
+    # an open n-well ring around the mirror.
     well_space = kit.rule_dbu("nwell.space")
+    implant_gap = 2 * kit.rule_dbu("implant.diffusion_enclosure") + kit.rule_dbu("implant.space")
     bias_tap = tap(kit, layout, "n", width * kit.dbu_um, mb.diffusion.height() * kit.dbu_um, "bias_tie")
     left_x = kit.snap_up(mf_well.right + well_space + well_enclosure)
     left_tie = part.place(bias_tap, left_x, 0)["T"].box
@@ -65,7 +69,15 @@ def follower(kit, record, layout):
 
     tap_x = kit.snap_up(mb_x + mb.bbox().right + tap_space)
     bias_tie = part.place(bias_tap, tap_x, 0)["T"].box
-    bias_well = grow(_union([mb_diffusion, left_tie, bias_tie]), well_enclosure)
+
+    gate_line = mb_ports["G"].box
+    row_bottom = kit.snap_up(max(left_tie.top + implant_gap,
+                                 mb.bbox().top + max(space1, kit.rule_dbu("contact.poly_diffusion_space")),
+                                 gate_line.bottom + via + space1))
+    row_tap = tap(kit, layout, "n", (bias_tie.right - left_tie.left) * kit.dbu_um, width * kit.dbu_um,
+                  "bias_row_tie")
+    row_tie = part.place(row_tap, left_tie.left, row_bottom)["T"].box
+    bias_well = grow(_union([mb_diffusion, left_tie, bias_tie, row_tie]), well_enclosure)
     part.box("nwell", bias_well)
 
     # ------------------------------------------------------------------
@@ -92,7 +104,8 @@ def follower(kit, record, layout):
     source = mb_ports["S"].box
     part.box(metal1, db.Box(left_tie.left, source.bottom, bias_tie.right, source.top))
     for tie_box in (left_tie, bias_tie):
-        part.box(metal1, db.Box(tie_box.left, source.bottom, tie_box.right, tie_box.top))
+        part.box(metal1, db.Box(tie_box.left, source.bottom, tie_box.right, row_tie.top))
+    part.box(metal1, row_tie)
     middle = kit.snap(bias_tie.center().y - via // 2)
     vdd_line = db.Box(bias_tie.left, middle, bias_tie.right, middle + via)
     part.box(metal2, vdd_line)

@@ -54,11 +54,11 @@ SIMULATION = {
 # ----------------------------------------------------------------------
 
 DESIGN = {
-    "finger_w_um":   5.0,
-    "follower_l_um": 0.13,
-    "mirror_l_um":   0.5,
-    "switch":        {"w_um": 2.0, "l_um": 0.13, "fingers": 4},
-    "density_ua_um": 4.0,
+    "finger_w_um":       5.0,
+    "follower_l_um":     0.13,
+    "mirror_lengths_um": [0.5, 1.0, 1.5, 2.0],
+    "switch":            {"w_um": 2.0, "l_um": 0.13, "fingers": 4},
+    "density_ua_um":     4.0,
 }
 
 # ----------------------------------------------------------------------

@@ -44,11 +44,11 @@ SIMULATION = {
 # ----------------------------------------------------------------------
 
 DESIGN = {
-    "finger_w_um":   5.0,
-    "follower_l_um": 0.15,
-    "mirror_l_um":   0.5,
-    "switch":        {"w_um": 3.0, "l_um": 0.15, "fingers": 2},
-    "density_ua_um": 4.0,
+    "finger_w_um":       5.0,
+    "follower_l_um":     0.15,
+    "mirror_lengths_um": [0.5, 1.0, 1.5, 2.0],
+    "switch":            {"w_um": 3.0, "l_um": 0.15, "fingers": 2},
+    "density_ua_um":     4.0,
 }
 
 # Source and drain junctions per drawn area, per perimeter past the gate
@@ -64,10 +64,11 @@ JUNCTION = {
 # ----------------------------------------------------------------------
 
 # Wiring on the track path's nets in fF, which the hand figures add:
-# tools/wiring_caps.py on the extracted sampler with CH over the pocket
-# and MF and MB at 13 fingers. BOT sits on S through MBIN while tracking.
+# tools/wiring_caps.py on the extracted sampler with CH over the pocket,
+# MF and MB at 13 fingers and the mirror at L 1.5 um. BOT sits on S
+# through MBIN while tracking.
 WIRING = {
-    "S":     47.7,
+    "S":     49.9,
     "BOT":   45.3,
     "HOLD":  22.9,
     "M":     13.7,

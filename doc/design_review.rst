@@ -9,7 +9,9 @@ Design review findings
 --------
 
 This table follows the findings of the design review of the probe sampler
-plan, R1 to R14, and of its review of the first SKY130 sampler, R15 to R19.
+plan, R1 to R14, of its review of the first SKY130 sampler, R15 to R19,
+of its review of the SKY130 repair, R20 to R23, and the one finding of
+its review of the sequencer plan that concerns the sampler, R24.
 Each row gives the failing case, its severity, the fix in the plan or the
 reason for none, and the test or run that covers it in this repository
 today. A row that names no test says "not covered yet". The follower is
@@ -40,7 +42,7 @@ The findings are listed below in the order of the review.
      - benches/droop.sp holds for 240 ns and measures from 2 to 202 ns
        after the hold edge. tests/test_measure.py runs its measure lines
        with TRACK rising at 200 and 201.9 ns, which give no figure, and at
-       202.1 ns, which gives one. Extracted worst 0.066 mV at ff_cold_high
+       202.1 ns, which gives one. Extracted worst 0.068 mV at ff_cold_high
        and 125 C
    * - R2
      - The NOR input sees the boosted switch gate, above the kit maximum.
@@ -72,7 +74,7 @@ The findings are listed below in the order of the review.
        SG13G2; the patch changes the mirror ratio in the writers.
      - On SKY130 the follower_bias_half fault, MB drawn with half its
        fingers by the writers, is caught by spec:track_bandwidth at
-       323.9 MHz. The SG13G2 entry and the bias check are not written yet
+       327.7 MHz. The SG13G2 entry and the bias check are not written yet
    * - R5
      - The bandwidth bench can pass a failing bandwidth through its
        reference tone or its bracket.
@@ -96,7 +98,7 @@ The findings are listed below in the order of the review.
        0.37 fF budget, so it sizes a T-switch: 8 fingers of
        3/0.15 um in each device, both resistances in tau and CB of 12 units
        on the combined gate load (tests/test_switch_sizing.py). The
-       schematic reaches 664.5 MHz at ss_hot_low
+       schematic reaches 674.0 MHz at ss_hot_low
    * - R7
      - The datasheet cannot be rebuilt before the sign-off run that feeds
        it.
@@ -128,7 +130,7 @@ The findings are listed below in the order of the review.
      - high
      - The midpoint is held near mid-range while holding, grounded for AC.
      - MSH ties the midpoint M to REF while holding; CREF follows S
-       through MREF while tracking. Extracted droop is at most 0.066 mV at
+       through MREF while tracking. Extracted droop is at most 0.068 mV at
        125 C for held inputs of -160, 0 and +160 mV
    * - R11
      - A T-switch added late costs SKY130 its bandwidth or its supply
@@ -145,10 +147,11 @@ The findings are listed below in the order of the review.
        transient, faults that rebuild only their own kit, and a timed
        two-core run at step 3.
      - A whole run of `signoff run signoff/sampler_sky130.toml` under
-       `taskset -c 0,1` on the tree of this table, seven faults included,
-       took 4 min 39 s, which is 9.3 core-minutes against the 30
-       core-minute budget. Its spec step took 149 s and its faults 130 s.
-       SG13G2 is not timed yet
+       `taskset -c 0,1` on commit f64f22e, seven faults and the 60
+       mismatch samples included, took 8 min 11 s, which is 16.4
+       core-minutes against the 30 core-minute budget. Its spec step took
+       373 s and its faults 118 s. Before the mismatch rows the same run
+       took 4 min 39 s. SG13G2 is not timed yet
    * - R13
      - The reference current is counted twice, which lets the follower
        current grow until the supply bench reads 320 uA.
@@ -158,7 +161,7 @@ The findings are listed below in the order of the review.
      - tests/test_sizing.py checks that the supply estimate holds the
        reference once. benches/supply.sp reads the mean VDD current over
        one 220 ns cycle. With the follower at 260 uA it reads at most
-       291.1 uA after extraction, at ff_hot_high
+       284.2 uA after extraction, at ff_hot_high
    * - R14
      - HOLD is signed off unloaded, but the release 2 comparator's input
        and route hang on it, and 25 fF there takes an extracted sampler
@@ -212,6 +215,62 @@ The findings are listed below in the order of the review.
        The spec row hold_coupling holds the extracted total to 0.37 fF and
        reads 0.321 fF at ff_cold_high (Section 4,
        tests/test_coupling.py)
+   * - R20
+     - The supply row fails over mismatch. With the follower at 260 uA, 30
+       mismatch samples at ff_hot_high read 277.0 to 306.8 uA, five of them
+       over 300 uA, while the nominal corner read 291.1 uA.
+     - high
+     - Two locked rows hold the track bandwidth at ss_hot_low and the
+       supply current at ff_hot_high over 30 fixed-seed samples each. The
+       bias mirror is sized for matching from the kit's mismatch data.
+     - huetap.sizing takes the mirror's length from a scan of 0.5 to
+       2.0 um (Section 6). MR and MB are now drawn at L 1.5 um. Over 30
+       samples the supply reads 278.8 to 287.4 uA (sigma 2.71 uA) and the
+       track bandwidth 539.0 to 549.7 MHz (sigma 3.41 MHz), both rows
+       met. The hand sigmas, 2.43 uA and 3.00 MHz, are held within 40 %
+       of the samples' by tests/test_sizing.py
+   * - R21
+     - The coupling report exits at any corner whose name the kit table
+       does not list, so an added corner fails the hold_coupling row.
+     - medium
+     - The MIM skew is read from the corner that signoff hands the
+       command, and the command fails plainly when none can be read.
+     - huetap.measure.coupling reads the capacitor corner from the model
+       header ($SIGNOFF_HEADER) and fails on a header that names none or
+       two. tests/test_coupling.py runs a corner of an unlisted name, each
+       skew of both kits and the failing headers
+   * - R22
+     - The stress bench's 50 ps largest step on 100 ps edges reads the
+       overshoot low.
+     - medium
+     - The largest step is a twentieth of the clock edge time, and the
+       listed figure is the one at that step.
+     - huetap.checks.stress sets its step from the edge and fails a
+       waveform with a longer step (tests/test_stress.py). At 5 ps it reads
+       2.048 V where 50 ps read 1.996 V on the same pair (Section 3)
+   * - R23
+     - The hand bandwidth is calibrated on the extraction that it predicts.
+     - low
+     - The wiring table is a calibration, refreshed with the floorplan,
+       and the path without it stays within 10 % of the schematic.
+     - The kit table's wiring was read again from the sampler with the
+       longer mirror (S from 47.7 to 49.9 fF). tests/test_sizing.py holds
+       the path without wiring within 10 % of the schematic's 674.0 MHz
+       and the path with it within 10 % of the extracted 546.1 MHz
+   * - R24
+     - The sizing rule fills the supply budget again, because it spends
+       whatever the estimate leaves on follower current and keeps no
+       margin for mismatch.
+     - high
+     - The supply target is 300 uA less three sigma of the supply current
+       at ff_hot_high, the bandwidth target carries three sigma at
+       ss_hot_low, and a sizing test fails when either margin is negative.
+     - huetap.sizing adds three sigma of the follower current to the
+       supply estimate and takes three sigma off the bandwidth, and
+       tests/test_sizing.py fails on a negative margin on both kits. On
+       SKY130 the supply estimate is 289.7 uA with 7.3 uA for three sigma,
+       3.0 uA inside the row, and the sampler's hand path less three sigma
+       is 561 MHz at ss_hot_low (Section 6)
 
 3. Stress at the clock edges
 ----------------------------
@@ -282,17 +341,20 @@ before any attempt, and the extracted figure where a layout was run.
      - 740.6 MHz schematic, 512.9 MHz extracted
 
 The fourth attempt is kept. It removes the BOT dip, so the largest
-remaining overshoot is X above VDD as TRACK rises. With the follower at 13
-fingers the bench fails 43 pairs and reads at most 2.041 V, XMXS drain to
-source and XMTOP gate to drain at ff_cold_high. The 43 pairs are kicks of
-10 to 60 mV past a rail on 100 ps edges, and a stage that holds a rail
+remaining overshoots are kicks at the TRACK edges. The 43 pairs are kicks
+of 10 to 70 mV past a rail on 100 ps edges, and a stage that holds a rail
 within the 0.5 mV to which the bench judges would need edges of several
-nanoseconds or picofarads on every node. The row stays listed with this
-figure. The bench's largest step of 50 ps also under-samples the edges. A
-run of the fourth attempt at a 5 ps largest step read 2.060 V, and one of
-the first design 2.129 V. The bench and its step are left as the
-specification's review set them, and this is written here and in
-signoff/pending.
+nanoseconds or picofarads on every node. The row stays listed.
+
+The bench's largest step was 50 ps at first, which under-samples the
+100 ps edges. It is now set from the edge time, a twentieth of it (5 ps),
+and the bench fails a waveform file with a longer step. On the sampler of
+this table the same 43 pairs fail. The worst is XMNP2 drain to source,
+2.048 V at ff_cold_high with IN at +160 mV as TRACK falls, which the 50 ps
+step read as 1.996 V. At 50 ps the worst pair had been XMXS drain to
+source and XMTOP gate to drain at 2.041 V, and a further halving of the
+step to 2.5 ps adds 2 mV. The largest junction forward bias is 0.238 V, on
+XMLIM at ss_hot_low with IN at +160 mV.
 
 4. Coupling to HOLD
 -------------------
@@ -359,7 +421,8 @@ signoff/sampler_sky130.toml track --schematic --corner ss_hot_low`, and
 the extracted figure is the spec item track_bandwidth. The first row
 comes from the CI run of commit f5f9798, the second and third from runs of
 that commit with the junctions, and then the floorplan and stress fix,
-applied, and the last from the tree of this table.
+applied, the fourth from the CI run of commit aa12548, and the last from
+commit f64f22e.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +448,10 @@ applied, and the last from the tree of this table.
      - 576.0 MHz
      - 664.5 MHz
      - 534.1 MHz
+   * - Mirror at L 1.5 um, wiring read again
+     - 570.0 MHz
+     - 674.0 MHz
+     - 546.1 MHz
 
 The junctions close only about 40 MHz of the gap. An extracted deck with
 every wiring capacitor removed reads the schematic's 627.9 MHz, and putting
@@ -401,3 +468,103 @@ G and 1.6 fF on M. The sizing now reserves 20 uA for the driver instead of
 current and the 20 uA reference, which leaves about 10 uA for the driver.
 The follower then takes 260 uA. That gives the bandwidth back with
 a margin of 6.8 % over the row, and leaves the supply row at 291.1 uA.
+
+The longer mirror raises the extracted bandwidth by 12 MHz. MB's drain
+conductance falls with its length, so the follower's output conductance
+is closer to its gm, and MB's drain junction and overlap on S, which the
+sizing counts at the mirror's length, do not grow. With the wiring read
+again the hand figure is 4.4 % over the extracted one.
+
+6. Bias mirror matching
+-----------------------
+
+The follower current is MB's copy of the 20 uA reference in MR, so the
+threshold mismatch of the two moves the supply current and the track
+bandwidth together. The sizing takes the spread of |VGS| of one mirror
+finger at 20 uA from the device sweep (tools/sweep_devices.py, 2000
+draws of the kit's mismatch section at each corner and length), scales
+it by gate area, and carries it to current through the mirror's gm/Id.
+MR is one finger and MB one finger a reference, each drawing on its own.
+On SKY130 the spread reads 5.84 to 6.37 mV um against the model's
+threshold constant of 5.856 mV um, rising with length because |VGS|
+moves a little more than the threshold in a long device.
+
+The sizing checks each candidate length at each mirror ratio. A length
+affords a ratio when the supply estimate at ff_hot_high and three sigma
+of its spread stay inside the 300 uA row and MB keeps its headroom at
+every corner. The smallest ratio whose bandwidth less three sigma meets
+650 MHz is taken, else the largest that some length affords, at the
+shortest length that affords it. The table below gives the scan of
+``python -m huetap.sizing --kit sky130`` on commit f64f22e at a ratio of
+13 (260 uA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Length
+     - Supply margin with three sigma
+     - MB headroom, least over corners
+     - Follower path less three sigma
+   * - 0.5 um
+     - -21.1 uA
+     - 0.213 V
+     - 630.0 MHz
+   * - 1.0 um
+     - -1.9 uA
+     - 0.150 V
+     - 637.9 MHz
+   * - 1.5 um
+     - 3.0 uA
+     - 0.094 V
+     - 640.2 MHz
+   * - 2.0 um
+     - 6.1 uA
+     - 0.050 V
+     - 639.5 MHz
+
+A ratio of 14 is afforded at no length, so MR and MB are drawn at
+L 1.5 um with the follower at 260 uA. The supply estimate counts MB's
+copy at the supply corner with its drain conductance, because MB's
+drain sits at the follower output while MR's sits at its own gate. At
+L 0.5 um that put MB at 267.3 uA against its 260 uA ratio, and the
+sizing's figure of 271.4 uA at that length is within 2 %, which
+tests/test_sizing.py holds. The driver reserve is twice the driver's
+measured share, rounded up to 8 uA. Both shares come from the supply
+bench at ff_hot_high with MB's sources on a source of their own, once on
+commit a81e140 (3.75 uA for the driver) and once on f64f22e (MB
+260.4 uA, the driver 3.77 uA). The former reserve of 20 uA had been
+read as the whole excess over the follower's ratio, which held MB's
+drain conductance as well.
+
+The table below compares the rows that the mirror moves before and after,
+from the run of commit a81e140 and the two-core run of commit f64f22e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Mirror at L 0.5 um
+     - Mirror at L 1.5 um
+     - Limit
+   * - supply_current, ff_hot_high
+     - 291.1 uA
+     - 284.2 uA
+     - 300 uA
+   * - supply_current_mismatch, 30 samples
+     - 277.0 to 306.8 uA, sigma 6.51 uA
+     - 278.8 to 287.4 uA, sigma 2.71 uA
+     - 300 uA
+   * - track_bandwidth, ss_hot_low
+     - 534.1 MHz
+     - 546.1 MHz
+     - 500 MHz
+   * - track_bandwidth_mismatch, 30 samples
+     - 516.6 to 552.4 MHz, sigma 7.87 MHz
+     - 539.0 to 549.7 MHz, sigma 3.41 MHz
+     - 500 MHz
+
+The hand sigmas are 2.43 uA and 3.00 MHz, 10 % and 12 % under the
+samples. The longer mirror needs a third well tie along its row, because
+its middle lies more than 15 um from the ties at its ends (LU.3).

@@ -69,5 +69,5 @@ The repository is laid out as below.
 | netlists/ | Committed schematic netlists, held equal to the rebuilt ones |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | Unit tests, own cases, fixtures and fault patches |
-| tools/ | Generators of committed data, such as the device sweep, the junction and line-pair capacitances and the extracted wiring of the kit tables |
+| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction and line-pair capacitances and the extracted wiring of the kit tables |
 | doc/ | Design review table |

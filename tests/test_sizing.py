@@ -308,8 +308,8 @@ def test_mirror_copy_against_the_extracted_sampler(kit, constants):
 
 
 # The 30 mismatch samples of both mismatch rows, the lines of
-# spec/values.csv that signoff run signoff/sampler_sky130.toml wrote for
-# the sampler with the mirror at L 1.5 um.
+# spec/values.csv that signoff run signoff/sampler_sky130.toml wrote on
+# commit f64f22e, with the mirror at L 1.5 um.
 SAMPLES = pathlib.Path(__file__).resolve().parent / "fixtures" / "sky130_mismatch_samples.csv"
 
 

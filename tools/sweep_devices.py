@@ -180,6 +180,7 @@ def deck(plan, corner):
 
 def mismatch_library(kit, process):
     """The .lib line of a process corner's mismatch section."""
+    # kit library and process checks
     spice.library(kit, process)
     path = pathlib.Path(os.path.expandvars(kit.simulation["library"]))
     section = MISMATCH_SECTIONS[kit.name][process]

@@ -64,9 +64,9 @@ JUNCTION = {
 # ----------------------------------------------------------------------
 
 # Wiring on the track path's nets in fF, which the hand figures add:
-# tools/wiring_caps.py on the extracted sampler with CH over the pocket,
-# MF and MB at 13 fingers and the mirror at L 1.5 um. BOT sits on S
-# through MBIN while tracking.
+# tools/wiring_caps.py on the extracted sampler of commit f64f22e, with
+# CH over the pocket, MF and MB at 13 fingers and the mirror at L 1.5 um.
+# BOT sits on S through MBIN while tracking.
 WIRING = {
     "S":     49.9,
     "BOT":   45.3,

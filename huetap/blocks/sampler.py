@@ -9,7 +9,8 @@ import klayout.db as db
 from huetap.blocks.cap_array import cap_array
 from huetap.blocks.follower import follower
 from huetap.blocks.switch import switch
-from huetap.primitives import Part, grow, guard_ring, mim_array, via_stack
+from huetap.primitives import Part, grow, guard_ring, mim_array
+from huetap.primitives.route import Wires
 
 PORTS = ["IN", "HOLD", "TRACK", "IBIAS", "VDD", "VSS", "SUB"]
 
@@ -27,30 +28,6 @@ def _union(boxes):
     for box in boxes:
         result += box
     return result
-
-
-class _Router:
-    """Manhattan wires and via stacks on one part, in dbu."""
-
-    def __init__(self, kit, part):
-        self.kit   = kit
-        self.part  = part
-        self.width = kit.dbu_up(STRAP_UM)
-        self.via   = kit.snap_up(max(kit.rule_dbu(f"{cut}.size") + 2 * kit.rule_dbu(f"{cut}.below_end")
-                                     for _, cut in kit.metals[1:]))
-
-    def wire(self, layer, points):
-        half = self.width // 2
-        for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            if x0 != x1 and y0 != y1:
-                raise ValueError(f"wire segment ({x0}, {y0}) to ({x1}, {y1}) is not Manhattan")
-            box = db.Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-            self.part.box(layer, box)
-
-    def stack(self, x, y, bottom, top):
-        half = self.via // 2
-        box = db.Box(x - half, y - half, x - half + self.via, y - half + self.via)
-        return via_stack(self.kit, self.part, box, bottom, top)
 
 
 def _strip_labels(kit, part):
@@ -81,7 +58,7 @@ def _plate_gap(kit, array, dx, dy, near_x):
 def sampler(kit, record, layout):
     stage = record["switch"]
     part = Part(kit, layout, "sampler")
-    route = _Router(kit, part)
+    wires = Wires(kit, part, kit.dbu_up(STRAP_UM))
     snap = kit.snap
     gap = kit.dbu(BLOCK_GAP_UM)
     route_gap = kit.dbu(ROUTE_GAP_UM)
@@ -116,7 +93,7 @@ def sampler(kit, record, layout):
 
     # CB above the switch, clear of CT's climb at its left
     ct_port = switch_ports["CT"].box
-    boost_x = snap(ct_port.right + route.via + plate_space - boost.outline.left)
+    boost_x = snap(ct_port.right + wires.via + plate_space - boost.outline.left)
     boost_y = snap(switch_box.top + 2 * route_gap + plate_space - boost.outline.bottom)
     boost_ports = part.place(boost, boost_x, boost_y)
     boost_box = boost.outline.moved(db.Vector(boost_x, boost_y))
@@ -131,11 +108,11 @@ def sampler(kit, record, layout):
 
     # CREF to the right of the switch and CH, TOP facing REF
     ref_port = switch_ports["REF"].box
-    ref_stack_x = snap(max(switch_box.right + route.via, hold_box.right + plate_space + route.via // 2))
+    ref_stack_x = snap(max(switch_box.right + wires.via, hold_box.right + plate_space + wires.via // 2))
     left_turn = db.Trans(1, False, 0, 0)
     reference_local = reference.outline.transformed(left_turn)
     reference_top = reference.ports["TOP"].box.transformed(left_turn)
-    reference_x = snap(ref_stack_x + route.via // 2 + plate_space + route_gap - reference_local.left)
+    reference_x = snap(ref_stack_x + wires.via // 2 + plate_space + route_gap - reference_local.left)
     reference_y = snap(ref_port.center().y - reference_top.center().y)
     reference_ports = part.place(reference, reference_x, reference_y, rotation=1)
     reference_box = reference_local.moved(db.Vector(reference_x, reference_y))
@@ -152,7 +129,7 @@ def sampler(kit, record, layout):
     s_port = switch_ports["S"].box
     s_low = snap(min(follower_box.bottom, switch_box.bottom) - route_gap)
     s_x = snap(switch_box.left - route_gap)
-    route.wire("metal2", [(out.center().x, out.top), (out.center().x, s_low), (s_x, s_low),
+    wires.wire("metal2", [(out.center().x, out.top), (out.center().x, s_low), (s_x, s_low),
                           (s_x, s_port.center().y), (s_port.right, s_port.center().y)])
 
     # ------------------------------------------------------------------
@@ -163,21 +140,21 @@ def sampler(kit, record, layout):
     # the plate, then lands on it through via2.
     bottom_port = switch_ports["BOT"].box
     bottom_y = snap(switch_box.top + route_gap)
-    bottom_x, landing = _plate_gap(kit, boost, boost_x, boost_y, bottom_port.center().x - 2 * route.via)
-    narrow = _Router(kit, part)
+    bottom_x, landing = _plate_gap(kit, boost, boost_x, boost_y, bottom_port.center().x - 2 * wires.via)
+    narrow = Wires(kit, part, wires.width)
     narrow.width = bottom_port.width()
     narrow.wire("metal2", [(bottom_port.center().x, bottom_port.bottom), (bottom_port.center().x, bottom_y),
                            (bottom_x, bottom_y), (bottom_x, landing)])
-    route.stack(bottom_x, landing, "metal2", "metal3")
+    wires.stack(bottom_x, landing, "metal2", "metal3")
 
     # CT climbs beside CB and comes down onto its top sheet on metal4
     ct_x = ct_port.center().x
-    ct_top = snap(boost_box.top + route.via + plate_space)
+    ct_top = snap(boost_box.top + wires.via + plate_space)
     narrow.width = ct_port.width()
     narrow.wire("metal2", [(ct_x, ct_port.bottom), (ct_x, ct_top)])
-    route.stack(ct_x, ct_top, "metal2", "metal4")
+    wires.stack(ct_x, ct_top, "metal2", "metal4")
     sheet = boost_ports["TOP"].box
-    route.wire("metal4", [(ct_x, ct_top), (sheet.center().x, ct_top), (sheet.center().x, sheet.bottom)])
+    wires.wire("metal4", [(ct_x, ct_top), (sheet.center().x, ct_top), (sheet.center().x, sheet.bottom)])
 
     # ------------------------------------------------------------------
     # REF to CREF, the switch's VSS
@@ -185,17 +162,17 @@ def sampler(kit, record, layout):
 
     ref_top = reference_ports["TOP"].box
     ref_y = ref_port.center().y
-    route.wire("metal2", [(ref_port.left, ref_y), (ref_stack_x, ref_y)])
-    route.stack(ref_stack_x, ref_y, "metal2", "metal4")
-    part.box("metal4", db.Box(ref_stack_x - route.via // 2, ref_top.bottom, ref_top.right, ref_top.top))
+    wires.wire("metal2", [(ref_port.left, ref_y), (ref_stack_x, ref_y)])
+    wires.stack(ref_stack_x, ref_y, "metal2", "metal4")
+    part.box("metal4", db.Box(ref_stack_x - wires.via // 2, ref_top.bottom, ref_top.right, ref_top.top))
 
     # The switch's VSS passes under CREF and drops to the bus beyond it,
     # clear of every MIM unit
     vss_port = switch_ports["VSS"].box
     vss_y = vss_port.center().y
-    vss_x = snap(reference_box.right + plate_space + route.via)
-    route.wire("metal2", [(vss_port.left, vss_y), (vss_x, vss_y)])
-    route.stack(vss_x, vss_y, "metal2", "metal3")
+    vss_x = snap(reference_box.right + plate_space + wires.via)
+    wires.wire("metal2", [(vss_port.left, vss_y), (vss_x, vss_y)])
+    wires.stack(vss_x, vss_y, "metal2", "metal3")
 
     # ------------------------------------------------------------------
     # VSS bus along the bottom on metal3
@@ -203,12 +180,12 @@ def sampler(kit, record, layout):
 
     vss = follower_ports["VSS"].box
     left_x = snap(follower_box.left - route_gap)
-    route.wire("metal2", [(vss.right, vss.center().y), (left_x, vss.center().y), (left_x, bus_y)])
-    route.stack(left_x, bus_y, "metal2", "metal3")
-    route.wire("metal3", [(left_x, bus_y), (vss_x, bus_y), (vss_x, vss_y)])
+    wires.wire("metal2", [(vss.right, vss.center().y), (left_x, vss.center().y), (left_x, bus_y)])
+    wires.stack(left_x, bus_y, "metal2", "metal3")
+    wires.wire("metal3", [(left_x, bus_y), (vss_x, bus_y), (vss_x, vss_y)])
     for box in (hold_box, reference_box):
         x = box.center().x
-        route.wire("metal3", [(x, bus_y), (x, box.bottom + route.width)])
+        wires.wire("metal3", [(x, bus_y), (x, box.bottom + wires.width)])
 
     # ------------------------------------------------------------------
     # VDD bus along the top on metal3, TRACK and IBIAS to the top edge
@@ -216,21 +193,21 @@ def sampler(kit, record, layout):
 
     vdd = follower_ports["VDD"].box
     vdd_x = snap(follower_box.right + route_gap)
-    vdd_y = snap(ct_top + route.via + route_gap)
-    route.wire("metal2", [(vdd.left, vdd.center().y), (vdd_x, vdd.center().y), (vdd_x, vdd_y)])
+    vdd_y = snap(ct_top + wires.via + route_gap)
+    wires.wire("metal2", [(vdd.left, vdd.center().y), (vdd_x, vdd.center().y), (vdd_x, vdd_y)])
     vdd_port = switch_ports["VDD"].box
     narrow.width = vdd_port.width()
     narrow.wire("metal2", [(vdd_port.center().x, vdd_port.bottom), (vdd_port.center().x, vdd_y)])
     for x in (vdd_x, vdd_port.center().x):
-        route.stack(x, vdd_y, "metal2", "metal3")
-    route.wire("metal3", [(vdd_x, vdd_y), (vdd_port.center().x, vdd_y)])
+        wires.stack(x, vdd_y, "metal2", "metal3")
+    wires.wire("metal3", [(vdd_x, vdd_y), (vdd_port.center().x, vdd_y)])
 
-    top_y = snap(vdd_y + route.via + route_gap)
+    top_y = snap(vdd_y + wires.via + route_gap)
     track = switch_ports["TRACK"].box
     narrow.width = track.width()
     narrow.wire("metal2", [(track.center().x, track.bottom), (track.center().x, top_y)])
     ibias = follower_ports["IBIAS"].box
-    route.wire("metal2", [(ibias.center().x, ibias.bottom), (ibias.center().x, top_y)])
+    wires.wire("metal2", [(ibias.center().x, ibias.bottom), (ibias.center().x, top_y)])
 
     # ------------------------------------------------------------------
     # Guard ring and ports
@@ -243,12 +220,12 @@ def sampler(kit, record, layout):
     label = kit.dbu_up(0.5)
 
     def side_label(name, layer, x, y, side):
-        half = route.width // 2
+        half = wires.width // 2
         if side == "left":
-            route.wire(layer, [(x, y), (edge.left, y)])
+            wires.wire(layer, [(x, y), (edge.left, y)])
             box = db.Box(edge.left, y - half, edge.left + label, y + half)
         elif side == "top":
-            route.wire(layer, [(x, y), (x, edge.top)])
+            wires.wire(layer, [(x, y), (x, edge.top)])
             box = db.Box(x - half, edge.top - label, x + half, edge.top)
         part.label(name, layer, box)
 

@@ -2,12 +2,11 @@
 # switch.py    Bootstrapped T-switch in its isolated pocket
 # ----------------------------------------------------------------------
 
-import heapq
-
 import klayout.db as db
 
 from huetap.netlist import DRAIN_BELOW, DRIVER_NETS
 from huetap.primitives import Part, grow, mosfet, nwell_ring, tap
+from huetap.primitives.route import ROUTING, Grid, Nets, route_nets, track_pitch, up, via_pad
 
 # Drain, gate, source and bulk of the two series switches.
 SWITCH_NETS = {
@@ -57,18 +56,6 @@ MARGIN_TRACKS       = 2
 EDGE_TRACKS         = 2
 HOLD_KEEPOUT_TRACKS = 2
 
-ROUTE_ATTEMPTS = 8
-
-ROUTING = ("metal1", "metal2")
-BLOCKED = "#"
-
-
-class RoutingError(Exception):
-
-    def __init__(self, net, message):
-        super().__init__(f"net {net}: {message}")
-        self.net = net
-
 
 def _union(boxes):
     result = db.Box()
@@ -95,8 +82,8 @@ def _access(kit, device):
     pad never downward, because the bars sit at first-metal spacing from
     the drain strips.
     """
-    pitch = _pitch(kit)
-    half  = _pad(kit) // 2
+    pitch = track_pitch(kit)
+    half  = via_pad(kit) // 2
     cut   = kit.rule_dbu("via1.size") // 2
 
     def footprint(x, y):
@@ -115,7 +102,7 @@ def _access(kit, device):
 
     strap = device.ports["G"].box
     x = round(strap.center().x / pitch) * pitch
-    y = _up(strap.bottom + half, pitch)
+    y = up(strap.bottom + half, pitch)
     above = footprint(x, y)
     device.box("metal1", strap + above)
     device.box("metal2", above)
@@ -181,16 +168,12 @@ def _check_wells(devices):
         raise ValueError("the rows do not place every device once")
 
 
-def _up(value, pitch):
-    return -(-value // pitch) * pitch
-
-
 def _row(devices, names, x, y, gap, pitch):
     """Offsets on grid points of devices left to right from x, at height y."""
     offsets = {}
     for name in names:
         box = devices[name].bbox()
-        dx = _up(x - box.left, pitch)
+        dx = up(x - box.left, pitch)
         offsets[name] = (dx, y)
         x = dx + box.right + gap
     return offsets
@@ -212,7 +195,7 @@ def _plan_pocket(devices, pitch):
         names = [name for well in POCKET for name in (ROWS[well][level] if level < len(ROWS[well]) else [])]
         low  = min(devices[name].bbox().bottom for name in names)
         high = max(devices[name].bbox().top for name in names)
-        floors.append(_up(y - low, pitch))
+        floors.append(up(y - low, pitch))
         y = floors[-1] + high + channel
 
     offsets = {}
@@ -227,13 +210,13 @@ def _plan_pocket(devices, pitch):
 
 def _outside_wells(kit, layout, part, devices, ring, nets):
     """The CT and VDD wells above the pocket, each with its N+ tap."""
-    pitch = _pitch(kit)
+    pitch = track_pitch(kit)
     gap = DEVICE_GAP_TRACKS * pitch
     enclosure = max(kit.rule_dbu("nwell.pdiffusion_enclosure"), kit.rule_dbu("nwell.ntap_enclosure"))
     deep = grow(ring.outline, -kit.rule_dbu("deep_well.nwell_outside"))
     floor = max(deep.top + kit.rule_dbu("deep_well.nwell_space"),
                 ring.outline.top + kit.rule_dbu("nwell.space")) + enclosure
-    floor = _up(floor, pitch)
+    floor = up(floor, pitch)
 
     wells = {}
     x = ring.outline.left + enclosure
@@ -244,7 +227,7 @@ def _outside_wells(kit, layout, part, devices, ring, nets):
         height = max(devices[name].diffusion.height() for name in names)
         tie = tap(kit, layout, "n", pitch * kit.dbu_um, height * kit.dbu_um, f"{well}_tie")
         right = max(offsets[name][0] + devices[name].bbox().right for name in names)
-        ports = part.place(tie, _up(right + gap, pitch) - pitch // 2, floor)
+        ports = part.place(tie, up(right + gap, pitch) - pitch // 2, floor)
         nets.add(well, {"metal1": db.Region(ports["T"].box)})
         diffusions = [devices[name].diffusion.moved(db.Vector(*offsets[name])) for name in names]
         box = grow(_union(diffusions + [ports["T"].box]), enclosure)
@@ -265,284 +248,6 @@ def _place(part, devices, offsets, nets):
 
 
 # ----------------------------------------------------------------------
-# Net shapes
-# ----------------------------------------------------------------------
-
-class _Nets:
-    """Metal of each net by terminal, a terminal being metal joined in place."""
-
-    def __init__(self):
-        self.terminals = {}
-
-    def add(self, net, shapes):
-        """One terminal: its metal by layer, joined through its own cuts."""
-        self.terminals.setdefault(net, []).append({layer: region.dup() for layer, region in shapes.items()})
-
-    def region(self, net, layer):
-        result = db.Region()
-        for terminal in self.terminals.get(net, []):
-            result += terminal.get(layer, db.Region())
-        return result
-
-    def joined(self, net):
-        """Terminals of a net, with those that touch on one layer merged."""
-        groups = [dict(terminal) for terminal in self.terminals.get(net, [])]
-        merging = True
-        while merging:
-            merging = False
-            for first in range(len(groups)):
-                for second in range(first + 1, len(groups)):
-                    one, other = groups[first], groups[second]
-                    if any(not one[layer].interacting(other[layer]).is_empty()
-                           for layer in one if layer in other):
-                        for layer, region in other.items():
-                            one[layer] = one.get(layer, db.Region()) + region
-                        del groups[second]
-                        merging = True
-                        break
-                if merging:
-                    break
-        return groups
-
-
-# ----------------------------------------------------------------------
-# Routing grid
-# ----------------------------------------------------------------------
-
-def _pad(kit):
-    via  = kit.rule_dbu("via1.size")
-    ends = [kit.rule_dbu(f"via1.{side}_end") for side in ("below", "above")]
-    return kit.snap_up(via + 2 * max(ends))
-
-
-def _pitch(kit):
-    space = max(kit.rule_dbu(f"{layer}.space") for layer in ROUTING)
-    return _pad(kit) + space
-
-
-class _Grid:
-    """Two routing metals on a grid of via pads at their spacing.
-
-    Every node is drawn as a full via pad, so that any two nodes of
-    different nets on neighbouring points keep the metal spacing. Grid
-    points lie on multiples of the pitch, as do the devices' origins.
-    """
-
-    def __init__(self, kit, area):
-        self.kit   = kit
-        self.pad   = _pad(kit)
-        self.pitch = _pitch(kit)
-        self.space = max(kit.rule_dbu(f"{layer}.space") for layer in ROUTING)
-        self.width = max(kit.rule_dbu(f"{layer}.width") for layer in ROUTING)
-        self.left    = area.left // self.pitch * self.pitch
-        self.bottom  = area.bottom // self.pitch * self.pitch
-        self.columns = (_up(area.right, self.pitch) - self.left) // self.pitch + 1
-        self.rows    = (_up(area.top, self.pitch) - self.bottom) // self.pitch + 1
-        self.state  = {layer: {} for layer in ROUTING}
-        self.no_via = set()
-
-        self.plain = db.Region()
-        self.plain.merged_semantics = False
-        for column in range(self.columns):
-            for row in range(self.rows):
-                self.plain.insert(self.footprint(column, row))
-        self.grown = self.plain.sized(self.space - 1)
-        self.grown.merged_semantics = False
-
-    @property
-    def area(self):
-        return db.Box(self.left - self.pad // 2, self.bottom - self.pad // 2,
-                      self.left + (self.columns - 1) * self.pitch + self.pad // 2,
-                      self.bottom + (self.rows - 1) * self.pitch + self.pad // 2)
-
-    def centre(self, column, row):
-        return self.left + column * self.pitch, self.bottom + row * self.pitch
-
-    def footprint(self, column, row):
-        x, y = self.centre(column, row)
-        half = self.pad // 2
-        return db.Box(x - half, y - half, x + half, y + half)
-
-    def _nodes(self, shapes):
-        """Grid points of shapes that each lie round one point."""
-        nodes = set()
-        for polygon in shapes.each():
-            centre = polygon.bbox().center()
-            nodes.add((round((centre.x - self.left) / self.pitch), round((centre.y - self.bottom) / self.pitch)))
-        return nodes
-
-    def _mark(self, layer, node, net):
-        current = self.state[layer].get(node)
-        if current is None or current == net:
-            self.state[layer][node] = net
-        else:
-            self.state[layer][node] = BLOCKED
-
-    # ------------------------------------------------------------------
-    # Obstacles
-    # ------------------------------------------------------------------
-
-    def block(self, layer, region, net=None):
-        """Nodes near a shape serve only its net, and only where they touch it.
-
-        A node touches a shape when they overlap by a full metal width both
-        ways. A node near its own net's metal but not touching it is blocked,
-        because the gap or the thin neck between them fails the metal rules.
-        """
-        if region.is_empty():
-            return set()
-        near  = self._nodes(self.grown.interacting(region))
-        touch = set()
-        if net:
-            overlap = (self.plain & region).sized(-(self.width // 2) + 1)
-            touch = self._nodes(overlap)
-        for node in near:
-            self._mark(layer, node, net if node in touch else BLOCKED)
-        return touch
-
-    def keep_out(self, region, distance):
-        reach = self.plain.sized(distance)
-        reach.merged_semantics = False
-        for node in self._nodes(reach.interacting(region)):
-            for layer in ROUTING:
-                self.state[layer][node] = BLOCKED
-
-    def block_vias(self, cuts):
-        size  = self.kit.rule_dbu("via1.size")
-        space = self.kit.rule_dbu("via1.space")
-        boxes = db.Region()
-        boxes.merged_semantics = False
-        for column in range(self.columns):
-            for row in range(self.rows):
-                x, y = self.centre(column, row)
-                boxes.insert(db.Box(x - size // 2 - space + 1, y - size // 2 - space + 1,
-                                    x + size // 2 + space - 1, y + size // 2 + space - 1))
-        self.no_via = self._nodes(boxes.interacting(cuts))
-
-    # ------------------------------------------------------------------
-    # Search
-    # ------------------------------------------------------------------
-
-    def free(self, layer, node, net):
-        column, row = node
-        if not (0 <= column < self.columns and 0 <= row < self.rows):
-            return False
-        return self.state[layer].get(node) in (None, net)
-
-    def _steps(self, net, layer, node):
-        column, row = node
-        across = layer == "metal1"
-        for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            step = (column + dc, row + dr)
-            if self.free(layer, step, net):
-                yield (layer, step), 1 if (dc != 0) == across else 3
-        other = ROUTING[1 - ROUTING.index(layer)]
-        if node not in self.no_via and self.free(other, node, net):
-            yield (other, node), 4
-
-    def _search(self, net, sources, targets):
-        queue = [(0, key) for key in sources]
-        heapq.heapify(queue)
-        cost = {key: 0 for key in sources}
-        back = {}
-        while queue:
-            spent, key = heapq.heappop(queue)
-            if spent > cost[key]:
-                continue
-            if key in targets:
-                path = [key]
-                while key in back:
-                    key = back[key]
-                    path.append(key)
-                return path[::-1]
-            for step, price in self._steps(net, *key):
-                total = spent + price
-                if total < cost.get(step, total + 1):
-                    cost[step] = total
-                    back[step] = key
-                    heapq.heappush(queue, (total, step))
-        return None
-
-    def route(self, net, terminals):
-        """Join terminals (sets of (layer, node)) of one net; returns the paths."""
-        for index, terminal in enumerate(terminals):
-            if not terminal:
-                raise RoutingError(net, f"terminal {index} has no free grid point")
-        joined = set(terminals[0])
-        rest = [set(terminal) for terminal in terminals[1:]]
-        paths = []
-        while rest:
-            path = self._search(net, joined, set().union(*rest))
-            if path is None:
-                places = ", ".join(self._place(terminal) for terminal in rest)
-                raise RoutingError(net, f"no path to the terminals at {places}")
-            for layer, node in path:
-                self.state[layer][node] = net
-            joined.update(path)
-            rest = [terminal for terminal in rest if not terminal & set(path)]
-            paths.append(path)
-        return paths
-
-    def save(self):
-        return {layer: dict(state) for layer, state in self.state.items()}
-
-    def restore(self, saved):
-        self.state = {layer: dict(state) for layer, state in saved.items()}
-
-    def _place(self, terminal):
-        layer, node = min(terminal)
-        x, y = self.centre(*node)
-        return f"({x * self.kit.dbu_um:.3f}, {y * self.kit.dbu_um:.3f}) um on {layer}"
-
-    def draw(self, part, path):
-        cut = self.kit.rule_dbu("via1.size")
-        for layer, node in path:
-            part.box(layer, self.footprint(*node))
-        for (layer, node), (next_layer, next_node) in zip(path, path[1:]):
-            if layer == next_layer:
-                part.box(layer, self.footprint(*node) + self.footprint(*next_node))
-            else:
-                x, y = self.centre(*node)
-                part.box("via1", db.Box(x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2))
-
-    def side(self, name):
-        if name == "top":
-            return {(column, self.rows - 1) for column in range(self.columns)}
-        if name == "right":
-            return {(self.columns - 1, row) for row in range(self.rows)}
-        if name == "left":
-            return {(0, row) for row in range(self.rows)}
-        return {(column, 0) for column in range(self.columns)}
-
-
-def _reach(grid, net, groups, touches):
-    """Free grid points on each terminal of a net, and on its cell edge."""
-    reach = [{(layer, node) for layer in ROUTING for node in touches[(net, index, layer)]
-              if grid.state[layer].get(node) == net}
-             for index, _ in enumerate(groups)]
-    if net in PORT_SIDES:
-        reach.append({("metal2", node) for node in grid.side(PORT_SIDES[net])
-                      if grid.free("metal2", node, net)})
-    return reach
-
-
-def _route(grid, terminals, touches):
-    """Paths of every net; a net that finds no way goes first on the next try."""
-    order = list(ROUTE_ORDER)
-    blank = grid.save()
-    failure = None
-    for _ in range(ROUTE_ATTEMPTS):
-        grid.restore(blank)
-        try:
-            return {net: grid.route(net, _reach(grid, net, terminals[net], touches)) for net in order}
-        except RoutingError as error:
-            failure = error
-            order.remove(error.net)
-            order.insert(0, error.net)
-    raise failure
-
-
-# ----------------------------------------------------------------------
 # Block
 # ----------------------------------------------------------------------
 
@@ -551,8 +256,8 @@ def switch(kit, record, layout):
     if stage["topology"] != "t_switch":
         raise ValueError(f"the switch layout draws a T-switch, not a {stage['topology']}")
     part  = Part(kit, layout, "switch")
-    pitch = _pitch(kit)
-    nets  = _Nets()
+    pitch = track_pitch(kit)
+    nets  = Nets()
 
     devices = _devices(kit, layout, stage)
     _check_wells(devices)
@@ -573,8 +278,8 @@ def switch(kit, record, layout):
     for well in POCKET:
         names = sum(ROWS[well], [])
         box = _extent(devices, {name: offsets[name] for name in names})
-        x = _up(x, pitch)
-        shift = _up(x + pitch // 2 + gap - box.left, pitch)
+        x = up(x, pitch)
+        shift = up(x + pitch // 2 + gap - box.left, pitch)
         for name in names:
             offsets[name] = (offsets[name][0] + shift, offsets[name][1])
         box = box.moved(db.Vector(shift, 0))
@@ -622,7 +327,7 @@ def switch(kit, record, layout):
     # the routing grid covers the cell, one margin outside every well
     edge = EDGE_TRACKS * pitch
     core = _union([part.bbox(), ring.outline] + list(wells.values()))
-    grid = _Grid(kit, grow(core, edge))
+    grid = Grid(kit, grow(core, edge))
     boundary = grid.area
 
     # S leaves to the left on its middle bar. HOLD is taken up to CH from
@@ -658,7 +363,7 @@ def switch(kit, record, layout):
     grid.keep_out(nets.region("HOLD", "metal2") + db.Region(hold_bar) + db.Region(hold_pad),
                   HOLD_KEEPOUT_TRACKS * pitch)
 
-    routes = _route(grid, terminals, touches)
+    routes = route_nets(grid, terminals, touches, ROUTE_ORDER, PORT_SIDES)
     for net, paths in routes.items():
         for path in paths:
             grid.draw(part, path)

@@ -96,13 +96,18 @@ DRAIN_BELOW = {"MS1"}
 
 
 def switch_devices(stage):
-    """Each switch device as (name, kind, size, drain, gate, source, bulk, drain_even)."""
+    """Each switch device as (name, kind, size, drain, gate, source, bulk, drain_even).
+
+    The series devices' bulk is the stage's body net: VSS, or CB's bottom
+    plate BOT where the kit limits the gate-to-bulk voltage.
+    """
     t_switch = stage["topology"] == "t_switch"
+    body = stage["body"]
     if t_switch:
-        devices = [("MS1", "nmos", stage["ms"], "M", "G", "S", "VSS"),
-                   ("MS2", "nmos", stage["ms"], "HOLD", "G", "M", "VSS")]
+        devices = [("MS1", "nmos", stage["ms"], "M", "G", "S", body),
+                   ("MS2", "nmos", stage["ms"], "HOLD", "G", "M", body)]
     else:
-        devices = [("MS", "nmos", stage["ms"], "HOLD", "G", "S", "VSS")]
+        devices = [("MS", "nmos", stage["ms"], "HOLD", "G", "S", body)]
     for name, nets in DRIVER_NETS.items():
         if name in T_SWITCH_ONLY and not t_switch:
             continue

@@ -47,10 +47,8 @@ BOLTZMANN         = 1.380649e-23
 # reference. The 7.3 uA that MB drew above its 260 uA ratio come from its
 # drain conductance, which the follower term holds at the supply corner.
 
-# Coupling to HOLD allowed at the low-capacitance corner: the -50 dB row
-# allows 0.75 fF, and 6 dB of margin leaves 0.37 fF. The route and
-# substrate parts allow this length of HOLD wiring over bare substrate.
-COUPLING_BUDGET_FF = 0.37
+# The route and substrate parts of the coupling to HOLD allow this length
+# of HOLD wiring over bare substrate. The budget itself is the kit's.
 HOLD_EXPOSED_UM    = 2.0
 
 # Height of MF's source bar and well-tie row, past the finger width and
@@ -437,6 +435,7 @@ def _driver(kit, name):
 def _switch_stage(kit, fingers, series):
     switch = kit.design["switch"]
     return {"topology": "t_switch" if series == 2 else "single",
+            "body": kit.switch["body"],
             "ms": {"w_um": switch["w_um"], "l_um": switch["l_um"], "fingers": fingers},
             "driver": {name: _driver(kit, name) for name in kit.driver}}
 
@@ -513,7 +512,7 @@ def coupling(kit, fingers, series, exposed_um=HOLD_EXPOSED_UM):
 def topology(kit, fingers):
     """Single switch where its estimate fits the budget, else a T-switch."""
     single = sum(coupling(kit, fingers, 1).values())
-    return (1 if single <= COUPLING_BUDGET_FF else 2), single
+    return (1 if single <= kit.switch["coupling_budget_ff"] else 2), single
 
 
 # ----------------------------------------------------------------------
@@ -587,13 +586,14 @@ def size_switch(kit, constants, follower_hand, target_mhz):
     switch = kit.design["switch"]
     return {
         "topology":        "t_switch" if series == 2 else "single",
+        "body":            kit.switch["body"],
         "ms":              {"w_um": switch["w_um"], "l_um": switch["l_um"], "fingers": fingers},
         "driver":          {name: _driver(kit, name) for name in kit.driver},
         "bootstrap":       cap,
         "reference":       reference,
         "hold":            {"units": kit.switch["hold_units"], "unit_um": kit.switch["mim_unit_um"],
                             "ff": {corner: hold_ff(kit, corner) for corner in CORNERS}},
-        "coupling_ff":     {"budget": COUPLING_BUDGET_FF, "single_switch_estimate": single_ff,
+        "coupling_ff":     {"budget": kit.switch["coupling_budget_ff"], "single_switch_estimate": single_ff,
                             "parts": parts, "total": sum(parts.values())},
         "hand":            hand,
         "path_bandwidth_mhz_sized": hand[SIZING_CORNER]["bandwidth_mhz"],

@@ -6,10 +6,13 @@ import klayout.db as db
 import pytest
 
 from huetap import kits, sizing
-from huetap.blocks.switch import SWITCH_NETS, switch
-from huetap.netlist import DRIVER_NETS, SWITCH_PORTS
+from huetap.blocks.switch import switch
+from huetap.netlist import SWITCH_PORTS, switch_devices
 
-NETS = {**SWITCH_NETS, **DRIVER_NETS}
+SKY130 = kits.load("sky130")
+NETS = {name: (drain, gate, source, bulk)
+        for name, _, _, drain, gate, source, bulk, _ in
+        switch_devices(sizing.size(SKY130, sizing.load_constants(SKY130))["switch"])}
 
 
 @pytest.fixture(scope="module")

@@ -23,12 +23,12 @@ def _single_estimate(sky130, strap_af_um):
 def test_topology_turns_to_a_t_switch_just_past_the_budget(sky130):
     width = sky130.design["switch"]["w_um"] * sky130.design["switch"]["fingers"]
     others = sum(sizing.coupling(sky130, 1, 1).values()) - sizing.coupling(sky130, 1, 1)["switch_straps"]
-    at_budget = (sizing.COUPLING_BUDGET_FF - others) * 1000 / width
+    at_budget = (sky130.switch["coupling_budget_ff"] - others) * 1000 / width
 
     series, single = _single_estimate(sky130, at_budget * 1.01)
-    assert series == 2 and single > sizing.COUPLING_BUDGET_FF
+    assert series == 2 and single > sky130.switch["coupling_budget_ff"]
     series, single = _single_estimate(sky130, at_budget * 0.99)
-    assert series == 1 and single < sizing.COUPLING_BUDGET_FF
+    assert series == 1 and single < sky130.switch["coupling_budget_ff"]
 
 
 def test_t_switch_couples_less_than_a_single_switch(sky130):

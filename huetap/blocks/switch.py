@@ -4,15 +4,11 @@
 
 import klayout.db as db
 
-from huetap.netlist import DRAIN_BELOW, DRIVER_NETS
+from huetap.netlist import DRAIN_BELOW, switch_devices
 from huetap.primitives import Part, grow, mosfet, nwell_ring, tap
 from huetap.primitives.route import ROUTING, Grid, Nets, route_nets, track_pitch, up, via_pad
 
-# Drain, gate, source and bulk of the two series switches.
-SWITCH_NETS = {
-    "MS1": ("M",    "G", "S", "VSS"),
-    "MS2": ("HOLD", "G", "M", "VSS"),
-}
+SWITCH_ROW = ["MS1", "MS2"]
 
 # The source of a device lands on the bar below it (port A) and the drain
 # on the second-metal bar across its middle (port B). MS1 is turned round
@@ -20,14 +16,15 @@ SWITCH_NETS = {
 # leaves on its middle bar to the left and M joins MS2 below.
 
 # P-wells of the pocket from left to right, and the n-wells outside it.
-# Each well holds rows of devices from the bottom up; a device sits in
-# the well of its bulk net.
+# Each well holds rows of driver devices from the bottom up; a device
+# sits in the well of its bulk net. The series switches take the bottom
+# row of their body's well.
 POCKET  = ["Z", "BOT", "VSS"]
 OUTSIDE = ["CT", "VDD"]
-ROWS = {
-    "Z":   [[], ["MGC"], ["MLIM"]],
-    "BOT": [[], ["MBIN"], ["MXS"]],
-    "VSS": [["MS1", "MS2"], ["MREF", "MSH", "MIN1"], ["MGD", "MBOT", "MNN2"]],
+DRIVER_ROWS = {
+    "Z":   [["MGC"], ["MLIM"]],
+    "BOT": [["MBIN"], ["MXS"]],
+    "VSS": [["MREF", "MSH", "MIN1"], ["MGD", "MBOT", "MNN2"]],
     "CT":  [["MCH", "MTOP"]],
     "VDD": [["MXP", "MIP1", "MNP2"]],
 }
@@ -64,10 +61,15 @@ def _union(boxes):
     return result
 
 
-def _nets(name):
-    if name in SWITCH_NETS:
-        return SWITCH_NETS[name]
-    return DRIVER_NETS[name]
+def rows(stage):
+    """Device rows of every well for a stage, the series switches first."""
+    body = stage["body"]
+    if body not in POCKET:
+        raise ValueError(f"the switch body {body} is not a p-well of the pocket")
+    placed = {well: [list(row) for row in driver] for well, driver in DRIVER_ROWS.items()}
+    for well in POCKET:
+        placed[well].insert(0, list(SWITCH_ROW) if well == body else [])
+    return placed
 
 
 # ----------------------------------------------------------------------
@@ -133,20 +135,19 @@ def _terminals(device, pads=None):
 
 
 def _devices(kit, layout, stage):
-    sizes = {name: dict(stage["ms"], kind="nmos") for name in SWITCH_NETS}
-    sizes.update(stage["driver"])
     devices = {}
-    for name, size in sizes.items():
-        device = mosfet(kit, layout, size["kind"], size["w_um"], size["l_um"], size["fingers"], name)
-        device.kind = size["kind"]
-        pads = None if name in SWITCH_NETS else _access(kit, device)
+    for name, kind, size, drain, gate, source, bulk, _ in switch_devices(stage):
+        device = mosfet(kit, layout, kind, size["w_um"], size["l_um"], size["fingers"], name)
+        device.kind = kind
+        device.nets = (drain, gate, source, bulk)
+        pads = None if name in SWITCH_ROW else _access(kit, device)
         device.terminals = _terminals(device, pads)
         devices[name] = device
     return devices
 
 
-def _terminal_nets(name):
-    drain, gate, source, _ = _nets(name)
+def _terminal_nets(name, device):
+    drain, gate, source, _ = device.nets
     if name in DRAIN_BELOW:
         return {"A": drain, "B": source, "G": gate}
     return {"A": source, "B": drain, "G": gate}
@@ -156,15 +157,15 @@ def _terminal_nets(name):
 # Placement
 # ----------------------------------------------------------------------
 
-def _check_wells(devices):
-    for well, rows in ROWS.items():
-        for name in sum(rows, []):
-            bulk = _nets(name)[3]
+def _check_wells(devices, placed):
+    for well, levels in placed.items():
+        for name in sum(levels, []):
+            bulk = devices[name].nets[3]
             kind = "pmos" if well in OUTSIDE else "nmos"
             if bulk != well or devices[name].kind != kind:
                 raise ValueError(f"{name} ({devices[name].kind}, bulk {bulk}) is placed in the {well} well")
-    placed = sorted(sum((sum(rows, []) for rows in ROWS.values()), []))
-    if placed != sorted(devices):
+    names = sorted(sum((sum(levels, []) for levels in placed.values()), []))
+    if names != sorted(devices):
         raise ValueError("the rows do not place every device once")
 
 
@@ -183,16 +184,17 @@ def _extent(devices, offsets):
     return _union(devices[name].bbox().moved(db.Vector(*offsets[name])) for name in offsets)
 
 
-def _plan_pocket(devices, pitch):
+def _plan_pocket(devices, placed, pitch):
     """Device offsets in each p-well, rows at heights shared by the three."""
     gap     = DEVICE_GAP_TRACKS * pitch
     channel = CHANNEL_TRACKS * pitch
-    levels  = max(len(rows) for well, rows in ROWS.items() if well in POCKET)
+    levels  = max(len(placed[well]) for well in POCKET)
 
     floors = []
     y = 0
     for level in range(levels):
-        names = [name for well in POCKET for name in (ROWS[well][level] if level < len(ROWS[well]) else [])]
+        names = [name for well in POCKET
+                 for name in (placed[well][level] if level < len(placed[well]) else [])]
         low  = min(devices[name].bbox().bottom for name in names)
         high = max(devices[name].bbox().top for name in names)
         floors.append(up(y - low, pitch))
@@ -200,15 +202,15 @@ def _plan_pocket(devices, pitch):
 
     offsets = {}
     for well in POCKET:
-        for level, names in enumerate(ROWS[well]):
-            if well == "VSS" and level == 0:
+        for level, names in enumerate(placed[well]):
+            if names == SWITCH_ROW:
                 offsets.update(_row(devices, names, 0, floors[level], SWITCH_GAP_TRACKS * pitch, pitch))
             else:
                 offsets.update(_row(devices, names, 0, floors[level], gap, pitch))
     return offsets
 
 
-def _outside_wells(kit, layout, part, devices, ring, nets):
+def _outside_wells(kit, layout, part, devices, placed, ring, nets):
     """The CT and VDD wells above the pocket, each with its N+ tap."""
     pitch = track_pitch(kit)
     gap = DEVICE_GAP_TRACKS * pitch
@@ -221,7 +223,7 @@ def _outside_wells(kit, layout, part, devices, ring, nets):
     wells = {}
     x = ring.outline.left + enclosure
     for well in OUTSIDE:
-        names = ROWS[well][0]
+        names = placed[well][0]
         offsets = _row(devices, names, x, floor, gap, pitch)
         _place(part, devices, offsets, nets)
         height = max(devices[name].diffusion.height() for name in names)
@@ -242,7 +244,7 @@ def _place(part, devices, offsets, nets):
         device = devices[name]
         part.place(device, dx, dy)
         move = db.Trans(dx, dy)
-        for terminal, net in _terminal_nets(name).items():
+        for terminal, net in _terminal_nets(name, device).items():
             nets.add(net, {layer: region.transformed(move)
                            for layer, region in device.terminals[terminal].items()})
 
@@ -260,13 +262,14 @@ def switch(kit, record, layout):
     nets  = Nets()
 
     devices = _devices(kit, layout, stage)
-    _check_wells(devices)
+    placed  = rows(stage)
+    _check_wells(devices, placed)
 
     # ------------------------------------------------------------------
     # Pocket contents
     # ------------------------------------------------------------------
 
-    offsets = _plan_pocket(devices, pitch)
+    offsets = _plan_pocket(devices, placed, pitch)
     margin = kit.snap_up(max(kit.rule_dbu("nwell.ndiffusion_space"), kit.rule_dbu("nwell.ptap_space"))
                          + MARGIN_TRACKS * pitch)
     strip  = kit.rule_dbu("nwell.width")
@@ -276,7 +279,7 @@ def switch(kit, record, layout):
     contents = {}
     x = 0
     for well in POCKET:
-        names = sum(ROWS[well], [])
+        names = sum(placed[well], [])
         box = _extent(devices, {name: offsets[name] for name in names})
         x = up(x, pitch)
         shift = up(x + pitch // 2 + gap - box.left, pitch)
@@ -288,7 +291,7 @@ def switch(kit, record, layout):
         nets.add(well, {"metal1": db.Region(ports["T"].box)})
         contents[well] = box + ports["T"].box
         x = contents[well].right + 2 * margin + strip
-    _place(part, devices, {name: offsets[name] for well in POCKET for name in sum(ROWS[well], [])}, nets)
+    _place(part, devices, {name: offsets[name] for well in POCKET for name in sum(placed[well], [])}, nets)
 
     # ------------------------------------------------------------------
     # Pocket ring and the n-well strips between the p-wells
@@ -307,7 +310,7 @@ def switch(kit, record, layout):
         x = kit.snap((contents[left].right + contents[right].left - strip) // 2)
         part.box("nwell", db.Box(x, ring.opening.bottom - strip, x + strip, ring.opening.top + strip))
 
-    wells = _outside_wells(kit, layout, part, devices, ring, nets)
+    wells = _outside_wells(kit, layout, part, devices, placed, ring, nets)
 
     # ------------------------------------------------------------------
     # Switch wiring by hand

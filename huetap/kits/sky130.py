@@ -75,16 +75,21 @@ WIRING = {
 }
 
 # Switch fingers stay at 3 um: an nfet finger of 5 to 7 um at L 0.15
-# falls in a model bin that fails at -40 C and 125 C.
+# falls in a model bin that fails at -40 C and 125 C. The -50 dB row
+# allows 0.75 fF of coupling to HOLD at the low MIM corner, and 6 dB of
+# margin leaves the budget. The kit states no gate-to-bulk limit, so the
+# switch body sits on VSS.
 SWITCH = {
-    "fingers_max":     8,
-    "boost_target":    0.88,
-    "mim_unit_um":     5.62,
-    "hold_units":      4,
-    "reference_units": 2,
-    "gate_ff_um2":     8.32,
-    "overlap_ff_um":   0.254,
-    }
+    "coupling_budget_ff": 0.37,
+    "body":               "VSS",
+    "fingers_max":        8,
+    "boost_target":       0.88,
+    "mim_unit_um":        5.62,
+    "hold_units":         4,
+    "reference_units":    2,
+    "gate_ff_um2":        8.32,
+    "overlap_ff_um":      0.254,
+}
 
 # Driver devices as (kind, w_um, l_um, fingers), named as in the netlist.
 DRIVER = {

@@ -1,0 +1,2 @@
+* bias fixture: a model header that loads no models
+.temp 27

@@ -536,8 +536,13 @@ def _wiring(kit, follower):
 
 
 def path(kit, data, corner, follower, fingers, series, boost):
-    """Track bandwidth from the follower's figures and the sized switch."""
-    ron = switch_ron(kit, data, follower["out_v"], fingers, boost)[0]
+    """Track bandwidth from the follower's figures and the sized switch.
+
+    A switch body on VSS sits the follower output below the source; a
+    body on BOT follows the source while tracking.
+    """
+    vsb = 0.0 if kit.switch["body"] == "BOT" else follower["out_v"]
+    ron = switch_ron(kit, data, vsb, fingers, boost)[0]
     conductance = (follower["gm_ms"] + follower["gds_ms"]) * 1e-3
     nets = ("S", "M", "HOLD") if series == 2 else ("S", "HOLD")
     junction = {net: junction_ff(kit, fingers, series, net) for net in nets}

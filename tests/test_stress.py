@@ -17,8 +17,12 @@ CASES      = REPOSITORY / "tests" / "cases"
 INVERTER   = CASES / "stress_inverter.spice"
 PUMP       = CASES / "stress_pump.spice"
 GARBLED    = CASES / "stress_garbled.spice"
+SOA        = CASES / "stress_soa.lib"
+SOA_BAD    = CASES / "stress_soa_garbled.lib"
+SOA_NONE   = CASES / "stress_soa_none.lib"
 
 LIMIT_V    = 1.98
+STATED_V   = 1.6
 VTH_V      = 0.7
 JOBS       = min(len(stress.CASES), os.cpu_count() or 1)
 
@@ -30,6 +34,23 @@ MIM  = "sky130_fd_pr__cap_mim_m3_1"
 @pytest.fixture
 def kit():
     return kits.load("sky130")
+
+
+def _kit(models, files=(SOA,)):
+    """A SKY130 kit, named nokit, whose limits are stated by the given cards."""
+    kit = kits.load("sky130")
+    kit.name = "nokit"
+    kit.safe_operating_area = {"files": [str(path) for path in files], "models": models}
+    return kit
+
+
+def _cards(suffix):
+    return {"nmos": [f"stress_nmos_{suffix}"], "pmos": [f"stress_pmos_{suffix}"]}
+
+
+def _supply_limits():
+    return {kind: {pair: stress.Limit(LIMIT_V, "vdd_high") for pair in stress.PAIRS}
+            for kind in ("nmos", "pmos")}
 
 
 def _device(kind="nmos", main=False, name="XDUT.XN"):
@@ -50,10 +71,11 @@ def _time(points=4):
     return numpy.arange(points) * 1e-9
 
 
-def _faults(device, terminals, vth=None, case="case"):
-    time = _time(len(terminals["d"]))
-    figures = stress.measure(device, time, terminals, vth, case)
-    return stress.faults(device, figures, LIMIT_V), figures
+def _faults(device, terminals, vth=None, case="case", limits=None):
+    limits  = limits or _supply_limits()
+    time    = _time(len(terminals["d"]))
+    figures = stress.measure(device, time, terminals, limits, vth, case)
+    return stress.faults(device, figures, limits), figures
 
 
 # ----------------------------------------------------------------------
@@ -105,7 +127,8 @@ def test_rail_within_solver_noise_passes():
 
 @pytest.mark.parametrize("values, index", [([1.2, 1.5, 1.0, 0.9], 1), ([0.9, 1.0, 1.5, 1.2], 2)])
 def test_pair_peak_and_its_time(values, index):
-    figures = stress.measure(_device(), _time(), _terminals(g=values), None, "case")
+    figures = stress.measure(_device(), _time(), _terminals(g=values), _supply_limits(),
+                             None, "case")
     assert figures.pairs["gs"].value == 1.5
     assert figures.pairs["gs"].time == _time()[index]
 
@@ -206,7 +229,214 @@ def test_main_switch_judges_gate_bulk_on_points_not_inverted():
 
 def test_main_switch_without_threshold_raises():
     with pytest.raises(stress.StressError, match="no threshold voltage"):
-        stress.measure(_device(main=True), _time(), _terminals(g=1.0), None)
+        stress.measure(_device(main=True), _time(), _terminals(g=1.0), _supply_limits(), None)
+
+
+# ----------------------------------------------------------------------
+# Stated limits
+# ----------------------------------------------------------------------
+
+def test_sg13g2_cards_state_every_pair():
+    limits = stress.read_limits(kits.load("sg13g2"))
+    for kind in ("nmos", "pmos"):
+        for pair, key in stress.LIMIT_KEYS.items():
+            limit = limits[kind][pair]
+            assert (limit.value, limit.stated) == (STATED_V, True)
+            assert limit.source == (f"{key.upper()} of sg13g2_lv_{kind}_psp "
+                                    f"sg13g2_lv_{kind}_psp_rf")
+
+
+def test_sky130_takes_the_highest_supply(kit):
+    limits = stress.read_limits(kit)
+    assert kit.safe_operating_area is None
+    assert all(limit == stress.Limit(LIMIT_V, "vdd_high", False)
+               for pairs in limits.values() for limit in pairs.values())
+
+
+@pytest.mark.parametrize("pair", list(stress.PAIRS))
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_pair_just_past_the_sg13g2_limit_fails(kind, pair):
+    limits = stress.read_limits(kits.load("sg13g2"))
+    found, _ = _faults(_device(kind), _terminals(**_pair_levels(kind, pair, 1.601)),
+                       limits=limits)
+    assert f"XDUT.XN {pair} 1.601 V above 1.600 V, case at 0.000 ns" in found, found
+    assert not any("junction" in fault for fault in found)
+
+
+@pytest.mark.parametrize("pair", list(stress.PAIRS))
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_pair_at_the_sg13g2_limit_passes(kind, pair):
+    limits = stress.read_limits(kits.load("sg13g2"))
+    found, figures = _faults(_device(kind), _terminals(**_pair_levels(kind, pair, 1.6)),
+                             limits=limits)
+    assert found == []
+    assert figures.pairs[pair].value == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("suffix, gate_v, drain_v", [("a", 1.6, 1.5), ("b", 1.5, 1.6)])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_each_pair_has_its_own_limit(kind, suffix, gate_v, drain_v):
+    limits = stress.read_limits(_kit(_cards(suffix)))
+    assert limits[kind]["gs"].value == gate_v
+    assert limits[kind]["ds"].value == drain_v
+    assert all(limits[kind][pair].value == STATED_V for pair in ("gd", "gb", "db", "sb"))
+
+    for pair, limit in (("gs", gate_v), ("ds", drain_v)):
+        found, _ = _faults(_device(kind), _terminals(**_pair_levels(kind, pair, limit)),
+                           limits=limits)
+        assert found == []
+        found, _ = _faults(_device(kind), _terminals(**_pair_levels(kind, pair, limit + 0.001)),
+                           limits=limits)
+        assert (f"XDUT.XN {pair} {limit + 0.001:.3f} V above {limit:.3f} V, "
+                f"case at 0.000 ns") in found, found
+
+    # The same 1.55 V passes on the pair held at 1.6 V and fails on the other
+    for pair, limit in (("gs", gate_v), ("ds", drain_v)):
+        found, _ = _faults(_device(kind), _terminals(**_pair_levels(kind, pair, 1.55)),
+                           limits=limits)
+        assert found == ([] if limit == STATED_V else
+                         [f"XDUT.XN {pair} 1.550 V above 1.500 V, case at 0.000 ns"])
+
+
+@pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_family_takes_the_least_of_its_cards(kind, order):
+    models = {other: [f"stress_{other}_{suffix}" for suffix in order]
+              for other in ("nmos", "pmos")}
+    limits = stress.read_limits(_kit(models))[kind]
+    assert limits["gs"] == stress.Limit(1.5, f"VGS_MAX of stress_{kind}_b", True)
+    assert limits["ds"] == stress.Limit(1.5, f"VDS_MAX of stress_{kind}_a", True)
+    assert limits["gd"] == stress.Limit(1.6, f"VGD_MAX of stress_{kind}_{order[0]} "
+                                             f"stress_{kind}_{order[1]}", True)
+
+
+def test_pairs_the_cards_do_not_state_take_the_highest_supply():
+    limits = stress.read_limits(_kit(_cards("gate")))
+    assert limits["nmos"]["gs"] == stress.Limit(1.6, "VGS_MAX of stress_nmos_gate", True)
+    assert limits["pmos"]["ds"] == stress.Limit(1.6, "VDS_MAX of stress_pmos_gate", True)
+    for pair in ("gd", "gb", "db", "sb"):
+        assert limits["nmos"][pair] == stress.Limit(LIMIT_V, "vdd_high", False)
+
+
+def test_missing_model_file_fails():
+    kit = _kit(_cards("a"), files=(SOA, CASES / "stress_absent.lib"))
+    with pytest.raises(stress.StressError, match="stress_absent.lib: no such model file"):
+        stress.read_limits(kit)
+
+
+def test_model_file_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(stress.StressError, match="PDK_ROOT is not set"):
+        stress.read_limits(kits.load("sg13g2"))
+
+
+def test_committed_garbled_card_fails():
+    with pytest.raises(stress.StressError, match="VDS_MAX = 1.6.0 is not a plain number"):
+        stress.read_limits(_kit(_cards("a"), files=(SOA_BAD,)))
+
+
+@pytest.mark.parametrize("value, message", [
+    ("1,5",           "VDS_MAX = 1,5 is not a plain number"),
+    ("'1.5*scale'",   "VDS_MAX = '1.5\\*scale' is not a plain number"),
+    ("vds_limit",     "VDS_MAX = vds_limit is not a plain number"),
+    ("1.5v",          "VDS_MAX = 1.5v is not a plain number"),
+    ("nan",           "VDS_MAX = nan is not a plain number"),
+    ("1e999",         "VDS_MAX = 1e999 is not a positive limit"),
+    ("0",             "VDS_MAX = 0 is not a positive limit"),
+    ("-1.5",          "VDS_MAX = -1.5 is not a positive limit"),
+    ("",              "unreadable model parameters at '= 1.6 VSB_MAX"),
+    ("1.5 VDS_MAX = 1.4", "VDS_MAX given twice"),
+])
+def test_garbled_limit_fails(tmp_path, value, message):
+    text = SOA.read_text()
+    assert text.count("VDS_MAX = 1.5 ") == 1
+    path = tmp_path / "soa.lib"
+    path.write_text(text.replace("VDS_MAX = 1.5 ", f"VDS_MAX = {value} "))
+    with pytest.raises(stress.StressError, match=message):
+        stress.read_limits(_kit(_cards("a"), files=(path,)))
+
+
+def test_quoted_plain_number_is_read(tmp_path):
+    path = tmp_path / "soa.lib"
+    path.write_text(SOA.read_text().replace("VDS_MAX = 1.5 ", "VDS_MAX = '1.45' "))
+    assert stress.read_limits(_kit(_cards("a"), files=(path,)))["nmos"]["ds"].value == 1.45
+
+
+def test_model_file_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "binary.lib"
+    path.write_bytes(b"\xff\xfe.model stress_nmos_a nmos\n")
+    with pytest.raises(stress.StressError, match="binary.lib: not a text file"):
+        stress.read_limits(_kit(_cards("a"), files=(path,)))
+
+
+def test_cards_without_limits_fail():
+    with pytest.raises(stress.StressError, match="model stress_nmos_a states none of VGS_MAX"):
+        stress.read_limits(_kit(_cards("a"), files=(SOA_NONE,)))
+
+
+def test_card_the_files_lack_fails():
+    with pytest.raises(stress.StressError, match="kit nokit: no .model card stress_nmos_c"):
+        stress.read_limits(_kit({"nmos": ["stress_nmos_c"], "pmos": ["stress_pmos_a"]}))
+
+
+def test_card_defined_twice_fails(tmp_path):
+    path = tmp_path / "again.lib"
+    path.write_text(SOA.read_text())
+    with pytest.raises(stress.StressError, match="model stress_nmos_a defined again"):
+        stress.read_limits(_kit(_cards("a"), files=(SOA, path)))
+
+
+@pytest.mark.parametrize("table", [
+    {"files": [], "models": _cards("a")},
+    {"files": [str(SOA)], "models": {"nmos": ["stress_nmos_a"]}},
+    {"files": [str(SOA)], "models": {"nmos": ["stress_nmos_a"], "pmos": []}},
+    ["stress_nmos_a"],
+])
+def test_incomplete_kit_table_fails(table):
+    kit = _kit(_cards("a"))
+    kit.safe_operating_area = table
+    with pytest.raises(stress.StressError, match="kit nokit SAFE_OPERATING_AREA needs"):
+        stress.read_limits(kit)
+
+
+# ----------------------------------------------------------------------
+# Main switch on a kit that states a gate-to-bulk limit
+# ----------------------------------------------------------------------
+
+def test_main_switch_gate_bulk_is_judged_where_the_kit_states_it():
+    main   = _device(main=True, name="XDUT.XSW.XMS")
+    limits = stress.read_limits(kits.load("sg13g2"))
+    found, figures = _faults(main, _terminals(g=2.4, d=1.0, s=1.0, b=0.0), VTH_V,
+                             limits=limits)
+    assert found == ["XDUT.XSW.XMS gb 2.400 V above 1.600 V, case at 0.000 ns"]
+    assert figures.exception is None
+
+
+@pytest.mark.parametrize("gate, expected", [(1.601, 1), (1.6, 0)])
+def test_main_switch_gate_bulk_while_inverted_just_past_the_stated_limit(gate, expected):
+    main   = _device(main=True, name="XDUT.XSW.XMS")
+    limits = stress.read_limits(kits.load("sg13g2"))
+    found, figures = _faults(main, _terminals(g=gate, d=0.5, s=0.5, b=0.0), VTH_V,
+                             limits=limits)
+    assert len(found) == expected, found
+    assert figures.pairs["gb"].value == pytest.approx(gate)
+
+
+def test_main_switch_needs_no_threshold_where_gate_bulk_is_stated():
+    main   = _device(main=True, name="XDUT.XSW.XMS")
+    limits = stress.read_limits(kits.load("sg13g2"))
+    found, _ = _faults(main, _terminals(g=1.0), None, limits=limits)
+    assert found == []
+
+
+def test_main_switch_exception_stays_where_only_other_pairs_are_stated():
+    main   = _device(main=True, name="XDUT.XSW.XMS")
+    limits = stress.read_limits(_kit(_cards("gate")))
+    found, figures = _faults(main, _terminals(g=1.9, d=1.0, s=1.0, b=0.0), VTH_V,
+                             limits=limits)
+    assert found == []
+    assert figures.exception.value == pytest.approx(1.9)
+    assert stress.excepted(main, limits)
 
 
 # ----------------------------------------------------------------------
@@ -235,10 +465,24 @@ def test_worst_skips_missing_figures():
 @pytest.mark.parametrize("gate, drain, pair", [(1.5, 1.2, "gs"), (1.2, 1.5, "ds")])
 def test_table_names_the_worst_pair(gate, drain, pair):
     device  = _device()
-    figures = stress.measure(device, _time(), _terminals(g=gate, d=drain), None, "case")
-    report  = stress.Report([device], [figures], LIMIT_V, [])
+    limits  = _supply_limits()
+    figures = stress.measure(device, _time(), _terminals(g=gate, d=drain), limits, None, "case")
+    report  = stress.Report([device], [figures], limits, [])
     row = report.lines()[1].split()
-    assert row[:4] == ["XDUT.XN", "nmos", pair, "1.500"]
+    assert row[:5] == ["XDUT.XN", "nmos", pair, "1.500", "1.980"]
+
+
+@pytest.mark.parametrize("suffix, gate, drain, pair, limit", [
+    ("a", 1.55, 1.52, "ds", "1.500"),
+    ("b", 1.52, 1.55, "gs", "1.500"),
+])
+def test_table_names_the_pair_nearest_its_own_limit(suffix, gate, drain, pair, limit):
+    device  = _device()
+    limits  = stress.read_limits(_kit(_cards(suffix)))
+    figures = stress.measure(device, _time(), _terminals(g=gate, d=drain), limits, None, "case")
+    report  = stress.Report([device], [figures], limits, [])
+    row = report.lines()[1].split()
+    assert row[:5] == ["XDUT.XN", "nmos", pair, "1.520", limit]
 
 
 # ----------------------------------------------------------------------
@@ -298,7 +542,7 @@ def test_several_files_stand_for_includes(tmp_path, kit):
 
 def test_columns_save_each_net_once_and_the_switch_threshold(tmp_path, kit):
     devices, _ = stress.flatten(kit, stress.read_netlists([_netlist(tmp_path)]))
-    vectors = stress.columns(kit, devices)
+    vectors = stress.columns(kit, devices, stress.read_limits(kit))
     assert len(vectors) == len(set(vectors))
     assert "v(0)" not in vectors
     assert vectors[-1] == "@m.xdut.xsw.xms.msky130_fd_pr__nfet_01v8[vth]"
@@ -306,7 +550,7 @@ def test_columns_save_each_net_once_and_the_switch_threshold(tmp_path, kit):
 
 def test_deck_clocks_two_whole_cycles(tmp_path, kit):
     devices, _ = stress.flatten(kit, stress.read_netlists([_netlist(tmp_path)]))
-    vectors = stress.columns(kit, devices)
+    vectors = stress.columns(kit, devices, stress.read_limits(kit))
     text = stress.deck(kit, stress.Case("ss_hot_low", 160), tmp_path / "netlist.spice", vectors)
     assert "XDUT in hold track ibias vdd vss vss sampler" in text
     assert "IREF   ibias 0 20u" in text
@@ -323,7 +567,7 @@ def _deck_steps(tmp_path, kit):
     """Clock edge and tran print and largest steps of the deck, in ps."""
     devices, _ = stress.flatten(kit, stress.read_netlists([_netlist(tmp_path)]))
     text = stress.deck(kit, stress.CASES[0], tmp_path / "netlist.spice",
-                       stress.columns(kit, devices))
+                       stress.columns(kit, devices, stress.read_limits(kit)))
     pulse = re.search(r"PULSE\(\S+ \S+ \S+n (\S+)p (\S+)p ", text)
     tran  = re.search(r"^tran (\S+)p (\S+)n 0 (\S+)p$", text, re.MULTILINE)
     assert pulse and tran, text
@@ -527,6 +771,78 @@ def test_run_that_writes_no_waves_fails_despite_old_ones(tmp_path, monkeypatch, 
     monkeypatch.setattr(spice, "run", lambda *arguments: "")
     with pytest.raises(stress.StressError, match="no waveform file"):
         stress.check(kit, [INVERTER], tmp_path / "run", cases=(case,))
+
+
+def _fake_run(levels):
+    """A stand-in for ngspice that writes every net at a fixed level."""
+    def run(kit, folder, name, deck):
+        line    = next(line for line in deck.splitlines() if line.startswith("wrdata "))
+        vectors = line.split()[2:]
+        stop    = stress.stop_seconds()
+        folder  = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        time    = numpy.linspace(0.0, stop, stress.least_rows(stop))
+        values  = [numpy.full_like(time, VTH_V if vector.startswith("@")
+                                   else levels.get(vector[2:-1], 0.0)) for vector in vectors]
+        numpy.savetxt(folder / f"{name}.dat", numpy.column_stack([time] + values),
+                      header=" ".join(["time"] + vectors), comments="")
+        return ""
+    return run
+
+
+# The main switch's gate sits 2.4 V above its grounded bulk while its
+# channel is inverted, and every other pair stays below 1.5 V.
+BOOSTED = {"xdut.xsw.g": 2.4, "hold": 1.0, "xdut.s": 1.0, "vdd": 1.8, "xdut.xsw.ct": 1.8}
+
+
+def test_check_judges_the_main_switch_gate_bulk_on_a_kit_that_states_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", _fake_run(BOOSTED))
+    kit    = _kit(_cards("a"))
+    report = stress.check(kit, [_netlist(tmp_path)], tmp_path / "run", cases=stress.CASES[:1])
+    assert report.faults == ["XDUT.XSW.XMS gb 2.400 V above 1.600 V, "
+                             "ff_cold_high_in-160mv at 0.000 ns"]
+    assert report.exceptions() == []
+    assert not any(vector.startswith("@") for vector in
+                   stress.columns(kit, report.devices, report.limits))
+
+
+def test_check_excepts_the_main_switch_gate_bulk_on_a_kit_without_it(tmp_path, monkeypatch, kit):
+    monkeypatch.setattr(spice, "run", _fake_run(BOOSTED))
+    report = stress.check(kit, [_netlist(tmp_path)], tmp_path / "run", cases=stress.CASES[:1])
+    assert report.faults == []
+    assert report.exceptions() == [
+        "XDUT.XSW.XMS gb 2.400 V while inverted, ff_cold_high_in-160mv at 0.000 ns; the kit "
+        "states no gate-to-bulk limit, so it is reported and not judged"]
+
+
+def test_command_prints_the_limits_it_judged(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", _fake_run(BOOSTED))
+    kit = _kit(_cards("gate"))
+    monkeypatch.setattr(kits, "load", lambda name: kit)
+    monkeypatch.setattr(stress, "CASES", stress.CASES[:1])
+    arguments = ["--kit", "nokit", "--netlist", str(_netlist(tmp_path)),
+                 "--folder", str(tmp_path / "run")]
+    assert stress.main(arguments) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "nmos  gs      1.600  VGS_MAX of stress_nmos_gate" in lines
+    assert "pmos  gs      1.500  VGS_MAX of stress_pmos_gate" in lines
+    assert "nmos  gb      1.980  vdd_high" in lines
+    assert lines[-2].startswith("stress: reported: XDUT.XSW.XMS gb 2.400 V while inverted")
+    assert lines[-1] == "stress: passed"
+
+
+def test_command_fails_on_a_garbled_model_card(tmp_path, monkeypatch, capsys):
+    def unexpected(*arguments):
+        raise AssertionError("ngspice run despite unreadable limits")
+    monkeypatch.setattr(spice, "run", unexpected)
+    kit = _kit(_cards("a"), files=(SOA_BAD,))
+    monkeypatch.setattr(kits, "load", lambda name: kit)
+    arguments = ["--kit", "nokit", "--netlist", str(INVERTER), "--folder", str(tmp_path)]
+    assert stress.main(arguments) == 1
+    captured = capsys.readouterr()
+    assert "stress: FAIL: " in captured.err
+    assert "VDS_MAX = 1.6.0 is not a plain number" in captured.err
+    assert "stress: passed" not in captured.out
 
 
 def test_crashed_run_fails_the_command(tmp_path, monkeypatch, capsys):

@@ -6,7 +6,9 @@ import argparse
 import concurrent.futures
 import dataclasses
 import math
+import os
 import pathlib
+import re
 import sys
 
 import numpy
@@ -20,8 +22,9 @@ TOP_NETS     = ("in", "hold", "track", "ibias", "vdd", "vss", "vss")
 GROUND       = ("0", "gnd")
 
 # The main switch is the one device whose gate-to-bulk voltage may pass
-# the supply, and only while its channel is inverted. A T-switch draws it
-# as two series devices, MS1 and MS2, which share the exception.
+# the supply, and only while its channel is inverted and where the kit
+# states no gate-to-bulk limit. A T-switch draws it as two series
+# devices, MS1 and MS2, which share the exception.
 SWITCH       = "switch"
 MAIN_SWITCH  = ("xms", "xms1", "xms2")
 
@@ -35,6 +38,10 @@ PAIRS = {
 }
 
 FORWARD_LIMIT_V = 0.3
+
+# Stated limits on the model cards, else the highest supply
+LIMIT_KEYS      = {pair: f"v{pair}_max" for pair in PAIRS}
+SUPPLY_LIMIT    = "vdd_high"
 
 # Figures are judged at the 1 mV to which they are printed. A node held
 # at a rail sits within a microvolt or so of it in ngspice, and judging
@@ -109,6 +116,13 @@ class Peak:
         return f"{self.case} at {self.time * 1e9:.3f} ns"
 
 
+@dataclasses.dataclass(frozen=True)
+class Limit:
+    value:  float
+    source: str
+    stated: bool = False
+
+
 @dataclasses.dataclass
 class Stress:
     pairs:     dict
@@ -138,8 +152,12 @@ class Subcircuit:
 
 
 def _logical_lines(path):
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise StressError(f"{path}: not a text file ({error.reason})") from None
     lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+    for number, raw in enumerate(text.splitlines(), start=1):
         text = raw.strip()
         if not text or text.startswith("*"):
             continue
@@ -292,6 +310,130 @@ def flatten(kit, subcircuits, top=TOP, instance=INSTANCE, top_nets=TOP_NETS):
 
 
 # ----------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------
+
+MODEL     = re.compile(r"\.model\s+(\S+)\s+([A-Za-z_]\w*)(.*)", re.IGNORECASE)
+PARAMETER = re.compile(r"""\s*([A-Za-z_][\w.]*)\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|[^\s=()'"{}]+)""")
+NUMBER    = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+def _parameters(text, where):
+    """Parameters of a .model card after its name and type, by lower-case name."""
+    text = text.strip()
+    if text.startswith("(") and text.endswith(")"):
+        text = text[1:-1]
+    found    = {}
+    position = 0
+    while text[position:].strip():
+        match = PARAMETER.match(text, position)
+        if match is None:
+            raise StressError(f"{where}: unreadable model parameters at "
+                              f"'{text[position:].strip()[:40]}'")
+        name = match.group(1).lower()
+        if name in found and name in LIMIT_KEYS.values():
+            raise StressError(f"{where}: {match.group(1)} given twice")
+        found[name] = match.group(2)
+        position = match.end()
+    return found
+
+
+def _model_cards(paths, names):
+    """Parameters of the named .model cards in the model files."""
+    cards  = {}
+    places = {}
+    wanted = {name.lower() for name in names}
+    for path in paths:
+        if not path.is_file():
+            raise StressError(f"{path}: no such model file")
+        for number, text in _logical_lines(path):
+            if text.split()[0].lower() != ".model":
+                continue
+            where = f"{path}:{number}"
+            card  = MODEL.fullmatch(text)
+            if card is None:
+                raise StressError(f"{where}: model card without a name or type: {text[:60]}")
+            name = card.group(1).lower()
+            if name in places:
+                raise StressError(f"{where}: model {card.group(1)} defined again, first at "
+                                  f"{places[name]}")
+            places[name] = where
+            if name in wanted:
+                cards[name] = (where, _parameters(card.group(3), where))
+    return cards
+
+
+def _limit_value(text, key, where):
+    value = text.strip()
+    if value[:1] + value[-1:] in ("''", '""', "{}"):
+        value = value[1:-1].strip()
+    if not NUMBER.fullmatch(value):
+        raise StressError(f"{where}: {key.upper()} = {text} is not a plain number")
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise StressError(f"{where}: {key.upper()} = {text} is not a positive limit")
+    return value
+
+
+def _expand(path):
+    if "$PDK_ROOT" in path and "PDK_ROOT" not in os.environ:
+        raise StressError(f"PDK_ROOT is not set, so the model file {path} cannot be found")
+    return pathlib.Path(os.path.expandvars(path))
+
+
+def read_limits(kit):
+    """Each device kind's limit per terminal pair.
+
+    A pair that the kit's model cards state takes the card's value, and
+    any other pair takes the kit's highest supply.
+    """
+    supply = {pair: Limit(kit.supply[SUPPLY_LIMIT], SUPPLY_LIMIT) for pair in PAIRS}
+    table  = kit.safe_operating_area
+    if table is None:
+        return {kind: dict(supply) for kind in ("nmos", "pmos")}
+
+    files  = table.get("files") if isinstance(table, dict) else None
+    models = table.get("models") if isinstance(table, dict) else None
+    if (not files or not isinstance(models, dict) or set(models) != {"nmos", "pmos"}
+            or not all(models[kind] for kind in models)):
+        raise StressError(f"kit {kit.name} SAFE_OPERATING_AREA needs model files and "
+                          f"model names for nmos and pmos")
+
+    names  = [name for kind in models for name in models[kind]]
+    cards  = _model_cards([_expand(path) for path in files], names)
+    limits = {}
+    for kind, family in models.items():
+        stated = {}
+        for name in family:
+            if name.lower() not in cards:
+                raise StressError(f"kit {kit.name}: no .model card {name} in "
+                                  f"{', '.join(files)}")
+            where, parameters = cards[name.lower()]
+            keys = [key for key in LIMIT_KEYS.values() if key in parameters]
+            if not keys:
+                raise StressError(f"{where}: model {name} states none of "
+                                  f"{', '.join(key.upper() for key in LIMIT_KEYS.values())}")
+            for pair, key in LIMIT_KEYS.items():
+                if key in parameters:
+                    value = _limit_value(parameters[key], key, where)
+                    stated.setdefault(pair, []).append((value, name))
+
+        # Cards of one device, such as its plain and RF models, may state
+        # different limits. The least of each pair holds on every card.
+        limits[kind] = dict(supply)
+        for pair, values in stated.items():
+            least = min(value for value, _ in values)
+            sources = " ".join(name for value, name in values if value == least)
+            limits[kind][pair] = Limit(least, f"{LIMIT_KEYS[pair].upper()} of {sources}", True)
+    return limits
+
+
+def excepted(device, limits):
+    """Whether a device takes the main switch's gate-to-bulk exception."""
+    return device.main_switch and not limits[device.kind]["gb"].stated
+
+
+# ----------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------
 
@@ -317,14 +459,15 @@ def threshold_vector(kit, device):
     return f"{instance}[{kit.sweep['outputs']['vth']}]"
 
 
-def columns(kit, devices):
+def columns(kit, devices, limits):
     nets = []
     for device in devices:
         for net in device.nets:
             if net != "0" and net not in nets:
                 nets.append(net)
     vectors = [f"v({net})" for net in nets]
-    vectors += [threshold_vector(kit, device) for device in devices if device.main_switch]
+    vectors += [threshold_vector(kit, device) for device in devices
+                if excepted(device, limits)]
     return vectors
 
 
@@ -462,10 +605,10 @@ def inverted(terminals, vth):
     return terminals["g"] - numpy.maximum(terminals["d"], terminals["s"]) > vth
 
 
-def measure(device, time, terminals, vth=None, case=""):
+def measure(device, time, terminals, limits, vth=None, case=""):
     pairs   = pair_peaks(time, terminals, case)
     forward = forward_peak(device.kind, time, terminals, case)
-    if not device.main_switch:
+    if not excepted(device, limits):
         return Stress(pairs, forward)
 
     if vth is None:
@@ -483,12 +626,13 @@ def merge(stresses):
                   worst(stress.exception for stress in stresses))
 
 
-def faults(device, stress, limit_v):
+def faults(device, stress, limits):
     found = []
     for pair in PAIRS:
         figure = stress.pairs[pair]
-        if figure is not None and figure.value > limit_v + RESOLUTION_V / 2:
-            found.append(f"{device.name} {pair} {figure.value:.3f} V above {limit_v:.3f} V, "
+        limit  = limits[device.kind][pair].value
+        if figure is not None and figure.value > limit + RESOLUTION_V / 2:
+            found.append(f"{device.name} {pair} {figure.value:.3f} V above {limit:.3f} V, "
                          f"{figure.place()}")
     if stress.forward is not None and stress.forward.value > FORWARD_LIMIT_V + RESOLUTION_V / 2:
         found.append(f"{device.name} junction forward-biased by {stress.forward.value:.3f} V, "
@@ -504,7 +648,7 @@ def faults(device, stress, limit_v):
 class Report:
     devices:  list
     stresses: list
-    limit_v:  float
+    limits:   dict
     faults:   list
 
     @property
@@ -514,10 +658,17 @@ class Report:
     def exceptions(self):
         lines = []
         for device, stress in zip(self.devices, self.stresses):
-            if device.main_switch and stress.exception is not None:
+            if excepted(device, self.limits) and stress.exception is not None:
                 lines.append(f"{device.name} gb {stress.exception.value:.3f} V while inverted, "
-                             f"{stress.exception.place()}; the stated exception, reported "
-                             f"and not judged")
+                             f"{stress.exception.place()}; the kit states no gate-to-bulk "
+                             f"limit, so it is reported and not judged")
+        return lines
+
+    def limit_lines(self):
+        lines = ["kind  pair  limit_v  from"]
+        for kind, pairs in self.limits.items():
+            for pair, limit in pairs.items():
+                lines.append(f"{kind}  {pair:<4}  {limit.value:7.3f}  {limit.source}")
         return lines
 
     def lines(self):
@@ -526,15 +677,19 @@ class Report:
         places += [figure.case for stress in self.stresses for figure in stress.pairs.values()
                    if figure is not None]
         cases  = max(len("case"), *(len(case) for case in places))
-        title  = (f"{'device':<{width}}  type  pair  worst_v  {'case':<{cases}}  time_ns  "
-                  f"forward_v  {'case':<{cases}}  time_ns  nets (d g s b)")
+        title  = (f"{'device':<{width}}  type  pair  worst_v  limit_v  {'case':<{cases}}  "
+                  f"time_ns  forward_v  {'case':<{cases}}  time_ns  nets (d g s b)")
         lines  = [title]
         for device, stress in zip(self.devices, self.stresses):
+            # The pair named is the one nearest its own limit
+            limits = self.limits[device.kind]
             pair, figure = max(((pair, figure) for pair, figure in stress.pairs.items()
-                                if figure is not None), key=lambda item: item[1].value)
+                                if figure is not None),
+                               key=lambda item: item[1].value - limits[item[0]].value)
             forward = stress.forward
             lines.append(f"{device.name:<{width}}  {device.kind}  {pair:<4}  "
-                         f"{figure.value:7.3f}  {figure.case:<{cases}}  {figure.time * 1e9:7.3f}  "
+                         f"{figure.value:7.3f}  {limits[pair].value:7.3f}  "
+                         f"{figure.case:<{cases}}  {figure.time * 1e9:7.3f}  "
                          f"{forward.value:9.3f}  {forward.case:<{cases}}  "
                          f"{forward.time * 1e9:7.3f}  {' '.join(device.nets)}")
         return lines
@@ -544,7 +699,7 @@ class Report:
 # Check
 # ----------------------------------------------------------------------
 
-def _run(kit, case, folder, netlist_path, vectors, devices):
+def _run(kit, case, folder, netlist_path, vectors, devices, limits):
     folder = pathlib.Path(folder) / case.name
     data   = folder / f"{case.name}.dat"
 
@@ -556,15 +711,16 @@ def _run(kit, case, folder, netlist_path, vectors, devices):
 
     stresses = []
     for device in devices:
-        vth = waves[threshold_vector(kit, device).lower()] if device.main_switch else None
-        stresses.append(measure(device, time, device.terminals(waves), vth, case.name))
+        vth = waves[threshold_vector(kit, device).lower()] if excepted(device, limits) else None
+        stresses.append(measure(device, time, device.terminals(waves), limits, vth, case.name))
     return stresses
 
 
 def check(kit, netlists, folder, cases=CASES, jobs=1):
+    limits      = read_limits(kit)
     subcircuits = read_netlists(netlists)
     devices, reached = flatten(kit, subcircuits)
-    vectors = columns(kit, devices)
+    vectors = columns(kit, devices, limits)
 
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -573,16 +729,15 @@ def check(kit, netlists, folder, cases=CASES, jobs=1):
                                         for subcircuit in reversed(reached)) + "\n")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = [pool.submit(_run, kit, case, folder, netlist_path, vectors, devices)
+        runs = [pool.submit(_run, kit, case, folder, netlist_path, vectors, devices, limits)
                 for case in cases]
         results = [run.result() for run in runs]
 
-    limit_v  = kit.supply["vdd_high"]
     stresses = [merge([result[index] for result in results]) for index in range(len(devices))]
     found    = []
     for device, stress in zip(devices, stresses):
-        found += faults(device, stress, limit_v)
-    return Report(devices, stresses, limit_v, found)
+        found += faults(device, stress, limits)
+    return Report(devices, stresses, limits, found)
 
 
 # ----------------------------------------------------------------------
@@ -591,11 +746,14 @@ def check(kit, netlists, folder, cases=CASES, jobs=1):
 
 DESCRIPTION = """\
 Run clocked transients of the sampler at the stress corners and fail any
-device terminal pair above the kit's highest supply, or any junction
-forward-biased by more than 0.3 V. The main switch's gate-to-bulk voltage
-while its channel is inverted (gate above drain and source by more than
-the model's own vth at that point) is reported and not judged. Figures are
-judged at the 1 mV to which they are printed.
+device terminal pair above its limit, or any junction forward-biased by
+more than 0.3 V. A pair's limit is the maximum that the kit's model cards
+state for the device kind (VGS_MAX to VSB_MAX, the least over the cards
+of one device), and the kit's highest supply where they state none. Where
+the kit states no gate-to-bulk limit, the main switch's gate-to-bulk
+voltage while its channel is inverted (gate above drain and source by
+more than the model's own vth at that point) is reported and not judged.
+Figures are judged at the 1 mV to which they are printed.
 """
 
 NETLIST_HELP = """\
@@ -624,6 +782,8 @@ def main(argv=None):
         return 1
 
     for line in report.lines():
+        print(line)
+    for line in report.limit_lines():
         print(line)
     for line in report.exceptions():
         print(f"stress: reported: {line}")

@@ -35,6 +35,7 @@ class Kit:
         self.extraction  = getattr(module, "EXTRACTION", None)
         self.wiring      = getattr(module, "WIRING", None)
         self.junction    = _junction(module.NAME, getattr(module, "JUNCTION", None))
+        self.safe_operating_area = module.SAFE_OPERATING_AREA
         self.layers      = dict(module.LAYERS)
         self.labels      = dict(module.LABELS)
         self.pins        = dict(module.PINS)

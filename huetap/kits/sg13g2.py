@@ -49,6 +49,16 @@ SIMULATION = {
     "environment": {"PDK": "ihp-sg13g2"},
 }
 
+# Safe operating area of the LV devices, stated as VGS_MAX to VSB_MAX on
+# the model cards that sg13_lv_nmos and sg13_lv_pmos instantiate.
+SAFE_OPERATING_AREA = {
+    "files":  ["$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"],
+    "models": {
+        "nmos": ["sg13g2_lv_nmos_psp", "sg13g2_lv_nmos_psp_rf"],
+        "pmos": ["sg13g2_lv_pmos_psp", "sg13g2_lv_pmos_psp_rf"],
+    },
+}
+
 # ----------------------------------------------------------------------
 # Design choices
 # ----------------------------------------------------------------------
@@ -59,6 +69,75 @@ DESIGN = {
     "mirror_lengths_um": [0.5, 1.0, 1.5, 2.0],
     "switch":            {"w_um": 2.0, "l_um": 0.13, "fingers": 4},
     "density_ua_um":     4.0,
+}
+
+# ----------------------------------------------------------------------
+# Switch and capacitors
+# ----------------------------------------------------------------------
+
+# The -50 dB row allows 0.71 fF of coupling to HOLD at the low MIM
+# corner, and 6 dB of margin leaves the budget. The models state 1.6 V
+# from gate to bulk, so the switch body follows CB's bottom plate, the
+# switch source while tracking and VSS while holding.
+SWITCH = {
+    "coupling_budget_ff": 0.35,
+    "body":               "BOT",
+    "fingers_max":        16,
+    "boost_target":       0.88,
+    "mim_unit_um":        6.4,
+    "hold_units":         4,
+    "reference_units":    2,
+    "gate_ff_um2":        12.5,
+    "overlap_ff_um":      0.176,
+}
+
+# Driver devices as (kind, w_um, l_um, fingers), named as in the netlist.
+DRIVER = {
+    "MCH":   ("pmos", 2.0,  0.13, 1),
+    "MTOP":  ("pmos", 3.0,  0.13, 1),
+    "MXP":   ("pmos", 1.0,  0.13, 1),
+    "MXS":   ("nmos", 0.5,  0.13, 1),
+    "MBIN":  ("nmos", 3.0,  0.13, 2),
+    "MREF":  ("nmos", 0.42, 2.0,  1),
+    "MSH":   ("nmos", 1.0,  0.13, 1),
+    "MGC":   ("nmos", 3.0,  0.13, 2),
+    "MLIM":  ("nmos", 1.0,  0.13, 1),
+    "MGD":   ("nmos", 3.0,  0.13, 2),
+    "MBOT":  ("nmos", 3.0,  0.13, 4),
+    "MNP2":  ("pmos", 2.0,  0.13, 1),
+    "MNN2":  ("nmos", 1.0,  0.13, 1),
+    "MIP1":  ("pmos", 2.0,  0.13, 1),
+    "MIN1":  ("nmos", 1.0,  0.13, 1),
+}
+
+# MIM capacitance by passive corner: tools/mim_caps.py. The cmim_core
+# model narrows neither side.
+MIM = {
+    "area_ff_um2":     {"typical": 1.5,  "high": 1.65, "low": 1.35},
+    "perimeter_ff_um": {"typical": 0.04, "high": 0.04, "low": 0.04},
+    "side_offset_um":  0.0,
+}
+
+PASSIVES = {
+    "tt":           "typical",
+    "ss_hot_low":   "high",
+    "ss_cold_low":  "high",
+    "ff_cold_high": "low",
+    "ff_hot_high":  "low",
+}
+
+# Coupling per micrometre of parallel run, from a Magic extraction of
+# 12 um line pairs by tools/coupling_lines.py: metal1 strips at the
+# switch's strip width and spacing, metal1 lines 1.5 um apart, and metal1
+# over bare substrate.
+COUPLING = {
+    "strap_af_um":     114.9,
+    "route_af_um":     19.8,
+    "substrate_af_um": 61.7,
+}
+
+EXTRACTION = {
+    "magicrc": "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc",
 }
 
 # ----------------------------------------------------------------------
@@ -119,22 +198,30 @@ LAYERS = {
     "metal3":    (30, 0),
     "via3":      (49, 0),
     "metal4":    (50, 0),
+    "via4":      (66, 0),
+    "metal5":    (67, 0),
+    "topvia1":   (125, 0),
+    "topmetal1": (126, 0),
     "mim":       (36, 0),
     "boundary":  (189, 0),
 }
 
 LABELS = {
-    "metal1": (8, 25),
-    "metal2": (10, 25),
-    "metal3": (30, 25),
-    "metal4": (50, 25),
+    "metal1":    (8, 25),
+    "metal2":    (10, 25),
+    "metal3":    (30, 25),
+    "metal4":    (50, 25),
+    "metal5":    (67, 25),
+    "topmetal1": (126, 25),
 }
 
 PINS = {
-    "metal1": (8, 2),
-    "metal2": (10, 2),
-    "metal3": (30, 2),
-    "metal4": (50, 2),
+    "metal1":    (8, 2),
+    "metal2":    (10, 2),
+    "metal3":    (30, 2),
+    "metal4":    (50, 2),
+    "metal5":    (67, 2),
+    "topmetal1": (126, 2),
 }
 
 # Contact path from diffusion or poly up to the first routing metal: each
@@ -147,6 +234,8 @@ METALS = [
     ("metal2", "via1"),
     ("metal3", "via2"),
     ("metal4", "via3"),
+    ("metal5", "via4"),
+    ("topmetal1", "topvia1"),
 ]
 
 # ----------------------------------------------------------------------
@@ -194,6 +283,11 @@ RULES = {
     "metal4.width":               0.20,
     "metal4.space":               0.21,
     "metal4.min_area":            0.144,
+    "metal5.width":               0.20,
+    "metal5.space":               0.21,
+    "metal5.min_area":            0.144,
+    "topmetal1.width":            1.64,
+    "topmetal1.space":            1.64,
 
     # vias (V1, Vn)
     "via1.size":                  0.19,
@@ -214,6 +308,20 @@ RULES = {
     "via3.below_end":             0.05,
     "via3.above_enclosure":       0.005,
     "via3.above_end":             0.05,
+    "via4.size":                  0.19,
+    "via4.space":                 0.22,
+    "via4.below_enclosure":       0.005,
+    "via4.below_end":             0.05,
+    "via4.above_enclosure":       0.005,
+    "via4.above_end":             0.05,
+
+    # top via (TV1)
+    "topvia1.size":               0.42,
+    "topvia1.space":              0.42,
+    "topvia1.below_enclosure":    0.10,
+    "topvia1.below_end":          0.10,
+    "topvia1.above_enclosure":    0.42,
+    "topvia1.above_end":          0.42,
 
     # implants (pSD)
     "implant.diffusion_enclosure": 0.18,
@@ -235,4 +343,18 @@ RULES = {
     "deep_well.nwell_outside":    1.0,
     "deep_well.nwell_inside":     1.0,
     "deep_well.nwell_space":      2.2,
+
+    # MIM (MIM, TV1 on the top plate). The top plate's cuts sit 0.42 um
+    # inside the MIM, past MIM.d, so that TopMetal1 flush with the MIM
+    # still encloses them by TV1.d. Magic, not KLayout, wants a TopVia1
+    # tie and a Via4 this far from the MIM.
+    "mim.width":                  1.14,
+    "mim.space":                  0.60,
+    "mim.bottom_enclosure":       0.60,
+    "topvia1.mim_enclosure":      0.42,
+    "topvia1.mim_space":          1.14,
+    "via4.mim_space":             0.81,
+    "topmetal1.mim_space":        0.60,
+    "mim.plate_space":            1.64,
+    "mim.unrelated_bottom_space": 2.24,
 }

@@ -39,6 +39,9 @@ SIMULATION = {
     "environment": {},
 }
 
+# The 1.8 V models state no safe operating area.
+SAFE_OPERATING_AREA = None
+
 # ----------------------------------------------------------------------
 # Design choices
 # ----------------------------------------------------------------------

@@ -9,9 +9,9 @@ PYTHON        ?= $(VENV)/bin/python
 ENVIRONMENT   := $(VENV)/installed
 KITS          ?= sky130 sg13g2
 CELLS_sky130  := follower switch cap_array sampler
-CELLS_sg13g2  := follower
+CELLS_sg13g2  := follower switch cap_array sampler
 RINGED        := follower sampler
-STRESSED      := sky130
+STRESSED      := sky130 sg13g2
 KIT_FILES    := $(wildcard huetap/kits/*.py huetap/kits/*.json)
 LAYOUT_FILES := huetap/layout.py huetap/command.py $(wildcard huetap/blocks/*.py huetap/primitives/*.py)
 

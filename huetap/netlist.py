@@ -117,8 +117,9 @@ def switch_devices(stage):
 
 
 def _mim(kit, name, top, bottom, units, unit_um):
+    unit = "u" if kit.devices["mim_units"] == "m" else ""
     return (f"X{name} {top} {bottom} {kit.devices['mim']} "
-            f"w={_number(unit_um)} l={_number(unit_um)} m={units}")
+            f"w={_number(unit_um)}{unit} l={_number(unit_um)}{unit} m={units}")
 
 
 def switch(kit, record):

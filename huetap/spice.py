@@ -33,6 +33,20 @@ def library(kit, process):
     return f".lib {kit.simulation['library']} {sections[process]}"
 
 
+def passive_library(kit, skew):
+    """The .lib line of the kit's passives at one skew, where the process
+    library does not hold them already; None otherwise."""
+    passives = kit.simulation.get("passives")
+    if passives is None:
+        return None
+    path = pathlib.Path(os.path.expandvars(passives["library"]))
+    if not path.is_file():
+        raise SpiceError(f"kit passive library {path} does not exist")
+    if skew not in passives["sections"]:
+        raise SpiceError(f"kit {kit.name} has no passive section for skew '{skew}'")
+    return f".lib {passives['library']} {passives['sections'][skew]}"
+
+
 def control(lines):
     """A control block that runs on one thread."""
     return "\n".join([".control", "set num_threads=1", *lines, ".endc"])

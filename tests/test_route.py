@@ -45,9 +45,18 @@ def _touches(grid, terminals):
 # Grid
 # ----------------------------------------------------------------------
 
-def test_pitch_clears_the_pad_by_the_metal_space(kit):
-    space = max(kit.rule_dbu(f"{layer}.space") for layer in ROUTING)
+def test_pitch_clears_the_pad_by_the_wide_line_space(kit):
+    names = [f"{layer}.{rule}" for layer in ROUTING for rule in ("space", "wide_space")]
+    space = max(kit.rule_dbu(name) for name in names if name in kit.rules)
     assert track_pitch(kit) - via_pad(kit) == space
+    assert space >= max(kit.rule_dbu(f"{layer}.space") for layer in ROUTING)
+
+
+def test_pad_meets_the_least_metal_area(kit):
+    side = via_pad(kit) * kit.dbu_um
+    for layer in ROUTING:
+        if f"{layer}.min_area" in kit.rules:
+            assert side * side >= kit.rule(f"{layer}.min_area")
 
 
 def test_two_terminals_are_joined(kit):

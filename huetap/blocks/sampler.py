@@ -10,6 +10,7 @@ from huetap.blocks.cap_array import cap_array
 from huetap.blocks.follower import follower
 from huetap.blocks.switch import switch
 from huetap.primitives import Part, grow, guard_ring, mim_array
+from huetap.primitives.capacitors import plate_layers
 from huetap.primitives.route import Wires
 
 PORTS = ["IN", "HOLD", "TRACK", "IBIAS", "VDD", "VSS", "SUB"]
@@ -58,7 +59,9 @@ def _plate_gap(kit, array, dx, dy, near_x):
 def sampler(kit, record, layout):
     stage = record["switch"]
     part = Part(kit, layout, "sampler")
+    plate, _, sheet_metal = plate_layers(kit)
     wires = Wires(kit, part, kit.dbu_up(STRAP_UM))
+    top_wires = Wires(kit, part, max(wires.width, kit.rule_dbu(f"{sheet_metal}.width")))
     snap = kit.snap
     gap = kit.dbu(BLOCK_GAP_UM)
     route_gap = kit.dbu(ROUTE_GAP_UM)
@@ -137,24 +140,34 @@ def sampler(kit, record, layout):
     # ------------------------------------------------------------------
 
     # BOT steps left out of the way of its neighbours before it meets
-    # the plate, then lands on it through via2.
+    # the plate, then lands on it. Where the nearest gap between CB's
+    # columns lies to the right, the step crosses TRACK's climb, so it
+    # runs on the third metal.
     bottom_port = switch_ports["BOT"].box
     bottom_y = snap(switch_box.top + route_gap)
     bottom_x, landing = _plate_gap(kit, boost, boost_x, boost_y, bottom_port.center().x - 2 * wires.via)
     narrow = Wires(kit, part, wires.width)
     narrow.width = bottom_port.width()
-    narrow.wire("metal2", [(bottom_port.center().x, bottom_port.bottom), (bottom_port.center().x, bottom_y),
-                           (bottom_x, bottom_y), (bottom_x, landing)])
-    wires.stack(bottom_x, landing, "metal2", "metal3")
+    port_x = bottom_port.center().x
+    if bottom_x <= port_x:
+        narrow.wire("metal2", [(port_x, bottom_port.bottom), (port_x, bottom_y),
+                               (bottom_x, bottom_y), (bottom_x, landing)])
+        wires.stack(bottom_x, landing, "metal2", plate)
+    else:
+        step = kit.metals[2][0]
+        narrow.wire("metal2", [(port_x, bottom_port.bottom), (port_x, bottom_y)])
+        wires.stack(port_x, bottom_y, "metal2", step)
+        wires.wire(step, [(port_x, bottom_y), (bottom_x, bottom_y), (bottom_x, landing)])
+        wires.stack(bottom_x, landing, step, plate)
 
-    # CT climbs beside CB and comes down onto its top sheet on metal4
+    # CT climbs beside CB and comes down onto its top sheet
     ct_x = ct_port.center().x
     ct_top = snap(boost_box.top + wires.via + plate_space)
     narrow.width = ct_port.width()
     narrow.wire("metal2", [(ct_x, ct_port.bottom), (ct_x, ct_top)])
-    wires.stack(ct_x, ct_top, "metal2", "metal4")
+    wires.stack(ct_x, ct_top, "metal2", sheet_metal)
     sheet = boost_ports["TOP"].box
-    wires.wire("metal4", [(ct_x, ct_top), (sheet.center().x, ct_top), (sheet.center().x, sheet.bottom)])
+    top_wires.wire(sheet_metal, [(ct_x, ct_top), (sheet.center().x, ct_top), (sheet.center().x, sheet.bottom)])
 
     # ------------------------------------------------------------------
     # REF to CREF, the switch's VSS
@@ -163,8 +176,8 @@ def sampler(kit, record, layout):
     ref_top = reference_ports["TOP"].box
     ref_y = ref_port.center().y
     wires.wire("metal2", [(ref_port.left, ref_y), (ref_stack_x, ref_y)])
-    wires.stack(ref_stack_x, ref_y, "metal2", "metal4")
-    part.box("metal4", db.Box(ref_stack_x - wires.via // 2, ref_top.bottom, ref_top.right, ref_top.top))
+    wires.stack(ref_stack_x, ref_y, "metal2", sheet_metal)
+    part.box(sheet_metal, db.Box(ref_stack_x - wires.via // 2, ref_top.bottom, ref_top.right, ref_top.top))
 
     # The switch's VSS passes under CREF and drops to the bus beyond it,
     # clear of every MIM unit
@@ -172,23 +185,23 @@ def sampler(kit, record, layout):
     vss_y = vss_port.center().y
     vss_x = snap(reference_box.right + plate_space + wires.via)
     wires.wire("metal2", [(vss_port.left, vss_y), (vss_x, vss_y)])
-    wires.stack(vss_x, vss_y, "metal2", "metal3")
+    wires.stack(vss_x, vss_y, "metal2", plate)
 
     # ------------------------------------------------------------------
-    # VSS bus along the bottom on metal3
+    # VSS bus along the bottom on the plate metal
     # ------------------------------------------------------------------
 
     vss = follower_ports["VSS"].box
     left_x = snap(follower_box.left - route_gap)
     wires.wire("metal2", [(vss.right, vss.center().y), (left_x, vss.center().y), (left_x, bus_y)])
-    wires.stack(left_x, bus_y, "metal2", "metal3")
-    wires.wire("metal3", [(left_x, bus_y), (vss_x, bus_y), (vss_x, vss_y)])
+    wires.stack(left_x, bus_y, "metal2", plate)
+    wires.wire(plate, [(left_x, bus_y), (vss_x, bus_y), (vss_x, vss_y)])
     for box in (hold_box, reference_box):
         x = box.center().x
-        wires.wire("metal3", [(x, bus_y), (x, box.bottom + wires.width)])
+        wires.wire(plate, [(x, bus_y), (x, box.bottom + wires.width)])
 
     # ------------------------------------------------------------------
-    # VDD bus along the top on metal3, TRACK and IBIAS to the top edge
+    # VDD bus along the top on the plate metal, TRACK and IBIAS to the top edge
     # ------------------------------------------------------------------
 
     vdd = follower_ports["VDD"].box
@@ -199,8 +212,8 @@ def sampler(kit, record, layout):
     narrow.width = vdd_port.width()
     narrow.wire("metal2", [(vdd_port.center().x, vdd_port.bottom), (vdd_port.center().x, vdd_y)])
     for x in (vdd_x, vdd_port.center().x):
-        wires.stack(x, vdd_y, "metal2", "metal3")
-    wires.wire("metal3", [(vdd_x, vdd_y), (vdd_port.center().x, vdd_y)])
+        wires.stack(x, vdd_y, "metal2", plate)
+    wires.wire(plate, [(vdd_x, vdd_y), (vdd_port.center().x, vdd_y)])
 
     top_y = snap(vdd_y + wires.via + route_gap)
     track = switch_ports["TRACK"].box
@@ -234,7 +247,7 @@ def sampler(kit, record, layout):
     side_label("VSS", "metal2", left_x, vss.center().y, "left")
     side_label("TRACK", "metal2", track.center().x, top_y, "top")
     side_label("IBIAS", "metal2", ibias.center().x, top_y, "top")
-    side_label("VDD", "metal3", vdd_x, vdd_y, "top")
+    side_label("VDD", plate, vdd_x, vdd_y, "top")
 
     # HOLD is labelled on its pad inside the pocket, because a route to
     # the edge would couple it to the substrate.

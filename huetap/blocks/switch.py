@@ -113,8 +113,31 @@ def _access(kit, device):
     middle = device.ports["B"].box
     centre = middle.center()
     across = footprint(round(centre.x / pitch) * pitch, round(centre.y / pitch) * pitch)
-    device.box("metal2", middle + across)
+    bar = _aligned(kit, middle, pitch, half, (below, above))
+    device.box("metal2", bar + across)
     return {"A": below, "B": across, "G": above}
+
+
+def _aligned(kit, bar, pitch, half, pads):
+    """The middle bar grown over a row of pads that stops just short of it.
+
+    A grid point whose pad stops within the metal space of its own net's
+    bar is blocked, so such a row walls in the bar's terminal. The row is
+    taken into the bar.
+    """
+    space = max(kit.rule_dbu(f"{layer}.space") for layer in ROUTING)
+    top, bottom = bar.top, bar.bottom
+    row = up(bar.top, pitch)
+    if 0 <= row - half - bar.top < space:
+        top = row + half
+    row = bar.bottom // pitch * pitch
+    if 0 <= bar.bottom - (row + half) < space:
+        bottom = row - half
+    grown = db.Box(bar.left, bottom, bar.right, top)
+    for pad in pads:
+        if grown.bottom - space < pad.top and pad.bottom < grown.top + space:
+            raise ValueError(f"the middle bar {bar} grown to the grid meets a pad at {pad}")
+    return grown
 
 
 def _terminals(device, pads=None):

@@ -480,6 +480,7 @@ def deck(kit, case, netlist_path, vectors):
     lines = [
         f"* stress case {case.name}",
         spice.library(kit, case.process),
+        spice.passive_library(kit, kit.passives[case.corner]),
         f".include {netlist_path}",
         f".temp {case.temperature_c}",
         f"VDD    vdd   0 {vdd}",
@@ -497,7 +498,7 @@ def deck(kit, case, netlist_path, vectors):
         ]),
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line for line in lines if line is not None) + "\n"
 
 
 # ----------------------------------------------------------------------

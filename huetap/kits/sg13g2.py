@@ -21,7 +21,7 @@ SUPPLY = {
 # Devices
 # ----------------------------------------------------------------------
 
-# The MOS subcircuits take w and l in metres, so sizes carry a u suffix.
+# The MOS and MIM subcircuits take w and l in metres, so sizes carry a u suffix.
 # An instance without as takes strips of z1 = 0.34 um of its subcircuit's
 # own, as = ad = w z1 and ps = pd = 2 (w + z1) for one finger.
 DEVICES = {
@@ -30,6 +30,7 @@ DEVICES = {
     "mim":         "cap_cmim",
     "mos_element": "X",
     "mos_units":   "m",
+    "mim_units":   "m",
     "default_strip_um": 0.34,
 }
 
@@ -47,6 +48,10 @@ SIMULATION = {
     "init":      [],
     "spiceinit": "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
     "environment": {"PDK": "ihp-sg13g2"},
+    "passives":  {
+        "library":  "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib",
+        "sections": {"typical": "cap_typ", "high": "cap_wcs", "low": "cap_bcs"},
+    },
 }
 
 # Safe operating area of the LV devices, stated as VGS_MAX to VSB_MAX on
@@ -274,6 +279,7 @@ RULES = {
     "metal1.width":               0.16,
     "metal1.space":               0.18,
     "metal1.min_area":            0.09,
+    "metal1.wide_space":          0.22,
     "metal2.width":               0.20,
     "metal2.space":               0.21,
     "metal2.min_area":            0.144,

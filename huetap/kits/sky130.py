@@ -28,6 +28,7 @@ DEVICES = {
     "mim":         "sky130_fd_pr__cap_mim_m3_1",
     "mos_element": "X",
     "mos_units":   "um",
+    "mim_units":   "um",
     "default_strip_um": None,
 }
 
@@ -37,6 +38,7 @@ SIMULATION = {
     "init":      ["set ngbehavior=hsa"],
     "spiceinit": None,
     "environment": {},
+    "passives":  None,
 }
 
 # The 1.8 V models state no safe operating area.

@@ -8,7 +8,7 @@ import numbers
 import klayout.db as db
 
 from huetap.kits import KitError
-from huetap.primitives.contacts import via_stack
+from huetap.primitives.contacts import landing, via_stack
 from huetap.primitives.core import Part, cut_array, grow
 
 
@@ -46,7 +46,7 @@ def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, landing=Fal
 
     With a dummy ring, every dummy's top is tied down to the bottom plate
     outside its own unit. TOP leaves at the top edge on the top metal, or
-    with a landing comes up from the metal below the plate.
+    with a landing comes up from the second metal.
     """
     bottom, cut, top = plate_layers(kit)
     if landing and not dummy_ring:
@@ -171,16 +171,16 @@ def _ties(kit, part, plates, capm, ring, rows, columns, grid_rows, bottom, top):
 # ----------------------------------------------------------------------
 
 def _landing(kit, part, bottom, top, outline, sheet, last, units):
-    """TOP up through a hole in the plate, right of the lowest active unit.
+    """TOP up from the second metal through a hole in the plate, right of
+    the lowest active unit.
 
     The pad keeps the spacing of unrelated plate metal from every MIM
     unit, so the top-metal strap to it stays about that long; extraction
     gives each micrometre of TOP's top-metal edge some coupling to the
     substrate even over the plate.
     """
-    below = kit.metals[kit.metal_index(bottom) - 1][0]
-    size  = kit.snap_up(max(kit.rule_dbu(f"{cut}.size") + 2 * kit.rule_dbu(f"{cut}.below_end")
-                            for _, cut in kit.metals[1:]))
+    below = kit.metals[1][0]
+    size  = max(landing(kit, cut) for _, cut in kit.metals[1:])
     for metal in (below, bottom, top):
         if f"{metal}.min_area" in kit.rules:
             size = max(size, kit.snap_up(math.isqrt(int(kit.rule(f"{metal}.min_area") / kit.dbu_um ** 2)) + 1))

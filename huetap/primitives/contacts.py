@@ -63,6 +63,13 @@ def inner_area(kit, box, below, vertical=True):
 # Via stack
 # ----------------------------------------------------------------------
 
+def landing(kit, cut):
+    """Side of the smallest square pad that holds one cut on both its metals."""
+    margin = max(kit.rule_dbu(f"{cut}.{side}") for side in
+                 ("below_enclosure", "below_end", "above_enclosure", "above_end"))
+    return kit.snap_up(kit.rule_dbu(f"{cut}.size") + 2 * margin)
+
+
 def via_stack(kit, part, box, bottom, top):
     """Cuts and metals joining two routing layers over a box.
 

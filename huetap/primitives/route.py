@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------
 
 import heapq
+import math
 
 import klayout.db as db
 
-from huetap.primitives.contacts import via_stack
+from huetap.primitives.contacts import landing, via_stack
 
 ROUTING = ("metal1", "metal2")
 BLOCKED = "#"
@@ -70,14 +71,24 @@ class Nets:
 # ----------------------------------------------------------------------
 
 def via_pad(kit):
+    """A via with its ends on both metals, grown to either metal's least area."""
     via  = kit.rule_dbu("via1.size")
     ends = [kit.rule_dbu(f"via1.{side}_end") for side in ("below", "above")]
-    return kit.snap_up(via + 2 * max(ends))
+    side = via + 2 * max(ends)
+    for layer in ROUTING:
+        if f"{layer}.min_area" in kit.rules:
+            side = max(side, math.isqrt(math.ceil(kit.rule(f"{layer}.min_area") / kit.dbu_um ** 2)) + 1)
+    return kit.snap_up(side)
+
+
+def track_space(kit):
+    """Metal space between tracks, at the wide-line value where a kit states one."""
+    names = [f"{layer}.{rule}" for layer in ROUTING for rule in ("space", "wide_space")]
+    return max(kit.rule_dbu(name) for name in names if name in kit.rules)
 
 
 def track_pitch(kit):
-    space = max(kit.rule_dbu(f"{layer}.space") for layer in ROUTING)
-    return via_pad(kit) + space
+    return via_pad(kit) + track_space(kit)
 
 
 class Grid:
@@ -92,7 +103,7 @@ class Grid:
         self.kit   = kit
         self.pad   = via_pad(kit)
         self.pitch = track_pitch(kit)
-        self.space = max(kit.rule_dbu(f"{layer}.space") for layer in ROUTING)
+        self.space = track_space(kit)
         self.width = max(kit.rule_dbu(f"{layer}.width") for layer in ROUTING)
         self.left    = area.left // self.pitch * self.pitch
         self.bottom  = area.bottom // self.pitch * self.pitch
@@ -320,8 +331,7 @@ class Wires:
         self.kit   = kit
         self.part  = part
         self.width = width
-        self.via   = kit.snap_up(max(kit.rule_dbu(f"{cut}.size") + 2 * kit.rule_dbu(f"{cut}.below_end")
-                                     for _, cut in kit.metals[1:]))
+        self.via   = max(landing(kit, cut) for _, cut in kit.metals[1:])
 
     def wire(self, layer, points):
         half = self.width // 2

@@ -363,4 +363,8 @@ RULES = {
     "topmetal1.mim_space":        0.60,
     "mim.plate_space":            1.64,
     "mim.unrelated_bottom_space": 2.24,
+
+    # The landing's hole in the Metal5 plate keeps only the plate's own
+    # spacing from TOP's Metal5 pad (M5.e).
+    "mim.hole_space":             0.24,
 }

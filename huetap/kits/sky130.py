@@ -331,4 +331,5 @@ RULES = {
     # Metal joined to a plate wider than 3 um keeps the wide-metal spacing
     # (m3.3cd, m4.5ab) from any other metal on its layer.
     "mim.plate_space":            0.4,
+    "mim.hole_space":             0.4,
 }

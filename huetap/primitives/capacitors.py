@@ -69,9 +69,12 @@ def mim_array(kit, layout, unit_um, rows, columns, dummy_ring=False, landing=Fal
     # Grid
     # ------------------------------------------------------------------
 
-    # The gap between units also passes the TOP strap out between two
-    # dummies, at the wide-plate spacing from both.
-    gap   = max(kit.rule_dbu("mim.space"), kit.snap_up(2 * plate_space + strap - 2 * inset))
+    # Without a landing, the gap between units also passes the TOP strap
+    # out between two dummies, at the wide-plate spacing from both.
+    if landing:
+        gap = max(kit.rule_dbu("mim.space"), kit.snap_up(plate_space - 2 * inset))
+    else:
+        gap = max(kit.rule_dbu("mim.space"), kit.snap_up(2 * plate_space + strap - 2 * inset))
     pitch = unit + gap
     ring  = 1 if dummy_ring else 0
     grid_rows, grid_columns = rows + 2 * ring, columns + 2 * ring
@@ -188,7 +191,7 @@ def _landing(kit, part, bottom, top, outline, sheet, last, units):
     left   = last.right + reach
     middle = kit.snap(last.center().y - size // 2)
     pad  = db.Box(left, middle, left + size, middle + size)
-    hole = grow(pad, kit.rule_dbu("mim.plate_space"))
+    hole = grow(pad, kit.rule_dbu("mim.hole_space"))
 
     mim = db.Region()
     for box in units:

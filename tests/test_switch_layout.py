@@ -308,3 +308,64 @@ def test_a_layer_unknown_to_the_kit_is_caught(kit, broken):
     layout, cell = broken
     cell.shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 1000, 1000))
     assert _layer_faults(kit, layout, cell) == ["layer 1/0 is in use"]
+
+
+# ----------------------------------------------------------------------
+# Rows and grid alignment on both kits
+# ----------------------------------------------------------------------
+
+from huetap.blocks import switch as switch_block  # noqa: E402
+from huetap.primitives.route import track_pitch, track_space, via_pad  # noqa: E402
+
+
+@pytest.mark.parametrize("body", ["VSS", "BOT"])
+def test_series_switches_open_the_rows_of_their_body_well(body):
+    placed = switch_block.rows({"body": body})
+    for well in switch_block.POCKET:
+        assert (placed[well][0] == switch_block.SWITCH_ROW) == (well == body)
+    assert sum(sum(levels, []).count("MS1") for levels in placed.values()) == 1
+
+
+def test_a_body_outside_the_pocket_is_refused():
+    with pytest.raises(ValueError, match="switch body VDD is not a p-well"):
+        switch_block.rows({"body": "VDD"})
+
+
+@pytest.fixture(params=["sky130", "sg13g2"])
+def grid(request):
+    kit = kits.load(request.param)
+    return kit, track_pitch(kit), via_pad(kit) // 2
+
+
+def test_bar_that_stops_just_short_of_a_row_takes_it_in(grid):
+    kit, pitch, half = grid
+    space = track_space(kit)
+    bar = db.Box(0, -half, 2 * pitch, pitch - half - space + kit.grid)
+    grown = switch_block._aligned(kit, bar, pitch, half, [])
+    assert grown.top == pitch + half and grown.bottom == bar.bottom
+
+
+def test_bar_clear_of_a_row_by_the_space_is_kept(grid):
+    kit, pitch, half = grid
+    space = track_space(kit)
+    bar = db.Box(0, -half, 2 * pitch, pitch - half - space)
+    assert switch_block._aligned(kit, bar, pitch, half, []) == bar
+
+
+def test_bar_grown_onto_a_pad_is_refused(grid):
+    kit, pitch, half = grid
+    space = track_space(kit)
+    bar = db.Box(0, -half, 2 * pitch, pitch - half - space + kit.grid)
+    pad = db.Box(0, pitch - half, 2 * half, pitch + half)
+    with pytest.raises(ValueError, match="meets a pad"):
+        switch_block._aligned(kit, bar, pitch, half, [pad])
+
+
+def test_sg13g2_switch_is_drawn_with_its_body_on_bot():
+    kit = kits.load("sg13g2")
+    record = sizing.size(kit, sizing.load_constants(kit))
+    assert record["switch"]["body"] == "BOT"
+    layout = db.Layout()
+    layout.dbu = kit.dbu_um
+    part = switch(kit, record, layout)
+    assert {"S", "HOLD", "TRACK", "VDD", "VSS", "CT", "BOT", "REF"} <= set(part.ports)

@@ -139,3 +139,44 @@ def test_topology_is_judged_on_the_single_switch_sized_for_the_target(sky130, sk
     single = sum(sizing.coupling(sky130, fingers, 1).values())
     assert sky130_record["switch"]["coupling_ff"]["single_switch_estimate"] == pytest.approx(single)
     assert fingers > sky130.design["switch"]["fingers"]
+
+
+# ----------------------------------------------------------------------
+# SG13G2
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    from huetap import kits
+    return kits.load("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def sg13g2_record(sg13g2):
+    return sizing.size(sg13g2, sizing.load_constants(sg13g2))
+
+
+def test_sg13g2_sizes_a_t_switch_against_its_own_budget(sg13g2, sg13g2_record):
+    coupling = sg13g2_record["switch"]["coupling_ff"]
+    assert coupling["budget"] == 0.35
+    assert coupling["single_switch_estimate"] > 0.35
+    assert sg13g2_record["switch"]["topology"] == "t_switch"
+    assert coupling["total"] <= 0.35
+
+
+def test_sg13g2_path_meets_the_target_with_the_external_load(sg13g2_record):
+    switch = sg13g2_record["switch"]
+    assert switch["target_met"]
+    assert switch["hand"]["ss_hot_low"]["hold_ff"] >= sizing.EXTERNAL_LOAD_FF + switch["hold"]["ff"]["ss_hot_low"]
+
+
+def test_switch_body_on_bot_sees_no_body_bias(sg13g2, sg13g2_record):
+    corners = sizing.load_constants(sg13g2)["corners"]
+    data, follower = corners["ss_hot_low"], sg13g2_record["follower"]["hand"]["ss_hot_low"]
+    switch = sg13g2_record["switch"]
+    fingers, boost = switch["ms"]["fingers"], switch["bootstrap"]["boost_fraction"]
+    at_zero = sizing.switch_ron(sg13g2, data, 0.0, fingers, boost)[0]
+    at_output = sizing.switch_ron(sg13g2, data, min(follower["out_v"], data["nmos_switch"]["vsb_v"][-1]),
+                                  fingers, boost)[0]
+    assert switch["hand"]["ss_hot_low"]["ron_ohm"] == pytest.approx(at_zero)
+    assert at_output > at_zero

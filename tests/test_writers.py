@@ -44,3 +44,25 @@ def test_bench_parameters_hold_both_loads():
     text = netlist.bench_parameters(kit, record)
     assert ".param hold_load=267f" in text
     assert ".param external_load=30f" in text
+
+
+# ----------------------------------------------------------------------
+# MIM units
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, unit", [("sky130", ""), ("sg13g2", "u")])
+def test_mim_sizes_carry_the_kit_unit(name, unit):
+    kit = kits.load(name)
+    record = {"switch": {"hold": {"units": 4, "unit_um": 6.4}}}
+    text = netlist.cap_array(kit, record)
+    assert f"w=6.4{unit} l=6.4{unit} m=4" in text
+
+
+@pytest.mark.parametrize("body", ["VSS", "BOT"])
+def test_series_switches_take_the_stage_body(body):
+    stage = {"topology": "t_switch", "body": body, "ms": {"w_um": 2.0, "l_um": 0.13, "fingers": 6},
+             "driver": {name: {"kind": "nmos", "w_um": 1.0, "l_um": 0.13, "fingers": 1}
+                        for name in netlist.DRIVER_NETS}}
+    bulks = {device[0]: device[6] for device in netlist.switch_devices(stage)}
+    assert bulks["MS1"] == bulks["MS2"] == body
+    assert bulks["MREF"] == "VSS"

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from huetap.netlist import DRAIN_BELOW, switch_devices
 from huetap.primitives import Part, grow, mosfet, nwell_ring, tap
-from huetap.primitives.route import ROUTING, Grid, Nets, route_nets, track_pitch, up, via_pad
+from huetap.primitives.route import ROUTING, Grid, Nets, route_nets, track_pitch, track_space, up, via_pad
 
 SWITCH_ROW = ["MS1", "MS2"]
 
@@ -125,7 +125,7 @@ def _aligned(kit, bar, pitch, half, pads):
     bar is blocked, so such a row walls in the bar's terminal. The row is
     taken into the bar.
     """
-    space = max(kit.rule_dbu(f"{layer}.space") for layer in ROUTING)
+    space = track_space(kit)
     top, bottom = bar.top, bar.bottom
     row = up(bar.top, pitch)
     if 0 <= row - half - bar.top < space:

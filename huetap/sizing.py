@@ -305,7 +305,11 @@ def figures(kit, data, ratio, fingers, length, scale=1.0):
     ron, vth, mu_cox = switch_ron(kit, data, vout)
     hold = LOAD_FF * 1e-15
     tau_follower = (hold + output * 1e-15) / conductance
-    tau = (1 / conductance + ron) * hold + output * 1e-15 / conductance
+    # The path carries the kit's extracted wiring where it has a table:
+    # S and BOT in place of the route allowance, and HOLD's beside CH.
+    wiring = _wiring(kit, {"output_parts_ff": parts})
+    tau = ((1 / conductance + ron) * (hold + wiring["HOLD"] * 1e-15)
+           + (output + wiring["S"]) * 1e-15 / conductance)
 
     # headroom
     vout_high = vout + INPUT_HIGH_V

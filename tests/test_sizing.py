@@ -90,10 +90,27 @@ def test_external_load_in_time_constant(kit, constants, record):
     loaded = sizing.figures(kit, data, 11, 11, record["follower"]["mb"]["l_um"])
     ron = loaded["switch_ron_ohm"]
     conductance = (loaded["gm_ms"] + loaded["gds_ms"]) * 1e-3
-    load = (267.0 + 30.0) * 1e-15
-    tau = (1 / conductance + ron) * load + loaded["output_ff"] * 1e-15 / conductance
+    wiring = kit.wiring or {"S": 0.0, "BOT": 0.0, "HOLD": 0.0}
+    load = (267.0 + 30.0 + wiring["HOLD"]) * 1e-15
+    output = loaded["output_ff"] - loaded["output_parts_ff"]["route"] + wiring["S"] + wiring["BOT"]
+    if not kit.wiring:
+        output = loaded["output_ff"]
+    tau = (1 / conductance + ron) * load + output * 1e-15 / conductance
     assert loaded["bandwidth_mhz"] == pytest.approx(1 / (2 * 3.141592653589793 * tau) / 1e6)
     assert sizing.LOAD_FF == 297.0
+
+
+def test_first_cut_path_carries_the_kit_wiring(kit, constants, record):
+    data = constants["corners"]["ss_hot_low"]
+    length = record["follower"]["mb"]["l_um"]
+    wired = sizing.figures(kit, data, 11, 11, length)["bandwidth_mhz"]
+    bare = copy.copy(kit)
+    bare.wiring = None
+    plain = sizing.figures(bare, data, 11, 11, length)["bandwidth_mhz"]
+    if kit.wiring:
+        assert wired < plain
+    else:
+        assert wired == plain
 
 
 # ----------------------------------------------------------------------

@@ -889,3 +889,17 @@ def test_inverter_driven_above_the_supply_fails(tmp_path, kit):
     value = float(gate[0].split()[2])
     assert 2.5 < value < 4.0
     assert "ff_cold_high_in+160mv at" in gate[0]
+
+
+@pytest.mark.parametrize("corner, section", [("ss_hot_low", "cap_wcs"), ("ff_cold_high", "cap_bcs"),
+                                             ("tt", "cap_typ")])
+def test_sg13g2_deck_loads_the_mim_at_the_corner_skew(tmp_path, corner, section):
+    kit = kits.load("sg13g2")
+    text = stress.deck(kit, stress.Case(corner, 0), tmp_path / "netlist.spice", ["v(vdd)"])
+    lines = [line for line in text.splitlines() if "cornerCAP.lib" in line]
+    assert lines == [f".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib {section}"]
+
+
+def test_sky130_deck_takes_its_mim_from_the_process_library(tmp_path, kit):
+    text = stress.deck(kit, stress.Case("tt", 0), tmp_path / "netlist.spice", ["v(vdd)"])
+    assert text.count(".lib ") == 1

@@ -96,6 +96,17 @@ SWITCH = {
     "overlap_ff_um":      0.176,
 }
 
+# Wiring on the track path's nets in fF, which the hand figures add:
+# tools/wiring_caps.py on the extracted sampler with the follower at
+# 220 uA, 6 switch fingers and CB of 8 units, the design that it sizes.
+# BOT sits on S through MBIN while tracking.
+WIRING = {
+    "S":     27.8,
+    "BOT":   32.5,
+    "HOLD":  13.1,
+    "M":     7.9,
+}
+
 # Driver devices as (kind, w_um, l_um, fingers), named as in the netlist.
 DRIVER = {
     "MCH":   ("pmos", 2.0,  0.13, 1),

@@ -32,10 +32,10 @@ def sg13g2():
 # Line pairs
 # ----------------------------------------------------------------------
 
-def test_sky130_pairs_are_unchanged(sky130):
+def test_sky130_pairs_are_the_drawn_strips_and_the_route(sky130):
     assert tool.pairs(sky130) == [
-        ("strap_li",     "li",     0.17, 0.28),
-        ("strap_metal1", "metal1", 0.23, 0.31),
+        ("strap_li",     "li",     0.17, 0.265),
+        ("strap_metal1", "metal1", 0.26, 0.175),
         ("route",        "metal1", 0.23, 1.50),
     ]
 
@@ -68,9 +68,6 @@ def test_sg13g2_straps_follow_the_drawn_switch(sg13g2):
     assert (width, space) == pytest.approx(tool.STRIPS["sg13g2"]["metal1"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the SKY130 strap pairs (li 0.17 at 0.28, metal1 0.23 "
-                                       "at 0.31) are not the drawn switch's strips (li 0.17 at 0.265, "
-                                       "metal1 0.26 at 0.175)")
 def test_sky130_straps_follow_the_drawn_switch(sky130):
     for layer in ("li", "metal1"):
         width, space = _drawn_strips(sky130, layer)

@@ -17,13 +17,11 @@ from huetap import kits
 LENGTH_UM = 12.0
 
 # Width and space in um of the strap pair on each conductor of the kit's
-# contact path, then of a first-metal route pair. The SG13G2 straps are
-# the mosfet primitive's first-metal strips at L 0.13 um, widened to the
-# via landing over every contact column. The SKY130 straps are those of
-# the kit table's COUPLING figures, not the primitive's present strips
-# (li 0.17 at 0.265, metal1 0.26 at 0.175).
+# contact path, then of a first-metal route pair. The straps are the
+# mosfet primitive's strips across a gate of the switch's length, each
+# first-metal strip widened to the via landing over its contact column.
 STRIPS = {
-    "sky130": {"li": (0.17, 0.28), "metal1": (0.23, 0.31)},
+    "sky130": {"li": (0.17, 0.265), "metal1": (0.26, 0.175)},
     "sg13g2": {"metal1": (0.21, 0.30)},
 }
 

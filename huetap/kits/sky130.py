@@ -133,10 +133,10 @@ PASSIVES = {
 
 # Coupling per micrometre of parallel run, from a Magic extraction of
 # 12 um line pairs by tools/coupling_lines.py: li and metal1 strips at
-# the switch's strip spacing added together (60.7 and 78.6), metal1
-# lines 1.5 um apart, and metal1 over bare substrate.
+# the switch's strip width and spacing added together (63.0 and 103.5),
+# metal1 lines 1.5 um apart, and metal1 over bare substrate.
 COUPLING = {
-    "strap_af_um":     139.3,
+    "strap_af_um":     166.5,
     "route_af_um":     25.1,
     "substrate_af_um": 55.5,
 }

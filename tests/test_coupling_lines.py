@@ -221,9 +221,15 @@ def test_the_other_kit_substrate_name_is_not_taken(sg13g2, tmp_path):
         tool.per_um(sg13g2, tool.read_netlist(_netlist(tmp_path, text)))
 
 
+def test_a_floating_capacitor_is_read(tmp_path):
+    found = tool.read_netlist(_netlist(tmp_path, "C0 a sub 2.06022f **FLOATING\n"))
+    assert found == {frozenset(("a", "sub")): pytest.approx(2060.22)}
+
+
 @pytest.mark.parametrize("line, message", [
     ("C9 route_a", "line 3 is not a capacitor"),
     ("C9 route_a route_b 1.2.3f", "line 3 has no value"),
+    ("C9 route_a route_b 1.2f **SHORTED", "line 3 is not a capacitor"),
 ])
 def test_a_garbled_capacitor_fails(tmp_path, line, message):
     with pytest.raises(tool.CouplingError, match=message):

@@ -517,3 +517,49 @@ def test_well_figures_garbled_or_missing_fail(tmp_path, value):
     path.write_text(json.dumps(constants))
     with pytest.raises(sizing.SizingError, match="well_substrate"):
         sizing.load_constants(ihp, path)
+
+
+# ----------------------------------------------------------------------
+# SG13G2 track bandwidth against simulation
+# ----------------------------------------------------------------------
+
+# Track bandwidth of the SG13G2 sampler at ss_hot_low with the follower at
+# 220 uA, 6 switch fingers and CB of 8 units: the spec item
+# track_bandwidth of signoff run signoff/sampler_sg13g2.toml on commit
+# 86322a7, and signoff sim signoff/sampler_sg13g2.toml track --schematic
+# --corner ss_hot_low on the same tree.
+SG13G2_EXTRACTED_TRACK_MHZ = 653.2
+SG13G2_SCHEMATIC_TRACK_MHZ = 721.5
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return kits.load("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def sg13g2_constants(sg13g2):
+    return sizing.load_constants(sg13g2)
+
+
+@pytest.fixture(scope="module")
+def sg13g2_record(sg13g2, sg13g2_constants):
+    return sizing.size(sg13g2, sg13g2_constants)
+
+
+def test_sg13g2_hand_track_bandwidth_without_wiring_against_the_schematic(sg13g2, sg13g2_constants,
+                                                                         sg13g2_record):
+    hand = _bare_path(sg13g2, sg13g2_constants, sg13g2_record)["bandwidth_mhz"]
+    sizing.compare("track bandwidth at ss_hot_low", hand, SG13G2_SCHEMATIC_TRACK_MHZ, TRACK_TOLERANCE)
+
+
+def test_sg13g2_hand_track_bandwidth_against_the_extracted_sampler(sg13g2_record):
+    hand = sg13g2_record["switch"]["hand"]["ss_hot_low"]["bandwidth_mhz"]
+    sizing.compare("track bandwidth at ss_hot_low", hand, SG13G2_EXTRACTED_TRACK_MHZ, TRACK_TOLERANCE)
+
+
+def test_sg13g2_follower_takes_the_current_that_the_wired_path_needs(sg13g2_record):
+    follower = sg13g2_record["follower"]
+    assert follower["mirror_ratio"] == 11
+    assert follower["mismatch"]["bandwidth_less_three_sigma_mhz"] >= sizing.TARGET_MHZ
+    assert sg13g2_record["supply"]["margin_ua"] > 0

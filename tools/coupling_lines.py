@@ -43,7 +43,8 @@ MAGICRC = {
     "sg13g2": "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc",
 }
 
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f?\s*$")
+# Magic marks a capacitor on a net that reaches no device as floating.
+CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f?(?:\s+\*\*FLOATING)?\s*$")
 
 
 class CouplingError(Exception):

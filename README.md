@@ -17,7 +17,7 @@ The two commands below build and test the project from a fresh clone.
 | Command | Action |
 |---|---|
 | `make` | Creates the project's Python environment in build/venv when it is missing, then sizes each block and writes its design record, netlists and layouts into build/ |
-| `make test` | Runs the unit tests, the ring check on the follower and sampler layouts, the stress bench on the SKY130 sampler, then `signoff run` on both kits' configurations side by side, all in that environment |
+| `make test` | Runs the unit tests, the ring check on the follower and sampler layouts, the stress bench on both kits' samplers, then `signoff run` on both kits' configurations side by side, all in that environment |
 
 The environment holds the package with its test extras, installed from
 PyPI by pip. Nothing else is installed by hand.
@@ -45,8 +45,16 @@ where `python3` is the system Python. `make lock` also needs rsync.
 
 The stress bench is the project's own check of the voltage across
 every device terminal pair and of junction forward bias, which `signoff`
-does not judge. A stress failure that signoff/pending lists as a miss
-does not stop `make test`, and a listed miss that passes does.
+does not judge. Each pair is held to the limit that the kit's model
+cards state (1.6 V on every pair of the SG13G2 LV devices), and to the
+highest supply where the kit states none (1.98 V on SKY130). A stress
+failure that signoff/pending lists as a miss does not stop `make test`,
+and a listed miss that passes does.
+
+The bias check is a command bench of the SG13G2 configuration. It reads
+the follower current at the hold-state operating point of the extracted
+sampler and prints its error against the design record, which the row
+follower_bias holds within 20 %.
 
 The sign-off is the `signoff` command. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has
@@ -60,14 +68,14 @@ The repository is laid out as below.
 | Path | Contents |
 |---|---|
 | huetap/kits/ | Rules table, design choices, sweep biases and device constants for each kit |
-| huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring, MIM array, common-centroid mirror and pair) |
+| huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring, MIM array, common-centroid mirror and pair, and the grid router with its Manhattan wires) |
 | huetap/blocks/ | Block generators (follower, switch, cap_array, sampler) |
 | huetap/sizing.py, huetap/netlist.py, huetap/junctions.py | Sizing, the netlist writer and the source and drain junctions that both count |
-| huetap/checks/ | The ring check, the stress bench and the track AC check |
+| huetap/checks/ | The ring check, the stress bench, the bias check and the track AC check |
 | huetap/measure/ | Fourier figures that the track and linearity benches print after their runs, and the coupling to HOLD read from the extracted sampler |
 | benches/ | ngspice benches |
 | netlists/ | Committed schematic netlists, held equal to the rebuilt ones |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | Unit tests, own cases, fixtures and fault patches |
-| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction and line-pair capacitances and the extracted wiring of the kit tables |
+| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction, gate, MIM and line-pair capacitances and the extracted wiring of the kit tables |
 | doc/ | Design review table |

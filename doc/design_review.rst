@@ -14,10 +14,13 @@ of its review of the SKY130 repair, R20 to R23, and the one finding of
 its review of the sequencer plan that concerns the sampler, R24.
 Each row gives the failing case, its severity, the fix in the plan or the
 reason for none, and the test or run that covers it in this repository
-today. A row that names no test says "not covered yet". The follower is
-built on both kits and the whole sampler on SKY130. The extracted figures
-below come from `signoff run signoff/sampler_sky130.toml` on the tree that
-holds this table, and the stress figures from `make stress`.
+today. A row that names no test says "not covered yet". The whole sampler
+is built on both kits. The extracted SKY130 figures below come from
+`taskset -c 0,1 signoff run signoff/sampler_sky130.toml` on commit
+9716708, the extracted SG13G2 figures from
+`taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml` on commit
+86322a7, and the stress figures from `make stress`. Later commits change
+neither kit's netlists or layouts.
 
 2. Findings
 -----------
@@ -56,7 +59,7 @@ The findings are listed below in the order of the review.
        delayed TRACK was dropped because it let BOT float below VSS at the
        track edge (Section 3). The stress bench (huetap/checks/stress.py)
        judges every pair. It fails 43 pairs on rail overshoots at clock
-       edges, up to 2.041 V, which stand in signoff/pending
+       edges, up to 2.048 V, which stand in signoff/pending
    * - R3
      - The bootstrap PMOS has no well of its own, and its junction is
        forward-biased by about 0.5 V at ss_hot_low.
@@ -74,7 +77,13 @@ The findings are listed below in the order of the review.
        SG13G2; the patch changes the mirror ratio in the writers.
      - On SKY130 the follower_bias_half fault, MB drawn with half its
        fingers by the writers, is caught by spec:track_bandwidth at
-       327.7 MHz. The SG13G2 entry and the bias check are not written yet
+       327.7 MHz. On SG13G2 the same patch is caught by the row
+       follower_bias of the bias check (huetap/checks/bias.py,
+       tests/test_bias.py) at 52.6 to 55.3 % against 20 %. The follower now
+       takes 220 uA on SG13G2 (Section 7), so the halved bias also takes
+       the track bandwidth to 439.7 MHz at ss_hot_low (`signoff sim
+       signoff/sampler_sg13g2.toml track --corner ss_hot_low` with the
+       patch applied), which the row would catch as well
    * - R5
      - The bandwidth bench can pass a failing bandwidth through its
        reference tone or its bracket.
@@ -92,13 +101,16 @@ The findings are listed below in the order of the review.
      - medium
      - Couplings to HOLD are budgeted, and a T-switch is sized with both
        resistances in tau from the start.
-     - huetap.sizing first sizes a single switch for the target, 4
-       fingers, and estimates 1.83 fF of coupling to HOLD for it
-       (``python -m huetap.sizing --kit sky130``). That is over the
-       0.37 fF budget, so it sizes a T-switch: 8 fingers of
-       3/0.15 um in each device, both resistances in tau and CB of 12 units
-       on the combined gate load (tests/test_switch_sizing.py). The
-       schematic reaches 674.0 MHz at ss_hot_low
+     - huetap.sizing first sizes a single switch for the target and
+       estimates its coupling to HOLD (``python -m huetap.sizing --kit
+       sky130``). On SKY130 that switch takes the kit's largest count of 8
+       fingers and 4.16 fF, over the 0.37 fF budget, so a T-switch is
+       sized: 8 fingers of 3/0.15 um in each device, both resistances in
+       tau and CB of 12 units on the combined gate load
+       (tests/test_switch_sizing.py). The schematic reaches 674.0 MHz at
+       ss_hot_low. On SG13G2 the single switch takes 3 fingers and
+       0.85 fF against 0.35 fF, and the T-switch 6 fingers of 2/0.13 um
+       with CB of 8 units
    * - R7
      - The datasheet cannot be rebuilt before the sign-off run that feeds
        it.
@@ -112,7 +124,8 @@ The findings are listed below in the order of the review.
      - The sizing module adds an estimated well capacitance on SG13G2 as a
        stated margin.
      - The device sweep measures the kit's n-well to substrate diode, and
-       huetap.sizing adds 15.8 fF on MF's well to the output node
+       huetap.sizing adds 17.0 fF on MF's well of 11 fingers to the
+       output node
        (``python -m huetap.sizing --kit sg13g2``). The
        well size in that estimate is held to the drawn well by
        tests/test_sizing.py
@@ -122,9 +135,12 @@ The findings are listed below in the order of the review.
      - A budget of 0.35 fF on SG13G2 and 0.37 fF on SKY130, split into three
        estimated parts, with the straps on opposite sides of the gate.
      - The spec row hold_coupling, read from the extracted sampler by
-       huetap.measure.coupling, holds the total to 0.37 fF at every corner.
-       It reads 0.321 fF at ff_cold_high (Section 4), and the feedthrough
-       row holds at -59.2 dB
+       huetap.measure.coupling, holds the total to the kit's budget at
+       every corner. On SKY130 it reads 0.312 fF at ff_cold_high
+       (Section 4), and the feedthrough row holds at -59.5 dB. On SG13G2
+       it reads 0.531 fF against 0.35 fF, a listed miss whose cause is
+       Magic's model of TopMetal1 (Section 7.4), and the feedthrough row
+       holds at -52.9 dB
    * - R10
      - A T-switch with its midpoint on VSS breaks droop at 125 C.
      - high
@@ -146,12 +162,13 @@ The findings are listed below in the order of the review.
      - One multitone transient per corner, five linearity amplitudes in one
        transient, faults that rebuild only their own kit, and a timed
        two-core run at step 3.
-     - A whole run of `signoff run signoff/sampler_sky130.toml` under
-       `taskset -c 0,1` on commit f64f22e, seven faults and the 60
-       mismatch samples included, took 8 min 11 s, which is 16.4
-       core-minutes against the 30 core-minute budget. Its spec step took
-       373 s and its faults 118 s. Before the mismatch rows the same run
-       took 4 min 39 s. SG13G2 is not timed yet
+     - Whole runs under `taskset` on two cores each, seven faults and the
+       60 mismatch samples included, measured by /usr/bin/time. SKY130 on
+       commit 9716708 took 8 min 31 s and 16.1 core-minutes of CPU (spec
+       394 s, faults 117 s). SG13G2 on commit 86322a7 took 14 min 2 s and
+       27.5 core-minutes (spec 702 s, faults 140 s), against the 30
+       core-minute budget. The SG13G2 spec step costs more because each
+       of its transients runs the PSP models
    * - R13
      - The reference current is counted twice, which lets the follower
        current grow until the supply bench reads 320 uA.
@@ -172,23 +189,32 @@ The findings are listed below in the order of the review.
        gain and linearity benches must load HOLD with it.
      - huetap.sizing puts CL in the time constant (tests/test_sizing.py).
        In ``python -m huetap.sizing --kit sky130`` that moved the follower
-       from 220 to 240 uA and its row from 670 to 700 MHz. The follower bench runs into CH and 30 fF. The sampler's
-       track, gain and linearity benches load HOLD with 30 fF
+       from 220 to 240 uA and its row from 670 to 700 MHz. The follower
+       bench runs into CH and 30 fF. The sampler's track, gain and
+       linearity benches load HOLD with 30 fF on both kits
    * - R15
      - The gate-to-bulk exception passes a limit that SG13G2 states.
      - high
      - The stress limit is the kit's stated maximum, read from its model
        files, and the exception applies only where the kit states none. On
        SG13G2 the switch body follows CB's bottom plate.
-     - not covered yet (the SG13G2 sampler is not built). On SKY130 the
-       stress bench judges every pair against 1.98 V, as the models state
-       no limit for the 1.8 V devices
+     - huetap.checks.stress reads VGS_MAX to VSB_MAX from the cards that
+       the kit names (tests/test_stress.py) and judges every pair against
+       its own limit. On SG13G2 each pair of both LV devices reads 1.6 V,
+       the switch body sits on BOT, and the gate-to-bulk pair of MS1 and
+       MS2 is judged over the whole run. `make stress` passes there, the
+       worst pair XMNP2 drain to source at 1.405 V and the worst forward
+       bias 0.207 V (Section 7.5). On SKY130 every pair is judged against
+       1.98 V, as the models state no limit for the 1.8 V devices
    * - R16
      - The kit's LVS of an isolated NMOS is fragile on SG13G2.
      - medium
      - The pocket stays, drawn and netlisted in the kit's isolation-box
        convention, with a 'tool:' row and an own check where LVS fails.
-     - not covered yet (the SG13G2 switch is not built)
+     - Every NMOS of the SG13G2 switch sits in a p-well of the pocket over
+       nBuLay inside the n-well ring, netlisted with its bulk on the
+       p-well's net. The command's LVS matches the switch and the sampler
+       with the pocket drawn, so no 'tool:' row is needed
    * - R17
      - The schematic and the hand sizing overstate the extracted bandwidth.
      - medium
@@ -199,7 +225,10 @@ The findings are listed below in the order of the review.
        sampler. Junctions explain only about 40 MHz of the gap, so the
        sizing also adds the extracted wiring of the kit table (Section 5).
        tests/test_sizing.py holds the hand figure within 10 % of the
-       extracted one and, without wiring, of the schematic one
+       extracted one and, without wiring, of the schematic one, on both
+       kits. On SG13G2 the hand figure is 656.8 MHz against 653.2 MHz
+       extracted, and 735.4 MHz without wiring against 721.5 MHz on the
+       schematic
    * - R18
      - The pedestal follows the probe's own supply.
      - medium
@@ -212,9 +241,10 @@ The findings are listed below in the order of the review.
      - CH over the pocket and HOLD's route over VSS metal, with each budget
        part reported from the extracted netlist.
      - CH sits over the pocket and HOLD rises to it from MS2's middle bar.
-       The spec row hold_coupling holds the extracted total to 0.37 fF and
-       reads 0.321 fF at ff_cold_high (Section 4,
-       tests/test_coupling.py)
+       The spec row hold_coupling holds the extracted total to 0.37 fF on
+       SKY130 and reads 0.312 fF at ff_cold_high (Section 4,
+       tests/test_coupling.py). On SG13G2 each part is reported against
+       its estimate (Section 7.4)
    * - R20
      - The supply row fails over mismatch. With the follower at 260 uA, 30
        mismatch samples at ff_hot_high read 277.0 to 306.8 uA, five of them
@@ -225,10 +255,13 @@ The findings are listed below in the order of the review.
        bias mirror is sized for matching from the kit's mismatch data.
      - huetap.sizing takes the mirror's length from a scan of 0.5 to
        2.0 um (Section 6). MR and MB are now drawn at L 1.5 um. Over 30
-       samples the supply reads 278.8 to 287.4 uA (sigma 2.71 uA) and the
-       track bandwidth 539.0 to 549.7 MHz (sigma 3.41 MHz), both rows
+       samples the supply reads 278.7 to 289.0 uA (sigma 2.57 uA) and the
+       track bandwidth 539.3 to 552.4 MHz (sigma 3.23 MHz), both rows
        met. The hand sigmas, 2.43 uA and 3.00 MHz, are held within 40 %
-       of the samples' by tests/test_sizing.py
+       of the samples of commit f64f22e by tests/test_sizing.py. On
+       SG13G2 the samples read 244.9 to 255.9 uA (sigma 2.59 uA) and
+       644.5 to 665.7 MHz (sigma 4.90 MHz) against hand sigmas of 2.60 uA
+       and 3.4 MHz
    * - R21
      - The coupling report exits at any corner whose name the kit table
        does not list, so an added corner fails the hold_coupling row.
@@ -366,7 +399,9 @@ The table below gives each part at ff_cold_high, the low-capacitance
 corner, against the sizing's estimate. The earlier floorplan is the
 sampler with CH beside the pocket and the stress fix of Section 3, read
 from a `signoff run --only drc,lvs,pex,spec` of commit f5f9798 with that
-fix applied. The later column is the tree of this table.
+fix applied. The later column is the two-core run of commit 9716708. The
+estimates are those of the sizing on the tree of this table, with the
+strap figure extracted at the drawn switch's strips.
 
 .. list-table::
    :header-rows: 1
@@ -377,7 +412,7 @@ fix applied. The later column is the tree of this table.
      - CH beside the pocket
      - CH over the pocket
    * - Switch straps through CREF
-     - 0.096 fF
+     - 0.137 fF
      - 0.151 fF
      - 0.151 fF
    * - Follower route, S and IN to HOLD
@@ -387,16 +422,17 @@ fix applied. The later column is the tree of this table.
    * - Substrate, SUB to HOLD
      - 0.111 fF
      - 0.541 fF
-     - 0.144 fF
+     - 0.135 fF
    * - Total, budget 0.37 fF
-     - 0.258 fF
+     - 0.298 fF
      - 0.698 fF
-     - 0.321 fF
+     - 0.312 fF
 
 Two parts still exceed their estimates. The straps' extracted S to M and M
-to HOLD capacitances are 4.31 and 4.24 fF, against 3.34 fF from the line
-pairs of tools/coupling_lines.py. The metal1 bars and the middle bar of
-each device add about 29 %, which the divider squares. The substrate part
+to HOLD capacitances are 4.31 and 4.24 fF, against 4.00 fF from the line
+pairs of tools/coupling_lines.py at the drawn strips. The line pairs had
+been drawn at older strip widths and spacings, which gave 3.34 fF, and the
+metal1 bars and the middle bar of each device add the rest. The substrate part
 comes from Magic's model rather than from any exposed wire. A metal4 line
 5 um inside a grounded metal3 plate extracts about 10 aF per micrometre of
 edge to the substrate. The same holds over the pocket, because Magic draws
@@ -407,9 +443,11 @@ pocket, and 0.129 fF with it over MS2's own diffusion, both before the
 stress fix moved the switch's devices.
 
 The feedthrough row gives a second calculation. With CH at 225 fF at the
-low corner and 31 fF of wiring and junctions on HOLD, 0.321 fF gives
--58.1 dB against the simulated -59.2 dB. On the earlier floorplan 0.698 fF
-gave -51.4 dB against -51.5 dB.
+low corner and 31 fF of wiring and junctions on HOLD, 0.312 fF gives
+-58.3 dB against the simulated -59.5 dB. On the earlier floorplan 0.698 fF
+gave -51.4 dB against -51.5 dB. The units of CH are now spaced by the
+plates' own spacing, because TOP lands from below and no strap passes
+between them, which took the total from 0.321 to 0.312 fF.
 
 5. Track bandwidth at ss_hot_low
 --------------------------------
@@ -568,3 +606,261 @@ from the run of commit a81e140 and the two-core run of commit f64f22e.
 The hand sigmas are 2.43 uA and 3.00 MHz, 10 % and 12 % under the
 samples. The longer mirror needs a third well tie along its row, because
 its middle lies more than 15 um from the ties at its ends (LU.3).
+
+7. SG13G2 sampler
+-----------------
+
+7.1 Sizing
+~~~~~~~~~~
+
+The SG13G2 sampler is drawn by the same generator from the SG13G2 kit
+table, which adds the switch, driver, MIM, coupling and wiring tables and
+the rules of Metal5, TopVia1 and TopMetal1. CB, CH and CREF are cap_cmim
+units between Metal5 and TopMetal1, contacted through TopVia1. The switch
+body is CB's bottom plate BOT, so MS1 and MS2 sit in the BOT p-well of the
+pocket, and the hand switch resistance carries no body bias. The table
+below compares the two kits' sizing (``python -m huetap.sizing``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - SKY130
+     - SG13G2
+   * - Follower current, mirror ratio, mirror length
+     - 260 uA, 13, 1.5 um
+     - 220 uA, 11, 0.5 um
+   * - Series switches, each
+     - 8 x 3/0.15 um
+     - 6 x 2/0.13 um
+   * - CB, boost fraction
+     - 12 units, 802 fF, 0.885
+     - 8 units, 500 fF, 0.880
+   * - CH, typical
+     - 4 units of 5.62 um, 267 fF
+     - 4 units of 6.4 um, 250 fF
+   * - Coupling budget, estimate
+     - 0.37 fF, 0.298 fF
+     - 0.35 fF, 0.180 fF
+   * - Hand track bandwidth at ss_hot_low
+     - 570 MHz
+     - 657 MHz
+   * - Supply estimate with three sigma, at ff_hot_high
+     - 297.0 uA
+     - 268.9 uA
+
+The first cut of the follower on SG13G2, sized without the kit's wiring,
+took 180 uA, and its sampler read 569.6 MHz after extraction against a
+hand figure of 656 MHz. The wiring table was read from that extraction,
+and the sizing was then shown to add switch fingers without end (11, 13,
+14, 15 and 16 fingers over five rounds of layout and extraction), because
+each finger adds its share of CB's bottom plate to S as it takes
+resistance off. The first-cut path that chooses the mirror ratio now
+carries the kit's wiring as well, so the follower takes 220 uA, and one
+round of layout and extraction left the wiring table and the design
+unchanged.
+
+7.2 Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives each row's worst figure and corner on both kits,
+from the two-core runs named in Section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 26 20
+
+   * - Row
+     - SKY130
+     - SG13G2
+     - Limit
+   * - track_bandwidth
+     - 546.1 MHz, ss_hot_low
+     - 653.2 MHz, ss_hot_low
+     - at least 500 MHz
+   * - small_signal_gain
+     - -1.454 dB, ff_hot_high
+     - -0.596 dB, ss_cold_low
+     - at least -2.5 dB
+   * - gain_deviation
+     - 0.0069 dB, ss_hot_low
+     - 0.0271 dB, ff_hot_high
+     - at most 0.3 dB
+   * - hold_feedthrough
+     - -59.45 dB, ff_cold_high
+     - -52.89 dB, ff_cold_high
+     - at most -50 dB
+   * - hold_droop, at 125 C
+     - 0.068 mV, ff_cold_high
+     - 0.426 mV, ff_cold_high
+     - at most 0.5 mV
+   * - supply_current
+     - 284.2 uA, ff_hot_high
+     - 249.8 uA, ff_hot_high
+     - at most 300 uA
+   * - track_bandwidth_mismatch, 30 samples
+     - 539.3 MHz
+     - 644.5 MHz
+     - at least 500 MHz
+   * - supply_current_mismatch, 30 samples
+     - 289.0 uA
+     - 255.9 uA
+     - at most 300 uA
+   * - hold_coupling (project row)
+     - 0.312 fF, ff_cold_high
+     - 0.531 fF, ff_cold_high, listed miss
+     - 0.37 and 0.35 fF
+   * - follower_bias (project row, SG13G2)
+     - not run
+     - 3.93 %, ff_hot_high
+     - at most 20 %
+
+Droop binds on SG13G2, at 85 % of its row at the hot corners, which is
+about 0.53 nA out of CH. Where that leakage enters HOLD was not traced.
+
+7.3 Pocket and LVS
+~~~~~~~~~~~~~~~~~~
+
+The pocket is nBuLay under the n-well ring, whose N+ tap is on VDD, with
+the three p-wells Z, BOT and VSS inside it and their P+ taps on their own
+nets. Magic reads nBuLay as its deep n-well, so each p-well is a net of
+its own, and the command's LVS matches the switch and the sampler. The
+open report of the kit's own LVS of an isolated NMOS does not touch this
+flow, and no 'tool:' row was needed.
+
+7.4 Coupling to HOLD
+~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the three parts at ff_cold_high against the
+sizing's estimates, from the run named in Section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Estimate
+     - Extracted
+   * - Switch straps through CREF
+     - 0.017 fF
+     - 0.028 fF
+   * - Follower route, S and IN to HOLD
+     - 0.040 fF
+     - 0.026 fF
+   * - Substrate, SUB to HOLD
+     - 0.123 fF
+     - 0.477 fF
+   * - Total, budget 0.35 fF
+     - 0.180 fF
+     - 0.531 fF
+
+The substrate part misses its estimate by a factor of four. Magic gives a
+top-metal edge a fixed charge to the substrate over a grounded plate on
+any lower metal. tools/plate_fringe.py draws squares of each kit's MIM top
+metal over plates reaching 5 um past them, and reads 25.1 aF per um of
+edge for TopMetal1 over every metal from Metal1 to Metal5, and 20.3 aF per
+um for SKY130's metal4 over metal1 to metal3, against 51.5 and 57.7 aF per
+um for a 10 um square alone. CH's top sheet on SG13G2 is TopMetal1, whose
+least width and space are 1.64 um. Three attempts to reduce it are
+recorded in the table below, each read by `signoff extract` of the
+sampler with the follower at 180 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 15 15
+
+   * - Attempt
+     - Change
+     - SUB to HOLD
+     - Kept
+   * - 0
+     - First layout, CH's units 4.92 um apart so that a strap could pass
+       between two dummies, and the landing's hole 1.64 um round its pad
+     - 0.820 fF
+     - no
+   * - 1
+     - A Metal4 sheet on VSS under the landing's hole, then under the
+       whole array, tied to the plate along its rim
+     - 0.754 fF
+     - no
+   * - 2
+     - Each active top cut to the pad over one cut in the unit's inner
+       corner, joined at the middle of the block, with the landing there
+     - 0.878 fF
+     - no
+   * - 3
+     - CH's units spaced by the plates' own 1.64 um where TOP lands from
+       below, and the landing's hole kept to the Metal5 space of 0.24 um
+     - 0.477 fF
+     - yes
+
+The feedthrough row gives a second calculation. With CH at 225 fF at the
+low corner and about 18 fF of wiring and junctions on HOLD, 0.531 fF
+gives -53.2 dB against the simulated -52.9 dB. The row holds with 2.9 dB
+to spare, and the coupling row stays listed in signoff/pending with its
+best figure.
+
+7.5 Stress
+~~~~~~~~~~
+
+The stress bench reads 1.6 V on every pair of sg13_lv_nmos and
+sg13_lv_pmos from the cards sg13g2_lv_nmos_psp, sg13g2_lv_pmos_psp and
+their rf variants. With the switch body on BOT, `make stress` passes on
+the SG13G2 schematic. The worst pair is XMNP2 drain to source, 1.405 V at
+ff_cold_high with IN at +160 mV. MS1 and MS2 reach 1.118 V gate to drain
+and no more gate to bulk. The largest junction forward bias is 0.207 V, on
+XMCH at ff_cold_high with IN at +160 mV.
+
+7.6 Faults
+~~~~~~~~~~
+
+Every fault of the SG13G2 configuration acts on the sampler or its
+follower and is caught, as the table below gives from the run named in
+Section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Fault
+     - Caught by
+   * - well_tie_open
+     - lvs of the follower, MF's well apart from OUT
+   * - ring_spacing_cut
+     - drc, NW.f at four places
+   * - guard_ring_open, nwell_ring_open
+     - the ring check on the sampler
+   * - bootstrap_cap_quarter_bandwidth
+     - track_bandwidth, 154.8 MHz at ss_cold_low
+   * - bootstrap_cap_quarter_linearity
+     - gain_deviation, 0.923 dB at ss_cold_low
+   * - follower_bias_half
+     - follower_bias, 52.6 to 55.3 %
+
+7.7 Run time
+~~~~~~~~~~~~
+
+Each kit's whole run was timed under `taskset` on two cores of an
+eight-core machine, the other kit's run on two other cores. CPU time is
+the run's own user and system time from /usr/bin/time. Short extraction
+runs that were not held off its cores shared the machine at the start of
+the SKY130 run, so its wall time may read high. The table below gives the
+times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Kit
+     - Wall time
+     - CPU time
+     - Budget
+   * - SKY130, commit 9716708
+     - 8 min 31 s
+     - 16.1 core-minutes
+     - 30 core-minutes
+   * - SG13G2, commit 86322a7
+     - 14 min 2 s
+     - 27.5 core-minutes
+     - 30 core-minutes

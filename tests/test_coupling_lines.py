@@ -283,8 +283,6 @@ def test_substrate_lies_between_its_bounds(kit, extracted):
 
 
 def test_extraction_gives_the_kit_table(kit, extracted):
-    if kit.name == "sg13g2" and kit.coupling is None:
-        pytest.xfail("listed miss: the SG13G2 kit table has no COUPLING yet")
     straps = sum(value for name, value in extracted.items() if name.startswith("strap_"))
     assert round(straps, 1) == kit.coupling["strap_af_um"]
     assert round(extracted["route_af_um"], 1) == kit.coupling["route_af_um"]

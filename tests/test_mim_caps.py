@@ -152,8 +152,6 @@ def test_sg13g2_figures_are_the_model_parameters(simulated):
 
 def test_sg13g2_kit_table_follows_the_model(simulated):
     kit, (rows, problems) = simulated
-    if kit.mim is None:
-        pytest.xfail("listed miss: the SG13G2 kit table has no MIM yet")
     assert problems == []
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# conftest.py    Shared SKY130 kit and design record fixtures
+# conftest.py    Shared kit and design record fixtures
 # ----------------------------------------------------------------------
 
 import pytest
@@ -15,3 +15,18 @@ def sky130():
 @pytest.fixture(scope="session")
 def sky130_record(sky130):
     return sizing.size(sky130, sizing.load_constants(sky130))
+
+
+@pytest.fixture(scope="session")
+def sg13g2():
+    return kits.load("sg13g2")
+
+
+@pytest.fixture(scope="session")
+def sg13g2_constants(sg13g2):
+    return sizing.load_constants(sg13g2)
+
+
+@pytest.fixture(scope="session")
+def sg13g2_record(sg13g2, sg13g2_constants):
+    return sizing.size(sg13g2, sg13g2_constants)

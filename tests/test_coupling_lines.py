@@ -23,11 +23,6 @@ def kit(request):
     return kits.load(request.param)
 
 
-@pytest.fixture(scope="module")
-def sg13g2():
-    return kits.load("sg13g2")
-
-
 # ----------------------------------------------------------------------
 # Line pairs
 # ----------------------------------------------------------------------

@@ -17,11 +17,6 @@ tool = load_tool("gate_caps")
 EPSILON_OXIDE_FF_UM = 3.9 * 8.8541878e-3
 
 
-@pytest.fixture(scope="module")
-def sg13g2():
-    return kits.load("sg13g2")
-
-
 # ----------------------------------------------------------------------
 # Straight line through two lengths
 # ----------------------------------------------------------------------

@@ -12,11 +12,6 @@ from huetap import kits, spice
 tool = load_tool("mim_caps")
 
 
-@pytest.fixture(scope="module")
-def sg13g2():
-    return kits.load("sg13g2")
-
-
 # ----------------------------------------------------------------------
 # Figures by hand
 # ----------------------------------------------------------------------

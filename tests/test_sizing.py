@@ -532,21 +532,6 @@ SG13G2_EXTRACTED_TRACK_MHZ = 653.2
 SG13G2_SCHEMATIC_TRACK_MHZ = 721.5
 
 
-@pytest.fixture(scope="module")
-def sg13g2():
-    return kits.load("sg13g2")
-
-
-@pytest.fixture(scope="module")
-def sg13g2_constants(sg13g2):
-    return sizing.load_constants(sg13g2)
-
-
-@pytest.fixture(scope="module")
-def sg13g2_record(sg13g2, sg13g2_constants):
-    return sizing.size(sg13g2, sg13g2_constants)
-
-
 def test_sg13g2_hand_track_bandwidth_without_wiring_against_the_schematic(sg13g2, sg13g2_constants,
                                                                          sg13g2_record):
     hand = _bare_path(sg13g2, sg13g2_constants, sg13g2_record)["bandwidth_mhz"]

@@ -145,17 +145,6 @@ def test_topology_is_judged_on_the_single_switch_sized_for_the_target(sky130, sk
 # SG13G2
 # ----------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def sg13g2():
-    from huetap import kits
-    return kits.load("sg13g2")
-
-
-@pytest.fixture(scope="module")
-def sg13g2_record(sg13g2):
-    return sizing.size(sg13g2, sizing.load_constants(sg13g2))
-
-
 def test_sg13g2_sizes_a_t_switch_against_its_own_budget(sg13g2, sg13g2_record):
     coupling = sg13g2_record["switch"]["coupling_ff"]
     assert coupling["budget"] == 0.35

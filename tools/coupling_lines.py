@@ -132,24 +132,29 @@ def read_netlist(netlist):
     return found
 
 
-def extract(kit, folder, rcfile=None):
-    """Magic's extraction of the line pairs, capacitors by net pair in aF."""
+def run_magic(kit, folder, name, rcfile=None):
+    """Magic's extraction of the cell in folder/name.gds, capacitors by net pair in aF."""
     magic = shutil.which("magic")
     if magic is None:
         raise CouplingError("magic is not on PATH")
     rcfile = magicrc(kit, rcfile)
-    folder.mkdir(parents=True, exist_ok=True)
-    draw(kit, folder / "lines.gds")
-    script = "\n".join(["gds read lines.gds", "load lines", "extract all",
+    script = "\n".join([f"gds read {name}.gds", f"load {name}", "extract all",
                         "ext2spice cthresh 0", "ext2spice", "quit -noprompt", ""])
     (folder / "extract.tcl").write_text(script)
-    netlist = folder / "lines.spice"
+    netlist = folder / f"{name}.spice"
     netlist.unlink(missing_ok=True)
     result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or not netlist.is_file():
         raise CouplingError(f"Magic extraction failed in {folder}")
     return read_netlist(netlist)
+
+
+def extract(kit, folder, rcfile=None):
+    """Magic's extraction of the line pairs, capacitors by net pair in aF."""
+    folder.mkdir(parents=True, exist_ok=True)
+    draw(kit, folder / "lines.gds")
+    return run_magic(kit, folder, "lines", rcfile)
 
 
 def per_um(kit, found):

@@ -4,8 +4,6 @@
 
 import argparse
 import pathlib
-import shutil
-import subprocess
 import sys
 
 import klayout.db as db
@@ -61,22 +59,9 @@ def draw(kit, path):
 
 
 def extract(kit, folder, rcfile=None):
-    magic = shutil.which("magic")
-    if magic is None:
-        raise FringeError("magic is not on PATH")
-    rcfile = coupling_lines.magicrc(kit, rcfile)
     folder.mkdir(parents=True, exist_ok=True)
     drawn = draw(kit, folder / "plates.gds")
-    script = "\n".join(["gds read plates.gds", "load plates", "extract all",
-                        "ext2spice cthresh 0", "ext2spice", "quit -noprompt", ""])
-    (folder / "extract.tcl").write_text(script)
-    netlist = folder / "plates.spice"
-    netlist.unlink(missing_ok=True)
-    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
-                            cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or not netlist.is_file():
-        raise FringeError(f"Magic extraction failed in {folder}")
-    return drawn, coupling_lines.read_netlist(netlist)
+    return drawn, coupling_lines.run_magic(kit, folder, "plates", rcfile)
 
 
 def substrate_ff(kit, drawn, found):

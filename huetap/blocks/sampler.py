@@ -146,8 +146,7 @@ def sampler(kit, record, layout):
     bottom_port = switch_ports["BOT"].box
     bottom_y = snap(switch_box.top + route_gap)
     bottom_x, landing = _plate_gap(kit, boost, boost_x, boost_y, bottom_port.center().x - 2 * wires.via)
-    narrow = Wires(kit, part, wires.width)
-    narrow.width = bottom_port.width()
+    narrow = Wires(kit, part, bottom_port.width())
     port_x = bottom_port.center().x
     if bottom_x <= port_x:
         narrow.wire("metal2", [(port_x, bottom_port.bottom), (port_x, bottom_y),

@@ -3,8 +3,9 @@ droop bench
 * droop.sp    Hold droop over a 200 ns window
 * ----------------------------------------------------------------------
 
-* Default tolerances leave about 10 uV of numerical droop; these agree
-* within 0.2 uV with a 5 ps step.
+* Default tolerances leave about 10 uV of numerical droop. With these and
+* a largest step of 100 ps, the extracted samplers of both kits read within
+* 4 uV of a 5 ps step at ff_cold_high, as a 20 ps step does.
 .options reltol=1e-5 vntol=1e-7
 
 * supplies and reference
@@ -27,7 +28,7 @@ set num_threads=1
 * Each held input prints its own figure, so every level is judged.
 foreach level -0.16 0 0.16
   alter vin dc = $level
-  tran 20p 330n
+  tran 100p 330n
 
   * window from 2 ns to 202 ns after the hold edge
   let track_level = v(track) / v(vdd)

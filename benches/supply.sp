@@ -16,7 +16,7 @@ XDUT    in hold track ibias vdd vss vss sampler
 
 .control
 set num_threads=1
-tran 20p 460n
+tran 200p 460n
 
 * The first cycle settles the bootstrap capacitor and the bias, so the
 * second cycle, from one rising edge of TRACK to the next, is averaged.

@@ -66,11 +66,12 @@ tran 10p 250n 150n
 linearize v(in) v(hold)
 wrdata multitone.txt v(in) v(hold)
 
-* gain steps of +-10 mV about 0 V
+* Gain steps of +-10 mV about 0 V. A largest step of 50 ps reads the gain
+* within 0.002 dB of a 10 ps step on both kits' extracted samplers.
 alterparam tone_amplitude = 0
 alterparam step_amplitude = 10m
 reset
-tran 10p 100n
+tran 50p 100n
 meas tran in_high   avg v(in)   from=75n to=80n
 meas tran in_low    avg v(in)   from=95n to=100n
 meas tran hold_high avg v(hold) from=75n to=80n

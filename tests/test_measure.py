@@ -412,3 +412,42 @@ def test_retrack_after_window_gives_droop(tmp_path, retrack):
     _, figures = droop_figures(tmp_path, retrack)
     expected = 160 * (1 - math.exp(-200e-9 / (1e9 * 250e-15)))
     assert [float(figure) for figure in figures] == pytest.approx([expected, 0.0, expected], rel=1e-3, abs=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Linearity: distortion of one segment
+# ----------------------------------------------------------------------
+
+DISTORTION_TIME = numpy.linspace(560e-9, 660e-9, 5001)
+
+
+def harmonics(levels, offset=0.7, time=DISTORTION_TIME, frequency=100e6):
+    """A 160 mV sine on an offset with harmonics at the given relative levels."""
+    output = offset + 0.16 * numpy.sin(2 * math.pi * frequency * time)
+    for order, level in levels.items():
+        output += 0.16 * level * numpy.sin(2 * math.pi * order * frequency * time + 0.3 * order)
+    return output
+
+
+def test_distortion_of_known_harmonics():
+    found = linearity.distortion_db(DISTORTION_TIME, harmonics({2: 0.01, 3: 0.005}), 100e6)
+    assert found == pytest.approx(10 * math.log10(0.01 ** 2 + 0.005 ** 2), abs=0.01)
+
+
+def test_distortion_matches_a_fourier_sum():
+    output = harmonics({2: 0.003, 5: 0.002, 7: 0.001}, offset=-0.2)
+    spectrum = numpy.fft.rfft(output[:-1]) / (len(output) - 1)
+    power = 2 * numpy.abs(spectrum) ** 2
+    expected = 10 * math.log10(power[11:].sum() / power[10])
+    assert linearity.distortion_db(DISTORTION_TIME, output, 100e6) == pytest.approx(expected, abs=0.01)
+
+
+def test_distortion_without_fundamental_fails():
+    with pytest.raises(MeasureError, match="no fundamental"):
+        linearity.distortion_db(DISTORTION_TIME, numpy.zeros_like(DISTORTION_TIME), 100e6)
+
+
+def test_distortion_over_part_cycles_fails():
+    time = DISTORTION_TIME[:-700]
+    with pytest.raises(MeasureError, match="whole number"):
+        linearity.distortion_db(time, harmonics({2: 0.01}, time=time), 100e6)

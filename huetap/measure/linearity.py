@@ -65,6 +65,23 @@ def deviation_db(gains):
     return 20.0 * numpy.log10(gains.max() / gains.min())
 
 
+def distortion_db(time, output, frequency):
+    """Everything at HOLD but DC and the fundamental, in dB of the fundamental.
+
+    The window must hold whole cycles on an even grid, as for phasor.
+    """
+    fundamental = waveform.phasor(time, output, frequency)
+    if abs(fundamental) == 0:
+        raise MeasureError("the segment holds no fundamental")
+    span  = time[-1] - time[0]
+    mean  = numpy.sum((output[1:] + output[:-1]) * numpy.diff(time)) / (2.0 * span)
+    rest  = output - mean - numpy.real(fundamental * numpy.exp(2j * numpy.pi * frequency * time))
+    power = numpy.sum((rest[1:] ** 2 + rest[:-1] ** 2) * numpy.diff(time)) / (2.0 * span)
+    if power <= 0:
+        raise MeasureError("the segment holds nothing but its fundamental")
+    return 10.0 * numpy.log10(power / (abs(fundamental) ** 2 / 2.0))
+
+
 # ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
@@ -82,6 +99,9 @@ def main(argv=None):
         gains     = segment_gains(columns["time"], columns[INPUT], columns[OUTPUT],
                                   segments, FREQUENCY_HZ, CYCLES)
         deviation = deviation_db(gains)
+        amplitude, start = max(segments)
+        span = waveform.window(columns["time"], start, start + CYCLES / FREQUENCY_HZ, FREQUENCY_HZ)
+        distortion = distortion_db(columns["time"][span], columns[OUTPUT][span], FREQUENCY_HZ)
     except MeasureError as error:
         print(f"linearity: FAIL: {error}", file=sys.stderr)
         return 1
@@ -89,6 +109,7 @@ def main(argv=None):
     for (amplitude, _), gain in zip(SEGMENTS, gains):
         print(f"  {amplitude:4g} mV  {20.0 * numpy.log10(gain):8.4f} dB")
     print(f"gain_deviation_db = {deviation:.6g}")
+    print(f"distortion_db = {distortion:.6g}")
     return 0
 
 

@@ -40,7 +40,7 @@ set num_threads=1
 * Each held input prints its own figure, so every level is judged.
 foreach level -0.16 0 0.16
   alter vin dc = $level
-  tran 20p 330n
+  tran 100p 330n
 
   * window from 2 ns to 202 ns after the hold edge
   let track_level = v(track) / v(vdd)

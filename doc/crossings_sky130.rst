@@ -1,0 +1,409 @@
+.. ----------------------------------------------------------------------
+.. crossings_sky130.rst    Written by tools/crossings.py, not by hand
+.. ----------------------------------------------------------------------
+
+Sampler crossings, SKY130
+=========================
+
+1. Runs
+-------
+
+Each row bench of the sampler and its follower was run once on the extracted
+netlists at 32 crossings of process, temperature, supply and passives,
+without mismatch, by `python tools/crossings.py --kit sky130 --jobs 3` on
+commit 7eb014f. A crossing is named by its process, its temperature (cold
+-40 C, hot 125 C), its supply and its passives. The droop row runs at 125 C
+at every crossing, as it does at the locked corners.
+
+2. Worst figures
+----------------
+
+The table below gives each row's worst figure over all crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - track_bandwidth
+     - >= 500
+     - 546.1
+     - ss_hot_low_passives_high
+   * - small_signal_gain
+     - >= -2.5
+     - -1.507
+     - ff_hot_low_passives_high
+   * - gain_deviation
+     - <= 0.3
+     - 0.007023
+     - fs_hot_low_passives_high
+   * - hold_feedthrough
+     - <= -50
+     - -59.2
+     - sf_cold_high_passives_low
+   * - hold_droop
+     - <= 0.5
+     - 0.07332
+     - sf_hot_low_passives_low
+   * - supply_current
+     - <= 300
+     - 284.2
+     - ff_hot_high_passives_high
+   * - follower_gain
+     - >= -2
+     - -1.486
+     - ff_hot_low_passives_high
+   * - follower_bandwidth
+     - >= 700
+     - 957.7
+     - ss_hot_low_passives_high
+   * - hold_coupling
+     - <= 0.37
+     - 0.3118
+     - ss_hot_low_passives_low
+
+3. Misses
+---------
+
+No row misses at any crossing.
+
+4. Figures at each crossing
+---------------------------
+
+The table below gives each row's worst figure over its bench's printed values at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - BW (MHz)
+     - gain (dB)
+     - spread (dB)
+     - FT (dB)
+     - droop (mV)
+     - supply (uA)
+     - CC (fF)
+     - F gain (dB)
+     - F BW (MHz)
+   * - ff_cold_high_passives_high
+     - 923.1
+     - -1.427
+     - 0.0017
+     - -62.41
+     - 0.052
+     - 280.3
+     - 0.273
+     - -1.417
+     - 1493
+   * - ff_cold_high_passives_low
+     - 1071.9
+     - -1.417
+     - 0.0010
+     - -59.45
+     - 0.068
+     - 280.3
+     - 0.312
+     - -1.417
+     - 1493
+   * - ff_cold_low_passives_high
+     - 893.1
+     - -1.459
+     - 0.0044
+     - -62.41
+     - 0.053
+     - 277.6
+     - 0.273
+     - -1.422
+     - 1471
+   * - ff_cold_low_passives_low
+     - 1038.1
+     - -1.449
+     - 0.0041
+     - -59.46
+     - 0.070
+     - 277.5
+     - 0.312
+     - -1.422
+     - 1471
+   * - ff_hot_high_passives_high
+     - 609.0
+     - -1.469
+     - 0.0054
+     - -62.63
+     - 0.052
+     - 284.2
+     - 0.273
+     - -1.482
+     - 1002
+   * - ff_hot_high_passives_low
+     - 705.7
+     - -1.454
+     - 0.0044
+     - -59.71
+     - 0.068
+     - 284.2
+     - 0.312
+     - -1.482
+     - 1002
+   * - ff_hot_low_passives_high
+     - 593.2
+     - -1.507
+     - 0.0063
+     - -62.62
+     - 0.053
+     - 281.3
+     - 0.273
+     - -1.486
+     - 992
+   * - ff_hot_low_passives_low
+     - 686.8
+     - -1.483
+     - 0.0053
+     - -59.71
+     - 0.070
+     - 281.3
+     - 0.312
+     - -1.486
+     - 992
+   * - fs_cold_high_passives_high
+     - 853.3
+     - -0.998
+     - 0.0022
+     - -62.46
+     - 0.053
+     - 280.4
+     - 0.273
+     - -0.965
+     - 1426
+   * - fs_cold_high_passives_low
+     - 987.6
+     - -0.981
+     - 0.0015
+     - -59.57
+     - 0.069
+     - 280.4
+     - 0.312
+     - -0.965
+     - 1426
+   * - fs_cold_low_passives_high
+     - 815.9
+     - -1.044
+     - 0.0054
+     - -62.46
+     - 0.053
+     - 277.6
+     - 0.273
+     - -0.971
+     - 1404
+   * - fs_cold_low_passives_low
+     - 943.8
+     - -1.026
+     - 0.0039
+     - -59.57
+     - 0.070
+     - 277.6
+     - 0.312
+     - -0.971
+     - 1404
+   * - fs_hot_high_passives_high
+     - 569.0
+     - -1.062
+     - 0.0058
+     - -62.75
+     - 0.053
+     - 284.1
+     - 0.273
+     - -1.055
+     - 973
+   * - fs_hot_high_passives_low
+     - 657.4
+     - -1.040
+     - 0.0046
+     - -59.91
+     - 0.069
+     - 284.1
+     - 0.312
+     - -1.055
+     - 973
+   * - fs_hot_low_passives_high
+     - 549.5
+     - -1.118
+     - 0.0070
+     - -62.73
+     - 0.053
+     - 281.4
+     - 0.273
+     - -1.060
+     - 964
+   * - fs_hot_low_passives_low
+     - 634.1
+     - -1.089
+     - 0.0058
+     - -59.90
+     - 0.070
+     - 281.4
+     - 0.312
+     - -1.060
+     - 964
+   * - sf_cold_high_passives_high
+     - 908.3
+     - -1.017
+     - 0.0025
+     - -62.19
+     - 0.055
+     - 279.2
+     - 0.273
+     - -0.978
+     - 1462
+   * - sf_cold_high_passives_low
+     - 1055.0
+     - -1.001
+     - 0.0019
+     - -59.20
+     - 0.073
+     - 279.1
+     - 0.312
+     - -0.978
+     - 1462
+   * - sf_cold_low_passives_high
+     - 871.7
+     - -1.025
+     - 0.0055
+     - -62.20
+     - 0.056
+     - 275.8
+     - 0.273
+     - -1.006
+     - 1413
+   * - sf_cold_low_passives_low
+     - 1012.9
+     - -1.017
+     - 0.0050
+     - -59.21
+     - 0.073
+     - 275.8
+     - 0.312
+     - -1.006
+     - 1413
+   * - sf_hot_high_passives_high
+     - 607.2
+     - -1.051
+     - 0.0041
+     - -62.39
+     - 0.055
+     - 281.5
+     - 0.273
+     - -1.021
+     - 995
+   * - sf_hot_high_passives_low
+     - 704.3
+     - -1.029
+     - 0.0030
+     - -59.44
+     - 0.073
+     - 281.5
+     - 0.312
+     - -1.021
+     - 995
+   * - sf_hot_low_passives_high
+     - 588.3
+     - -1.093
+     - 0.0058
+     - -62.38
+     - 0.056
+     - 278.9
+     - 0.273
+     - -1.028
+     - 982
+   * - sf_hot_low_passives_low
+     - 682.0
+     - -1.069
+     - 0.0047
+     - -59.44
+     - 0.073
+     - 278.9
+     - 0.312
+     - -1.028
+     - 982
+   * - ss_cold_high_passives_high
+     - 843.7
+     - -0.737
+     - 0.0033
+     - -62.30
+     - 0.055
+     - 279.3
+     - 0.273
+     - -0.687
+     - 1404
+   * - ss_cold_high_passives_low
+     - 977.9
+     - -0.722
+     - 0.0026
+     - -59.38
+     - 0.072
+     - 279.2
+     - 0.312
+     - -0.687
+     - 1404
+   * - ss_cold_low_passives_high
+     - 798.6
+     - -0.769
+     - 0.0067
+     - -62.30
+     - 0.055
+     - 276.0
+     - 0.273
+     - -0.718
+     - 1358
+   * - ss_cold_low_passives_low
+     - 923.5
+     - -0.754
+     - 0.0062
+     - -59.38
+     - 0.073
+     - 275.9
+     - 0.312
+     - -0.718
+     - 1358
+   * - ss_hot_high_passives_high
+     - 570.4
+     - -0.802
+     - 0.0045
+     - -62.57
+     - 0.055
+     - 281.6
+     - 0.273
+     - -0.751
+     - 970
+   * - ss_hot_high_passives_low
+     - 659.8
+     - -0.774
+     - 0.0032
+     - -59.71
+     - 0.072
+     - 281.6
+     - 0.312
+     - -0.751
+     - 970
+   * - ss_hot_low_passives_high
+     - 546.1
+     - -0.839
+     - 0.0069
+     - -62.56
+     - 0.055
+     - 279.0
+     - 0.273
+     - -0.758
+     - 958
+   * - ss_hot_low_passives_low
+     - 632.1
+     - -0.817
+     - 0.0053
+     - -59.70
+     - 0.073
+     - 279.0
+     - 0.312
+     - -0.758
+     - 958

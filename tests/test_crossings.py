@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------
+# test_crossings.py    Crossing grid, configurations and worst values
+# ----------------------------------------------------------------------
+
+import tomllib
+
+import pytest
+
+from toolbox import load_tool
+
+tool = load_tool("crossings")
+
+
+def table(**overrides):
+    """Two crossings that meet every SKY130 row, with some values replaced."""
+    base = {
+        "track_bandwidth": [560.0, 570.0], "small_signal_gain": [-1.5], "gain_deviation": [0.01],
+        "hold_feedthrough": [-59.0], "hold_droop": [0.1], "supply_current": [280.0],
+        "hold_coupling": [0.31], "follower_gain": [-1.0], "follower_bandwidth": [900.0],
+    }
+    first = dict(base)
+    second = dict(base)
+    for key, value in overrides.items():
+        second[key] = value
+    return {"ss_cold_low_passives_low": first, "ff_hot_high_passives_high": second}
+
+
+# ----------------------------------------------------------------------
+# Grid and configurations
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit, words", [("sky130", {"low", "high"}), ("sg13g2", {"bcs", "wcs"})])
+def test_grid(kit, words):
+    found = tool.crossings(kit)
+    assert len(found) == 32
+    assert len({corner["name"] for corner in found}) == 32
+    assert {corner["process"] for corner in found} == {"ss", "ff", "sf", "fs"}
+    assert {corner["cap"] for corner in found} == words
+    assert {corner["vdd"] for corner in found} == set(tool.SUPPLY_V[kit].values())
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(tool.CrossingError, match="nokit"):
+        tool.crossings("nokit")
+
+
+def test_configuration_adds_one_corner_under_its_own_name(tmp_path):
+    corner = tool.crossings("sg13g2")[0]
+    path = tool.configuration("sg13g2", corner, tmp_path)
+    parsed = tomllib.loads(path.read_text())
+    assert parsed["name"] == f"crossing_sg13g2_{corner['name']}"
+    assert parsed["corner"][-1] == corner
+
+
+def test_rows_leave_out_mismatch_and_stretch():
+    found = tool.rows("sky130")
+    assert "track_bandwidth" in found and "hold_coupling" in found
+    assert not {"track_bandwidth_mismatch", "pedestal_spread", "ktc_noise"} & set(found)
+    assert found["hold_droop"] == ("droop", "max", 0.5)
+
+
+# ----------------------------------------------------------------------
+# Values and worst
+# ----------------------------------------------------------------------
+
+def test_values_of_one_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "hold_droop,fs_hot_low_passives_low_temp_125,0.2,mV,layout\n"
+                    "hold_droop,tt_temp_125,0.9,mV,layout\n")
+    assert tool.values(path, "fs_hot_low_passives_low") == {"hold_droop": [0.2]}
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(tool.CrossingError, match="does not exist"):
+        tool.values(tmp_path / "values.csv", "tt")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nhold_droop,tt,0.2x,mV,layout\n")
+    with pytest.raises(tool.CrossingError, match="0.2x"):
+        tool.values(path, "tt")
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
+def test_worst_in_either_order(values):
+    assert tool.worst("min", values) == 1.0
+    assert tool.worst("max", values) == 2.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(tool.CrossingError):
+        tool.worst("min", [])
+
+
+def test_judge_picks_the_worst_crossing_in_either_order():
+    worst, misses = tool.judge("sky130", table(track_bandwidth=[540.0]))
+    assert worst["track_bandwidth"] == (540.0, "ff_hot_high_passives_high")
+    assert not misses
+    swapped = {name: found for name, found in reversed(list(table(track_bandwidth=[540.0]).items()))}
+    assert tool.judge("sky130", swapped)[0]["track_bandwidth"] == (540.0, "ff_hot_high_passives_high")
+
+
+@pytest.mark.parametrize("row, value", [("track_bandwidth", 499.9), ("supply_current", 300.1)])
+def test_just_past_a_limit_is_a_miss(row, value):
+    _, misses = tool.judge("sky130", table(**{row: [value]}))
+    assert [(miss[0], miss[1]) for miss in misses] == [(row, "ff_hot_high_passives_high")]
+
+
+@pytest.mark.parametrize("row, value", [("track_bandwidth", 500.0), ("supply_current", 300.0)])
+def test_on_a_limit_is_met(row, value):
+    assert not tool.judge("sky130", table(**{row: [value]}))[1]
+
+
+def test_missing_row_fails():
+    broken = table()
+    del broken["ss_cold_low_passives_low"]["hold_droop"]
+    with pytest.raises(tool.CrossingError, match="hold_droop"):
+        tool.judge("sky130", broken)
+
+
+def test_table_lists_misses():
+    text, misses = tool.table_text("sky130", table(hold_droop=[0.51]), "command", "abc1234")
+    assert "hold_droop at ff_hot_high_passives_high: 0.51 against 0.5" in text
+    assert len(misses) == 1

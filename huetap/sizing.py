@@ -88,6 +88,27 @@ def constants_path(kit):
     return pathlib.Path(kits.__file__).parent / f"{kit.name}_devices.json"
 
 
+def characterised_path(kit):
+    return pathlib.Path(kits.__file__).parent / f"{kit.name}_characterised.json"
+
+
+def load_characterised(kit, path=None):
+    """The kit's characterised figures of the extracted sampler, or None before its first run."""
+    path = pathlib.Path(path or characterised_path(kit))
+    if not path.is_file():
+        return None
+    try:
+        found = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"characterised figures {path} are not read: {error}") from None
+    for key in ("runs", "pedestal", "noise", "distortion_db"):
+        if not isinstance(found, dict) or key not in found:
+            raise SizingError(f"characterised figures {path} hold no '{key}'")
+    if found.get("kit") != kit.name:
+        raise SizingError(f"characterised figures {path} are for kit '{found.get('kit')}'")
+    return found
+
+
 def _require(table, key, where):
     if not isinstance(table, dict) or key not in table:
         raise SizingError(f"device constants: {where} has no '{key}'")
@@ -560,6 +581,76 @@ def path(kit, data, corner, follower, fingers, series, boost):
             "bandwidth_mhz": 1 / (2 * math.pi * tau) / 1e6}
 
 
+def pedestal(kit, data, corner, follower, fingers, series, boost):
+    """Hand pedestal at HOLD, unloaded, for IN at 0 V, in mV.
+
+    The device next to HOLD dumps its whole channel charge there, not
+    half: the middle node of a T-switch is a few tens of fF, so the half
+    that it takes keeps the device on and passes on to HOLD. Its overlap
+    on HOLD sees the whole gate swing, from the boosted gate to VSS. Both
+    parts grow with VDD at the rate given per 100 mV.
+    """
+    vsb = 0.0 if kit.switch["body"] == "BOT" else follower["out_v"]
+    _, vth, _ = switch_ron(kit, data, vsb, fingers, boost)
+    switch = kit.design["switch"]
+    width = switch["w_um"] * fingers
+    channel_ff = kit.switch["gate_ff_um2"] * width * switch["l_um"]
+    overlap_ff = kit.switch["overlap_ff_um"] * width
+    hold = path(kit, data, corner, follower, fingers, series, boost)["hold_ff"] - EXTERNAL_LOAD_FF
+    drive = boost * data["vdd_v"]
+    channel_fc = channel_ff * (drive - vth)
+    overlap_fc = overlap_ff * (follower["out_v"] + drive)
+    return {
+        "corner":          corner,
+        "hold_ff":         hold,
+        "channel_fc":      channel_fc,
+        "overlap_fc":      overlap_fc,
+        "pedestal_mv":     -1e3 * (channel_fc + overlap_fc) / hold,
+        "per_100mv_vdd_mv": -100.0 * (channel_ff + overlap_ff) * boost / hold,
+    }
+
+
+def hold_for_bound(record, measured, bound, corner, power):
+    """The CH that brings a held figure to its bound, and its cost.
+
+    The figure falls as the hold node's capacitance to the given power:
+    one half for the held noise, whose shares from the follower and the
+    switch both go as the square root, and one for the pedestal spread of
+    today's switch, whose charge spread is fixed. The bandwidth is the hand
+    figure at the sizing corner with that CH at today's follower current,
+    and the current is what restores today's bandwidth with every width
+    and conductance of the track path scaled alike.
+    """
+    if measured <= 0 or bound <= 0 or power <= 0:
+        raise SizingError("a figure, its bound and its power must be positive")
+    switch = record["switch"]
+    node = switch["hand"][corner]["hold_ff"] - EXTERNAL_LOAD_FF
+    hold = switch["hold"]["ff"][corner]
+    needed = hold + node * ((measured / bound) ** (1 / power) - 1)
+    units = max(switch["hold"]["units"],
+                math.ceil(needed / (hold / switch["hold"]["units"]) - 1e-9))
+
+    sized = switch["hand"][SIZING_CORNER]
+    follower = record["follower"]["hand"][SIZING_CORNER]
+    conductance = (follower["gm_ms"] + follower["gds_ms"]) * 1e-3
+    added = switch["hold"]["ff"][SIZING_CORNER] * (units / switch["hold"]["units"] - 1) * 1e-15
+    tau = 1 / (2 * math.pi * sized["bandwidth_mhz"] * 1e6)
+    longer = tau + (1 / conductance + sized["series"] * sized["ron_ohm"]) * added
+    current = record["follower"]["current_ua"]
+    extra = current * (longer / tau - 1)
+    return {
+        "corner":             corner,
+        "measured":           measured,
+        "bound":              bound,
+        "hold_ff_needed":     needed,
+        "hold_units":         units,
+        "bandwidth_mhz_now":  sized["bandwidth_mhz"],
+        "bandwidth_mhz":      1 / (2 * math.pi * longer) / 1e6,
+        "follower_ua":        current + extra,
+        "supply_ua":          record["supply"]["estimate_ua"] + extra,
+    }
+
+
 def fewest_fingers(kit, constants, follower_hand, target_mhz, series):
     """Fewest switch fingers, with their CB, for the target at the sizing corner.
 
@@ -608,6 +699,8 @@ def size_switch(kit, constants, follower_hand, target_mhz):
         "path_bandwidth_mhz_sized": hand[SIZING_CORNER]["bandwidth_mhz"],
         "target_met":      hand[SIZING_CORNER]["bandwidth_mhz"] >= target_mhz,
         "ktc_noise_uv":    math.sqrt(BOLTZMANN * 300.15 / (hold_ff(kit, "tt") * 1e-15)) * 1e6,
+        "pedestal_hand":   pedestal(kit, corners["tt"], "tt", follower_hand["tt"], fingers, series,
+                                    cap["boost_fraction"]),
     }
 
 
@@ -782,6 +875,7 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
         record["switch"] = size_switch(kit, constants, hand, target_mhz)
         record["switch"]["mismatch"] = _path_spread(
             kit, constants, record["switch"], ratio, fingers, length, spread[SIZING_CORNER])
+        record["characterised"] = load_characterised(kit)
     return record
 
 

@@ -20,7 +20,9 @@ is built on both kits. The extracted SKY130 figures below come from
 9716708, the extracted SG13G2 figures from
 `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml` on commit
 86322a7, and the stress figures from `make stress`. Later commits change
-neither kit's netlists or layouts.
+neither kit's netlists or layouts. Section 8 covers the stretch rows,
+the crossings and the characterised figures, from the runs that it
+names.
 
 2. Findings
 -----------
@@ -234,7 +236,12 @@ The findings are listed below in the order of the review.
      - medium
      - The design record states the pedestal and its change per 100 mV of
        VDD, and the pedestal bench prints its mean.
-     - not covered yet (the pedestal bench is not written)
+     - The pedestal bench prints the pedestal at three held inputs, and the
+       row pedestal_spread takes it over 40 samples. The design record
+       carries -135.1 mV at tt and -11.9 mV per 100 mV of VDD on SKY130,
+       and -68.6 mV and -7.6 mV on SG13G2, from the runs that Section 8.1
+       names. tests/test_characterised.py holds the hand figures within
+       35 % of them
    * - R19
      - The extracted coupling to HOLD is twice its budget.
      - medium
@@ -518,13 +525,13 @@ again the hand figure is 4.4 % over the extracted one.
 
 The follower current is MB's copy of the 20 uA reference in MR, so the
 threshold mismatch of the two moves the supply current and the track
-bandwidth together. The sizing takes the spread of |VGS| of one mirror
+bandwidth together. The sizing takes the spread of VSG of one mirror
 finger at 20 uA from the device sweep (tools/sweep_devices.py, 2000
 draws of the kit's mismatch section at each corner and length), scales
 it by gate area, and carries it to current through the mirror's gm/Id.
 MR is one finger and MB one finger a reference, each drawing on its own.
 On SKY130 the spread reads 5.84 to 6.37 mV um against the model's
-threshold constant of 5.856 mV um, rising with length because |VGS|
+threshold constant of 5.856 mV um, rising with length because VSG
 moves a little more than the threshold in a long device.
 
 The sizing checks each candidate length at each mirror ratio. A length
@@ -863,4 +870,304 @@ times.
    * - SG13G2, commit 86322a7
      - 14 min 2 s
      - 27.5 core-minutes
+     - 30 core-minutes
+
+8. Stretch rows, crossings and characterisation
+-----------------------------------------------
+
+The figures of this section come from
+`taskset -c 0,1 signoff run signoff/sampler_sky130.toml` and
+`taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml` on commit
+dfc73dc, run side by side, and from the runs that
+huetap/kits/sky130_characterised.json and
+huetap/kits/sg13g2_characterised.json name. Those files are written by
+tools/characterise.py, and the design record carries them. Every binding
+row reads as it did in the runs of Sections 4 to 7, to the digits given
+there.
+
+8.1 Pedestal
+~~~~~~~~~~~~
+
+The pedestal bench reads HOLD 2 ns after each of three hold edges less
+HOLD 1 ns before it, with IN at -160, 0 and +160 mV, after two full
+clock cycles. The row takes the pedestal at IN of 0 V over 40 fixed-seed
+mismatch samples at tt. The supply slope comes from
+`signoff sim signoff/sampler_KIT.toml pedestal --corner tt --samples 0`
+at the nominal supply and 100 mV either side. The hand figure in the
+design record puts the whole channel charge of MS2 and its overlap over
+the whole gate swing on the hold node, because the middle node of the
+T-switch is too small to keep half of MS2's charge. The table below
+compares the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - Pedestal at tt, IN at -160, 0 and +160 mV
+     - -133.2, -135.1, -137.1 mV
+     - -64.5, -68.6, -72.4 mV
+   * - Hand pedestal at IN of 0 V (channel and overlap charge)
+     - -125.8 mV (22.8 and 14.8 fC)
+     - -51.1 mV (10.3 and 3.3 fC)
+   * - Change per 100 mV of VDD, extracted against hand
+     - -11.9 against -10.7 mV
+     - -7.6 against -7.2 mV
+   * - Mean and sigma over 40 samples
+     - -135.2 mV, 0.438 mV
+     - -68.6 mV, 0.318 mV
+   * - pedestal_spread (stretch, sigma <= 0.1 mV)
+     - missed
+     - missed
+
+tests/test_characterised.py holds the hand pedestal and its slope within
+35 % of the extracted figures. The SG13G2 hand figure reads 26 % low,
+which the test allows. The pedestal moves by 8.8 % (SKY130) and 11 %
+(SG13G2) of its value for each 100 mV of VDD, so supply bounce at the
+sampling instant reads as input, as R18 found.
+
+Both spreads miss their bound by a factor of three or more. With the
+switch as it is, the charge spread is fixed and the spread falls as 1/CH.
+SKY130 would need CH of 20 units (1.28 pF), and SG13G2 14 units
+(829 fF). That CH gives 168 MHz and 253 MHz at today's follower current,
+or needs 880 uA and 571 uA of follower current for today's bandwidth,
+against the 300 uA supply row. huetap.sizing.hold_for_bound gives these
+figures.
+
+8.2 Noise
+~~~~~~~~~
+
+The noise bench first runs a short clocked transient to read CB's
+voltage late in a track phase. It then holds CB there from a source
+through 10 Mohm for the .noise operating point in track, and integrates the noise
+at HOLD from 1 MHz to 100 GHz with each device's share. A Gaussian
+trrandom source in series with IN, sized so that its share at HOLD in
+track equals the .noise total, then drives a clocked transient of 100
+settled hold edges. The row's figure is the spread of the held values.
+trrandom is used because trnoise does not repeat for a fixed seed. The
+table below gives the figures in uV at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Tracked total
+     - Follower share
+     - Switch share
+     - Held spread
+   * - SKY130 tt
+     - 125.7
+     - 101.5
+     - 74.1
+     - 125.9
+   * - SKY130 ss_hot_low
+     - 141.3
+     - 113.6
+     - 84.0
+     - 138.9
+   * - SKY130 ss_cold_low
+     - 102.9
+     - 81.7
+     - 62.6
+     - 98.1
+   * - SKY130 ff_cold_high
+     - 114.5
+     - 94.0
+     - 65.4
+     - 104.9
+   * - SKY130 ff_hot_high
+     - 159.1
+     - 128.9
+     - 93.2
+     - 147.2
+   * - SG13G2 tt
+     - 169.3
+     - 144.7
+     - 87.8
+     - 159.6
+   * - SG13G2 ss_hot_low
+     - 187.6
+     - 157.8
+     - 101.5
+     - 186.4
+   * - SG13G2 ss_cold_low
+     - 142.3
+     - 119.1
+     - 77.8
+     - 137.8
+   * - SG13G2 ff_cold_high
+     - 154.8
+     - 132.5
+     - 80.0
+     - 155.2
+   * - SG13G2 ff_hot_high
+     - 203.2
+     - 171.0
+     - 109.8
+     - 198.5
+
+The follower's share dominates at every corner of both kits. Its output
+resistance, 1/gm of about 350 ohm on SKY130, is most of the track path's
+resistance, and its mirror adds to it. The held spread agrees with the
+tracked total within 9 % everywhere. At tt the hand figure sqrt(kT/C) on
+the hold node (298.7 fF on SKY130, 265.5 fF on SG13G2, unloaded) gives
+117.8 and 124.9 uV, which the tracked totals exceed by 7 % and 36 %.
+
+The ktc_noise stretch row misses on both kits, at 147.2 uV (SKY130) and
+198.5 uV (SG13G2) at ff_hot_high against 100 uV. Each share falls as the
+square root of the hold node's capacitance, so SKY130 would need CH of
+10 units (525 fF) and SG13G2 17 units (934 fF) at that corner. That CH
+gives 301 MHz and 214 MHz at today's follower current, or needs 492 uA
+and 677 uA of follower current for today's bandwidth, so neither kit can
+meet the row inside the 300 uA supply row.
+
+On the extracted SKY130 sampler, the bootstrap's kick at the start of
+track takes more than 4 ns to settle at ss_cold_low, and a first bench
+with 4 ns of track read a held spread of 38 uV against 103 uV tracked.
+The bench now tracks for 6 ns in each 10 ns. Runs with 6, 8 and 10 ns
+of track read 98.6, 104.7 and 101.3 uV there. On SG13G2 the OSDI devices print
+a device total above the circuit's total, so huetap.measure.noise sums
+each device's sources and fails unless they give the .noise total
+within 0.1 %.
+
+8.3 Crossings
+~~~~~~~~~~~~~
+
+tools/crossings.py ran every row bench of the sampler and its follower
+once, without mismatch, on the extracted netlists at 32 crossings of
+each kit: ss, ff, sf and fs, each at -40 and 125 C, low and high supply,
+and low and high passives. Four crossings of each kit repeat the locked
+corners. doc/crossings_sky130.rst and doc/crossings_sg13g2.rst hold the
+tables with their commands. The table below gives the worst crossing of
+each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Row
+     - SKY130
+     - SG13G2
+   * - track_bandwidth
+     - 546.1 MHz, ss_hot_low_passives_high
+     - 653.2 MHz, ss_hot_low_passives_high
+   * - small_signal_gain
+     - -1.507 dB, ff_hot_low_passives_high
+     - -0.600 dB, ff_hot_low_passives_high
+   * - gain_deviation
+     - 0.0070 dB, fs_hot_low_passives_high
+     - 0.0302 dB, ff_hot_low_passives_high
+   * - hold_feedthrough
+     - -59.20 dB, sf_cold_high_passives_low
+     - -52.87 dB, sf_cold_low_passives_low
+   * - hold_droop
+     - 0.073 mV, sf_hot_low_passives_low
+     - 0.426 mV, ff_hot_high_passives_low
+   * - supply_current
+     - 284.2 uA, ff_hot_high_passives_high
+     - 249.8 uA, ff_hot_high_passives_high
+   * - hold_coupling
+     - 0.312 fF, ss_hot_low_passives_low
+     - 0.531 fF, ss_hot_low_passives_low
+   * - follower_gain
+     - -1.486 dB, ff_hot_low_passives_high
+     - -0.879 dB, ff_hot_low_passives_high
+   * - follower_bandwidth
+     - 958 MHz, ss_hot_low_passives_high
+     - 1144 MHz, ss_hot_low_passives_high
+   * - follower_bias
+     - not a row
+     - 3.93 %, ff_hot_high_passives_low
+
+No row misses at any crossing but SG13G2's hold_coupling, which misses
+at every crossing as it does at the locked corners, and which
+signoff/pending lists. Low supply at high speed (ff_hot_low) sets the
+worst gain on both kits, a crossing that no locked corner holds, with
+1.0 dB and 1.9 dB to spare.
+
+8.4 Distortion
+~~~~~~~~~~~~~~
+
+huetap.measure.linearity prints distortion_db for the 160 mV, 100 MHz
+segment of the linearity bench: everything at HOLD but DC and the
+fundamental, over its ten whole cycles, in dB of the fundamental. It is
+a characterised figure, not a row. tests/test_measure.py checks it on
+known harmonics and against a Fourier sum. The fault column comes from
+`signoff sim signoff/sampler_KIT.toml linearity --samples 0` on a copy
+of commit 7eb014f with tests/faults/bootstrap_cap_quarter.patch applied.
+The table below gives the figures in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - SKY130
+     - SKY130, CB a quarter
+     - SG13G2
+     - SG13G2, CB a quarter
+   * - tt
+     - -47.8
+     - -43.5
+     - -45.3
+     - -43.5
+   * - ss_hot_low
+     - -44.6
+     - -39.9
+     - -45.4
+     - -39.9
+   * - ss_cold_low
+     - -50.8
+     - -26.0
+     - -47.5
+     - -23.7
+   * - ff_cold_high
+     - -50.3
+     - -47.8
+     - -45.7
+     - -45.3
+   * - ff_hot_high
+     - -46.6
+     - -46.7
+     - -42.3
+     - -42.2
+
+With CB at a quarter the distortion rises by 25 dB (SKY130) and 24 dB
+(SG13G2) at ss_cold_low, where the gate drive is least, and by at most
+5.5 dB elsewhere. The SKY130 gain_deviation row does not catch that fault
+(0.078 dB at ss_cold_low in the same run), so distortion would have
+caught it where the gain spread does not. The design's worst figure,
+-42.3 dB at SG13G2 ff_hot_high, is about 0.8 % of the fundamental.
+
+8.5 Run time
+~~~~~~~~~~~~
+
+The two runs above were timed under /usr/bin/time on two cores each,
+side by side. Nothing else ran on the machine but three short pedestal
+runs on a fifth core near the end of the SG13G2 run. The stretch rows
+added 40 pedestal transients and 5 noise runs to each kit. To keep
+SG13G2 inside its budget, the largest time steps of three benches were
+raised where a 5 ps or 10 ps step showed the figure unchanged: the
+supply bench to 200 ps (within 0.01 uA), the droop bench to 100 ps
+(within 4 uV) and the track bench's gain steps to 50 ps (within
+0.002 dB). The table below gives the times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Kit
+     - Wall time
+     - CPU time
+     - Budget
+   * - SKY130, commit dfc73dc
+     - 7 min 30 s
+     - 14.0 core-minutes
+     - 30 core-minutes
+   * - SG13G2, commit dfc73dc
+     - 13 min 6 s
+     - 25.1 core-minutes
      - 30 core-minutes

@@ -56,6 +56,16 @@ the follower current at the hold-state operating point of the extracted
 sampler and prints its error against the design record, which the row
 follower_bias holds within 20 %.
 
+Two runs are made outside CI, and their results are committed. The
+crossing run, `build/venv/bin/python tools/crossings.py --kit KIT --out
+doc/crossings_KIT.rst`, runs each row bench once on the extracted
+netlists at 32 crossings of process, temperature, supply and passives
+and writes the table. The characterisation,
+`build/venv/bin/python tools/characterise.py`, reads a whole sign-off
+run and a linearity run with the bootstrap capacitor fault, runs the
+pedestal at three supplies, and writes huetap/kits/KIT_characterised.json,
+which the design record carries.
+
 The sign-off is the `signoff` command. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has
 rows in signoff/pending, which lists every row, fault and view not yet
@@ -72,10 +82,10 @@ The repository is laid out as below.
 | huetap/blocks/ | Block generators (follower, switch, cap_array, sampler) |
 | huetap/sizing.py, huetap/netlist.py, huetap/junctions.py | Sizing, the netlist writer and the source and drain junctions that both count |
 | huetap/checks/ | The ring check, the stress bench, the bias check and the track AC check |
-| huetap/measure/ | Fourier figures that the track and linearity benches print after their runs, and the coupling to HOLD read from the extracted sampler |
+| huetap/measure/ | Fourier figures that the track and linearity benches print after their runs, the noise split and held spread of the noise bench, and the coupling to HOLD read from the extracted sampler |
 | benches/ | ngspice benches |
 | netlists/ | Committed schematic netlists, held equal to the rebuilt ones |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | Unit tests, own cases, fixtures and fault patches |
-| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction, gate, MIM and line-pair capacitances and the extracted wiring of the kit tables |
-| doc/ | Design review table |
+| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction, gate, MIM and line-pair capacitances, the extracted wiring of the kit tables, the crossing tables and the characterised figures |
+| doc/ | Design review table and the crossing tables of both kits |

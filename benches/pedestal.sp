@@ -32,6 +32,11 @@ set num_threads=1
 * step on the extracted SG13G2 sampler.
 tran 100p 83n
 
+* held waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata held_waveform.txt v(in) v(track) v(hold) v(ibias)
+
 * pedestal at each hold edge
 let track_level = v(track) / v(vdd)
 foreach edge 2 3 4

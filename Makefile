@@ -21,10 +21,14 @@ LAYOUTS   := $(foreach kit,$(KITS),$(foreach cell,$(CELLS_$(kit)),build/$(kit)/g
 BENCHES   := $(foreach kit,$(KITS),build/$(kit)/bench.spice)
 RINGS     := $(filter $(foreach cell,$(RINGED),%/$(cell).gds),$(LAYOUTS))
 
-.PHONY: all test unit rings stress $(addprefix stress-,$(STRESSED)) signoff $(addprefix signoff-,$(KITS)) views lock clean
+VIEWS      := $(foreach kit,$(KITS),$(foreach view,sym lef va osdi,build/$(kit)/views/sampler.$(view)))
+DATASHEETS := $(foreach kit,$(KITS),build/doc/sampler_$(kit).rst)
+
+.PHONY: all test unit rings stress $(addprefix stress-,$(STRESSED)) signoff $(addprefix signoff-,$(KITS)) \
+        figures model views lock clean
 .SECONDARY:
 
-all: $(ENVIRONMENT) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES)
+all: $(ENVIRONMENT) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES) $(VIEWS) $(DATASHEETS)
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -56,15 +60,46 @@ build/%.gds: build/$$(firstword $$(subst /, ,$$*))/record.json $(LAYOUT_FILES) |
 	$(PYTHON) -m huetap.layout --kit $(firstword $(subst /, ,$*)) --record $< \
 	    --cell $(notdir $*) --out $@
 
-# Copy rebuilt netlists over the committed ones after a deliberate change.
-views: $(NETLISTS)
-	for kit in $(KITS); do mkdir -p netlists/$$kit && cp build/$$kit/netlists/*.spice netlists/$$kit/; done
+# ----------------------------------------------------------------------
+# Views and datasheets
+# ----------------------------------------------------------------------
+
+build/%/views/sampler.sym: huetap/views/symbol.py huetap/netlist.py | $(ENVIRONMENT)
+	$(PYTHON) -m huetap.views.symbol --kit $* --out $@
+
+build/%/views/sampler.lef: build/%/gds/sampler.gds huetap/views/lef.py $(KIT_FILES) | $(ENVIRONMENT)
+	$(PYTHON) -m huetap.views.lef --kit $* --gds $< --out $@
+
+# The model and the datasheet are built from the committed values file of
+# one named run, never from a run folder, which a fresh clone lacks.
+build/%/views/sampler.va: views/%/values.json $(wildcard huetap/views/veriloga.py huetap/views/*.template) | $(ENVIRONMENT)
+	$(PYTHON) -m huetap.views.veriloga --values $< --out $@
+
+build/%/views/sampler.osdi: build/%/views/sampler.va
+	openvaf $< -o $@
+
+build/doc/sampler_%.rst build/doc/figures/sampler_%_track.svg build/doc/figures/sampler_%_held.svg: \
+        views/%/values.json huetap/kits/%_characterised.json huetap/views/datasheet.py | $(ENVIRONMENT)
+	mkdir -p build/doc
+	$(PYTHON) -m huetap.views.datasheet --kit $* --values $< \
+	    --characterised huetap/kits/$*_characterised.json --out build/doc/sampler_$*.rst
+
+# Copy rebuilt netlists and views over the committed ones after a
+# deliberate change.
+views: $(NETLISTS) $(VIEWS) $(DATASHEETS)
+	for kit in $(KITS); do \
+	    mkdir -p netlists/$$kit views/$$kit doc/figures; \
+	    cp build/$$kit/netlists/*.spice netlists/$$kit/; \
+	    cp build/$$kit/views/sampler.sym build/$$kit/views/sampler.lef build/$$kit/views/sampler.va views/$$kit/; \
+	    cp build/doc/sampler_$$kit.rst doc/; \
+	    cp build/doc/figures/sampler_$$kit\_*.svg doc/figures/; \
+	done
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: unit rings stress signoff
+test: unit rings stress signoff figures model
 
 unit: all
 	$(PYTHON) -m pytest -q
@@ -100,6 +135,23 @@ signoff: all
 
 $(addprefix signoff-,$(KITS)): signoff-%:
 	signoff run signoff/sampler_$*.toml
+
+# The committed datasheet figures against each kit's sign-off report
+figures:
+	for kit in $(KITS); do \
+	    $(PYTHON) -m huetap.checks.figures --values views/$$kit/values.json \
+	        --report build/signoff/sampler_$$kit/report.json || exit 1; \
+	done
+
+# The Verilog-A model against the extracted sampler of the sign-off run,
+# with the typical pedestal from a run of its own bench at tt
+model: all
+	for kit in $(KITS); do \
+	    signoff sim signoff/sampler_$$kit.toml pedestal --corner tt --samples 0 || exit 1; \
+	    $(PYTHON) -m huetap.checks.model --kit $$kit --values views/$$kit/values.json \
+	        --osdi build/$$kit/views/sampler.osdi --run build/signoff/sampler_$$kit \
+	        --pedestal build/signoff/sampler_$$kit.sim.pedestal --folder build/model/$$kit || exit 1; \
+	done
 
 # ----------------------------------------------------------------------
 # Locked specification

@@ -234,10 +234,10 @@ def sampler(kit, record, layout):
     def side_label(name, layer, x, y, side):
         half = wires.width // 2
         if side == "left":
-            wires.wire(layer, [(x, y), (edge.left, y)])
+            wires.wire(layer, [(x, y), (edge.left + half, y)])
             box = db.Box(edge.left, y - half, edge.left + label, y + half)
         elif side == "top":
-            wires.wire(layer, [(x, y), (x, edge.top)])
+            wires.wire(layer, [(x, y), (x, edge.top - half)])
             box = db.Box(x - half, edge.top - label, x + half, edge.top)
         part.label(name, layer, box)
 

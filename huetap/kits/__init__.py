@@ -39,6 +39,7 @@ class Kit:
         self.layers      = dict(module.LAYERS)
         self.labels      = dict(module.LABELS)
         self.pins        = dict(module.PINS)
+        self.lef_layers  = dict(module.LEF_LAYERS)
         self.contact_path = list(module.CONTACT_PATH)
         self.metals      = list(module.METALS)
         self.rules       = dict(module.RULES)

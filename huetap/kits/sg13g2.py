@@ -240,6 +240,16 @@ PINS = {
     "topmetal1": (126, 2),
 }
 
+# Layer names of the kit's technology LEF
+LEF_LAYERS = {
+    "metal1":    "Metal1",
+    "metal2":    "Metal2",
+    "metal3":    "Metal3",
+    "metal4":    "Metal4",
+    "metal5":    "Metal5",
+    "topmetal1": "TopMetal1",
+}
+
 # Contact path from diffusion or poly up to the first routing metal: each
 # step is a cut and the conductor it lands on.
 CONTACT_PATH = [("contact", "metal1")]

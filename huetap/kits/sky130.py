@@ -207,6 +207,15 @@ PINS = {
     "metal4": (71, 16),
 }
 
+# Layer names of the kit's technology LEF
+LEF_LAYERS = {
+    "li":     "li1",
+    "metal1": "met1",
+    "metal2": "met2",
+    "metal3": "met3",
+    "metal4": "met4",
+}
+
 # Contact path from diffusion or poly up to the first routing metal: each
 # step is a cut and the conductor it lands on.
 CONTACT_PATH = [("contact", "li"), ("mcon", "metal1")]

@@ -1,0 +1,3 @@
+* bench parameters of the model test case
+.param hold_load=250f
+.param external_load=30f

@@ -16,8 +16,8 @@ The two commands below build and test the project from a fresh clone.
 
 | Command | Action |
 |---|---|
-| `make` | Creates the project's Python environment in build/venv when it is missing, then sizes each block and writes its design record, netlists and layouts into build/ |
-| `make test` | Runs the unit tests, the ring check on the follower and sampler layouts, the stress bench on both kits' samplers, then `signoff run` on both kits' configurations side by side, all in that environment |
+| `make` | Creates the project's Python environment in build/venv when it is missing, then sizes each block and writes its design record, netlists, layouts, views and datasheets into build/ |
+| `make test` | Runs the unit tests, the ring check on the follower and sampler layouts, the stress bench on both kits' samplers, then `signoff run` on both kits' configurations side by side, then the figures test and the model comparison, all in that environment |
 
 The environment holds the package with its test extras, installed from
 PyPI by pip. Nothing else is installed by hand.
@@ -39,6 +39,8 @@ The project needs the tools below on the machine.
 | Magic, Netgen and KLayout | Called by `signoff` for extraction, LVS and DRC |
 | Python 3.11 or newer, as `python3`, with its venv module | Creates build/venv for the generator, sizing, netlist writer, ring check and tests |
 | PDK_ROOT with sky130A and ihp-sg13g2 | Device models and rules |
+| xschem | Loads the sampler's symbol in the symbol test |
+| OpenVAF (`openvaf`) | Compiles the Verilog-A model for ngspice |
 
 The commands expect the Debian packages make and patch, and python3-venv
 where `python3` is the system Python. `make lock` also needs rsync.
@@ -82,10 +84,43 @@ The repository is laid out as below.
 | huetap/blocks/ | Block generators (follower, switch, cap_array, sampler) |
 | huetap/sizing.py, huetap/netlist.py, huetap/junctions.py | Sizing, the netlist writer and the source and drain junctions that both count |
 | huetap/checks/ | The ring check, the stress bench, the bias check and the track AC check |
+| huetap/views/ | Symbol, LEF, Verilog-A and datasheet writers |
 | huetap/measure/ | Fourier figures that the track and linearity benches print after their runs, the noise split and held spread of the noise bench, and the coupling to HOLD read from the extracted sampler |
 | benches/ | ngspice benches |
 | netlists/ | Committed schematic netlists, held equal to the rebuilt ones |
+| views/ | Committed symbol, LEF and Verilog-A model of the sampler for each kit, and the values file that the model and datasheet are built from |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | Unit tests, own cases, fixtures and fault patches |
 | tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction, gate, MIM and line-pair capacitances, the extracted wiring of the kit tables, the crossing tables and the characterised figures |
-| doc/ | Design review table and the crossing tables of both kits |
+| doc/ | Datasheets of both kits with their plots, the design review table and the crossing tables of both kits |
+
+## 4. Views
+
+Each kit's sampler has the views in the table below. `make` writes each
+into build/, and `make views` copies the rebuilt ones over the committed
+ones after a deliberate change. The symbol, LEF, model and datasheet are
+held equal to the rebuilt ones by the sign-off runs' rebuilt check.
+
+| View | Committed | Written from | Also held by |
+|---|---|---|---|
+| Schematic netlists | netlists/KIT/*.spice | the design record, by huetap.netlist | LVS |
+| xschem symbol | views/KIT/sampler.sym | the cell's ports, by huetap.views.symbol | the symbol test, which loads it in xschem |
+| LEF | views/KIT/sampler.lef | the layout's boundary, pins and metal, by huetap.views.lef | the sign-off lef check |
+| Verilog-A model | views/KIT/sampler.va | views/KIT/values.json, by huetap.views.veriloga | the model comparison |
+| Datasheet | doc/sampler_KIT.rst and doc/figures/ | views/KIT/values.json and huetap/kits/KIT_characterised.json, by huetap.views.datasheet | the figures test |
+
+The values file views/KIT/values.json holds the figures of one named
+sign-off run and of a run of the pedestal bench at tt, and names both.
+After a design change, make those runs, then write the file again with
+`build/venv/bin/python tools/values.py --kit KIT --run
+build/signoff/sampler_KIT --run-name "..." --sim
+build/signoff/sampler_KIT.sim.pedestal --sim-name "..." --record
+build/KIT/record.json --out views/KIT/values.json`, and run `make views`.
+
+After `signoff run`, `make test` runs two checks of its own. The figures
+test, `python -m huetap.checks.figures`, fails when a figure of the
+committed values file is missing from the run's report.json or has moved
+past its stated tolerance. The model comparison, `python -m
+huetap.checks.model`, runs the compiled model through the track, hold,
+droop and pedestal benches at tt and fails where a figure differs from
+the extracted sampler's by more than its stated tolerance.

@@ -119,7 +119,12 @@ The findings are listed below in the order of the review.
      - medium
      - Figures are committed as a values file from a named run, and an own
        test compares them with report.json.
-     - not covered yet (views not written)
+     - views/KIT/values.json holds the figures of one named sign-off run
+       and of a pedestal run at tt. `make` builds the Verilog-A model and
+       the datasheet from it, and the rebuilt check holds both. After
+       `signoff run`, huetap.checks.figures fails when a committed figure
+       is missing or has moved past its tolerance (tests/test_figures.py).
+       Section 9 gives the runs
    * - R8
      - SG13G2 extraction holds no well-to-substrate capacitance.
      - low
@@ -1171,3 +1176,75 @@ supply bench to 200 ps (within 0.01 uA), the droop bench to 100 ps
      - 13 min 6 s
      - 25.1 core-minutes
      - 30 core-minutes
+
+9. Views
+--------
+
+Each kit's sampler now has an xschem symbol, a LEF, a Verilog-A model
+and a datasheet, besides its netlists. The symbol is written from the
+cell's ports, and the symbol test loads it in xschem in batch mode and
+compares its pins with the ports of the committed netlist. The LEF is
+written from the layout's boundary, pin shapes and metal, and the
+sign-off lef check passes on both kits with no metal outside a PIN or an
+obstruction. The wires to the five edge ports had ended 0.25 um past the
+boundary, so the LEF's pins reached outside its size. They now end at
+the boundary, which shrank the sampler's bounding box to 7651.8 um2 on
+SKY130 (from 7696.2) and to 8874.8 um2 on SG13G2 (from 8922.4). No
+other figure moved by more than its figures-test tolerance.
+
+The values file of each kit comes from `taskset -c 0,1 signoff run
+signoff/sampler_sky130.toml` and `taskset -c 2,3 signoff run
+signoff/sampler_sg13g2.toml`, run side by side on commit 7f862f4, and
+from `signoff sim signoff/sampler_KIT.toml pedestal --corner tt
+--samples 0` on the same commit. The SKY130 run took 6 min 15 s and
+11.7 core-minutes, and the SG13G2 run 10 min 48 s and 20.4 core-minutes,
+against the budget of 30 core-minutes.
+
+The model is fitted to the figures that it is compared with, so the
+comparison shows that the model and the unchanged benches reproduce
+them, not that the model predicts new ones. The table below gives the
+comparison at tt from `python -m huetap.checks.model` on the runs above, with each figure's tolerance. A figure in %
+is relative to the extracted one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - SKY130 model
+     - SKY130 extracted
+     - SG13G2 model
+     - SG13G2 extracted
+   * - Track bandwidth (MHz, 3 %)
+     - 778.1
+     - 780.0
+     - 873.9
+     - 876.0
+   * - Small-signal gain (dB, 0.05 dB)
+     - -1.0247
+     - -1.0247
+     - -0.5420
+     - -0.5420
+   * - Hold feedthrough at -160, 0, +160 mV (dB, 0.5 dB)
+     - -60.89, -60.90, -60.91
+     - -60.92, -60.90, -60.89
+     - -53.80, -53.79, -53.78
+     - -53.80, -53.79, -53.79
+   * - Hold droop at -160, 0, +160 mV (mV, 10 %)
+     - 0.0596, 0.0613, 0.0624
+     - 0.0596, 0.0613, 0.0624
+     - 0.0308, 0.0114, 0.0125
+     - 0.0308, 0.0114, 0.0125
+   * - Pedestal at -160, 0, +160 mV (mV, 0.5 mV)
+     - -133.17, -135.09, -137.11
+     - -133.17, -135.09, -137.11
+     - -64.49, -68.56, -72.45
+     - -64.49, -68.56, -72.45
+
+The model has one pole, so it meets the track response only at its
+-3 dB point. At 100 MHz the extracted SKY130 sampler reads -0.14 dB
+against the model's -0.07 dB. Its leakage is quadratic in the held
+level, because the SG13G2 droop of 0.031, 0.011 and 0.013 mV over the
+three inputs fits no single current within 10 %. The model leaves out
+temperature, corners, mismatch, distortion and noise, and the droop
+always lowers HOLD.

@@ -10,7 +10,7 @@ Probe sampler, SG13G2
 
 The sampler probes substrate and return-ground bounce beside a converter on SG13G2. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 11 fingers of 5/0.13 um biased at 220 uA by a mirror of ratio 11 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 6 fingers of 2/0.13 um per series device, with a body that follows CB's bottom plate, in an isolated p-well. The bootstrap capacitor CB has 8 MIM units (499.7 fF at tt), and CH has 4 units of 6.4 um (249.9 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.2 V.
 
-Every figure below is taken from the extracted sampler. The row figures come from the run `signoff run signoff/sampler_sg13g2.toml in make test of .ci/run on a clean clone of commit 5969075`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 516b800`.
+Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 7f862f4`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 7f862f4`.
 
 2. Ports
 --------
@@ -163,7 +163,7 @@ The stretch rows in the table below are printed and gate nothing. A missed stret
      - Condition
    * - pedestal_spread
      - <= 0.1 mV
-     - 0.318
+     - 0.3188
      - tt, sigma of 40 samples
      - missed
      - pedestal spread over a 40-run Monte Carlo
@@ -200,11 +200,11 @@ The table below gives the figures of the extracted sampler at tt.
      - dB
      - 100 MHz, IN at -160, 0, 160 mV
    * - Hold droop
-     - 0.0309 / 0.0114 / 0.0125
+     - 0.0308 / 0.0114 / 0.0125
      - mV
      - 200 ns at 125 C, IN at -160, 0, 160 mV
    * - Pedestal
-     - -64.48 / -68.58 / -72.43
+     - -64.49 / -68.56 / -72.45
      - mV
      - IN at -160, 0, 160 mV
    * - Tracked level
@@ -367,4 +367,4 @@ The table below gives the area of each cell's layout, as the sign-off LVS reads 
    * - cap_array
      - 1215.2
    * - sampler
-     - 8922.4
+     - 8874.8

@@ -10,7 +10,7 @@ Probe sampler, SKY130
 
 The sampler probes substrate and return-ground bounce beside a converter on SKY130. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 13 fingers of 5/0.15 um biased at 260 uA by a mirror of ratio 13 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 8 fingers of 3/0.15 um per series device, with a body on VSS, in an isolated p-well. The bootstrap capacitor CB has 12 MIM units (802.3 fF at tt), and CH has 4 units of 5.62 um (267.4 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.8 V.
 
-Every figure below is taken from the extracted sampler. The row figures come from the run `signoff run signoff/sampler_sky130.toml in make test of .ci/run on a clean clone of commit 5969075`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 516b800`.
+Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 7f862f4`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 7f862f4`.
 
 2. Ports
 --------
@@ -89,7 +89,7 @@ The table below gives the rows of the specification.
      - hold-mode feedthrough at 100 MHz
    * - hold_droop
      - <= 0.5 mV
-     - 0.06793
+     - 0.0678
      - ff_cold_high temp=125
      - met
      - droop over a 200 ns hold at 125 C
@@ -157,13 +157,13 @@ The stretch rows in the table below are printed and gate nothing. A missed stret
      - Condition
    * - pedestal_spread
      - <= 0.1 mV
-     - 0.4379
+     - 0.4433
      - tt, sigma of 40 samples
      - missed
      - pedestal spread over a 40-run Monte Carlo
    * - ktc_noise
      - <= 100 uV
-     - 147.2
+     - 147.1
      - ff_hot_high
      - missed
      - sampled kT/C noise, rms
@@ -194,7 +194,7 @@ The table below gives the figures of the extracted sampler at tt.
      - dB
      - 100 MHz, IN at -160, 0, 160 mV
    * - Hold droop
-     - 0.0601 / 0.0613 / 0.0625
+     - 0.0596 / 0.0613 / 0.0624
      - mV
      - 200 ns at 125 C, IN at -160, 0, 160 mV
    * - Pedestal
@@ -357,4 +357,4 @@ The table below gives the area of each cell's layout, as the sign-off LVS reads 
    * - cap_array
      - 668.74
    * - sampler
-     - 7696.2
+     - 7651.8

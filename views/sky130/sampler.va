@@ -4,8 +4,8 @@
 
 // Module sampler_model, filled from the values file that tools/values.py
 // writes, with figures from these runs:
-//   signoff run signoff/sampler_sky130.toml in make test of .ci/run on a clean clone of commit 5969075
-//   signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 516b800
+//   taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 7f862f4
+//   signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 7f862f4
 //
 // A behavioural model of the extracted sampler at tt.
 // While TRACK is above VDD/2, HOLD follows gain * V(IN) + offset through
@@ -27,25 +27,25 @@ module sampler_model(IN, HOLD, TRACK, IBIAS, VDD, VSS, SUB);
 
     parameter real hold_capacitance        = 2.674410000e-13;   // CH at tt, F
     parameter real external_load           = 3.000000000e-14;   // HOLD load of the track bench, F
-    parameter real feedthrough_capacitance = 2.447250567e-16;   // IN to HOLD, F
+    parameter real feedthrough_capacitance = 2.447296336e-16;   // IN to HOLD, F
     parameter real gain                    = 8.887252105e-01;   // tracked level against IN
-    parameter real offset                  = 8.226190000e-01;   // tracked level at IN of 0 V, V
-    parameter real track_conductance       = 1.458960776e-03;   // pole at the track bandwidth, S
+    parameter real offset                  = 8.226200000e-01;   // tracked level at IN of 0 V, V
+    parameter real track_conductance       = 1.458960798e-03;   // pole at the track bandwidth, S
     parameter real hold_conductance        = 1.000000000e-10;   // DC path while holding, S
     parameter real edge_width              = 3.000000000e-02;   // TRACK transition width, V
     parameter real track_threshold         = 5.000000000e-01;   // conductance edge, share of VDD
     parameter real charge_threshold        = 2.500000000e-01;   // pedestal charge edge, share of VDD
-    parameter real level_centre            = 6.875280000e-01;   // held level at IN of 0 V, V
-    parameter real charge_0                = 3.616193228e-14;   // pedestal charge, C
-    parameter real charge_1                = 3.766519965e-15;   // C/V
-    parameter real charge_2                = 6.626678592e-16;   // C/V^2
-    parameter real leakage_0               = 8.320893530e-11;   // hold leakage, A
-    parameter real leakage_1               = 1.218551315e-11;   // A/V
-    parameter real leakage_2               = -2.322804618e-12;  // A/V^2
+    parameter real level_centre            = 6.875330000e-01;   // held level at IN of 0 V, V
+    parameter real charge_0                = 3.616086216e-14;   // pedestal charge, C
+    parameter real charge_1                = 3.768466950e-15;   // C/V
+    parameter real charge_2                = 7.179055668e-16;   // C/V^2
+    parameter real leakage_0               = 8.321984877e-11;   // hold leakage, A
+    parameter real leakage_1               = 1.423010424e-11;   // A/V
+    parameter real leakage_2               = -2.033706547e-11;  // A/V^2
     parameter real leakage_start           = 1.000000000e-12;   // leakage ramp from time 0, s
-    parameter real held_0                  = 6.875280000e-01;   // held level against IN, V
-    parameter real held_1                  = 8.763939605e-01;   // V/V
-    parameter real held_2                  = -1.875000000e-03;  // 1/V
+    parameter real held_0                  = 6.875330000e-01;   // held level against IN, V
+    parameter real held_1                  = 8.763877105e-01;   // V/V
+    parameter real held_2                  = -2.031250000e-03;  // 1/V
     parameter real supply_current          = 2.794580000e-04;   // VDD current with IBIAS's, A
     parameter real bias_current            = 2.000000000e-05;   // drawn out of IBIAS, A
     parameter real bias_voltage            = 3.720240000e-01;   // IBIAS with bias_current drawn, V

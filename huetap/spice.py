@@ -20,6 +20,17 @@ class SpiceError(Exception):
 # Deck parts
 # ----------------------------------------------------------------------
 
+def logical_lines(text):
+    """Netlist lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def library(kit, process):
     """The .lib line of a process corner, with the kit library checked."""
     if "PDK_ROOT" not in os.environ:

@@ -16,6 +16,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from huetap.measure import multitone, waveform  # noqa: E402
 from huetap.measure.waveform import MeasureError  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from characterise import CharacteriseError, printed  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 TYPICAL    = "tt"
@@ -23,7 +27,6 @@ INPUTS_MV  = (-160, 0, 160)
 DROOP_TEMP = 125
 
 PEDESTAL_NAMES = ("pedestal_low_mv", "pedestal_mv", "pedestal_high_mv")
-FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 
 # Points of the held waveform kept for the datasheet's plot
 WAVEFORM_POINTS = 600
@@ -196,26 +199,6 @@ def _interpolate(time, signal, moment):
     return signal[-1]
 
 
-def printed(path, names):
-    """Figures printed once each in a bench's log."""
-    if not path.is_file():
-        raise ValuesError(f"{path} does not exist")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise ValuesError(f"{path}: {match.group(1)} is printed twice")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValuesError(f"{path}: {match.group(1)} = '{match.group(2)}'") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValuesError(f"{path}: no {', '.join(missing)}")
-    return found
-
-
 # ----------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------
@@ -339,7 +322,7 @@ def main(argv=None):
         record = json.loads(pathlib.Path(args.record).read_text())
         values = build(args.kit, pathlib.Path(args.run), args.run_name,
                        pathlib.Path(args.sim), args.sim_name, record)
-    except (ValuesError, MeasureError, OSError, KeyError, json.JSONDecodeError) as error:
+    except (ValuesError, CharacteriseError, MeasureError, OSError, KeyError, json.JSONDecodeError) as error:
         print(f"values: FAIL: {error}", file=sys.stderr)
         return 1
     for key, value in values["typical"].items():

@@ -61,17 +61,6 @@ def read_record(path):
 # Netlist, header and supply
 # ----------------------------------------------------------------------
 
-def _logical_lines(text):
-    """Netlist lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def check_netlist(path):
     """The netlist's path, once it holds exactly one sampler with its ports."""
     if not path:
@@ -85,7 +74,7 @@ def check_netlist(path):
         raise BiasError(f"netlist {path} can't be read: {error}") from None
 
     found = []
-    for line in _logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.lower().split()
         if len(words) >= 2 and words[0] == ".subckt" and words[1] == TOP:
             found.append(words[2:])

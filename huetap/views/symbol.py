@@ -10,7 +10,7 @@ import subprocess
 import sys
 import tempfile
 
-from huetap import kits
+from huetap import kits, spice
 from huetap.netlist import SAMPLER_PORTS
 
 CELL           = "sampler"
@@ -230,16 +230,6 @@ def _tail(run):
     return "; ".join(lines[-4:]) if lines else "no output"
 
 
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def _answers(path, run):
     pins, kinds, done = [], [], False
     for line in run.stdout.splitlines():
@@ -260,7 +250,7 @@ def _answers(path, run):
 def _instance_line(path, netlist, pins):
     if not netlist.is_file():
         raise SymbolError(f"{path}: xschem wrote no netlist")
-    found = [line.split() for line in _logical_lines(netlist.read_text())
+    found = [line.split() for line in spice.logical_lines(netlist.read_text())
              if line.split()[:1] == [INSTANCE]]
     if len(found) != 1:
         raise SymbolError(f"{path}: the netlist holds {len(found)} lines of instance {INSTANCE}, "
@@ -328,7 +318,7 @@ def read_ports(path, cell=CELL):
         raise SymbolError(f"netlist {path} can't be read: {error}") from None
 
     found = []
-    for line in _logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
             ports = []

@@ -34,7 +34,7 @@ The sampler has the ports in the table below, each labelled on metal in the top 
      - input
      - Track command at VDD levels, high to track and low to hold
    * - IBIAS
-     - input
+     - inout
      - Bias reference, 20 uA drawn out of the pin
    * - VDD
      - supply

@@ -158,6 +158,19 @@ def cap_array(kit, record):
 
 SAMPLER_PORTS = ["IN", "HOLD", "TRACK", "IBIAS", "VDD", "VSS", "SUB"]
 
+# Direction and use of each port, which the symbol, the LEF and the
+# datasheet share. IBIAS is inout because its reference current is drawn
+# out of the pin.
+SAMPLER_PORT_KINDS = {
+    "IN":    ("input",  "signal"),
+    "HOLD":  ("output", "signal"),
+    "TRACK": ("input",  "signal"),
+    "IBIAS": ("inout",  "signal"),
+    "VDD":   ("inout",  "power"),
+    "VSS":   ("inout",  "ground"),
+    "SUB":   ("inout",  "ground"),
+}
+
 
 def sampler(kit, record):
     stage = record["switch"]

@@ -7,19 +7,20 @@ import json
 import pathlib
 import sys
 
+from huetap.netlist import SAMPLER_PORT_KINDS, SAMPLER_PORTS
+
 KIT_TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 SUPPLIES_V = {"sky130": 1.8, "sg13g2": 1.2}
 
-PORTS = [
-    # name     direction  function
-    ("IN",    "input",  "Probe input, the gate of the follower, -160 to +160 mV about 0 V"),
-    ("HOLD",  "output", "Hold node, the top plate of CH, for at most 30 fF of external load"),
-    ("TRACK", "input",  "Track command at VDD levels, high to track and low to hold"),
-    ("IBIAS", "input",  "Bias reference, 20 uA drawn out of the pin"),
-    ("VDD",   "supply", "Supply"),
-    ("VSS",   "supply", "Analog ground of the NMOS sources, the isolated p-well and CH"),
-    ("SUB",   "supply", "Substrate tie of the outer P+ guard ring"),
-]
+FUNCTIONS = {
+    "IN":    "Probe input, the gate of the follower, -160 to +160 mV about 0 V",
+    "HOLD":  "Hold node, the top plate of CH, for at most 30 fF of external load",
+    "TRACK": "Track command at VDD levels, high to track and low to hold",
+    "IBIAS": "Bias reference, 20 uA drawn out of the pin",
+    "VDD":   "Supply",
+    "VSS":   "Analog ground of the NMOS sources, the isolated p-well and CH",
+    "SUB":   "Substrate tie of the outer P+ guard ring",
+}
 
 CORNER_NAMES = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high")
 CELLS = ("follower", "switch", "cap_array", "sampler")
@@ -97,13 +98,21 @@ def design_section(kit, values):
     ])
 
 
+def port_rows():
+    rows = []
+    for port in SAMPLER_PORTS:
+        direction, use = SAMPLER_PORT_KINDS[port]
+        rows.append([port, direction if use == "signal" else "supply", FUNCTIONS[port]])
+    return rows
+
+
 def ports_section():
     return "\n".join([
         heading(2, "Ports"),
         "",
         "The sampler has the ports in the table below, each labelled on metal in the top cell.",
         "",
-        table(["Port", "Direction", "Function"], [list(port) for port in PORTS], [12, 12, 76]),
+        table(["Port", "Direction", "Function"], port_rows(), [12, 12, 76]),
     ])
 
 

@@ -12,15 +12,7 @@ import klayout.db as db
 from huetap import kits, netlist
 
 # Direction and use of each port
-PORTS = {
-    "IN":    ("INPUT",  "SIGNAL"),
-    "HOLD":  ("OUTPUT", "SIGNAL"),
-    "TRACK": ("INPUT",  "SIGNAL"),
-    "IBIAS": ("INOUT",  "SIGNAL"),
-    "VDD":   ("INOUT",  "POWER"),
-    "VSS":   ("INOUT",  "GROUND"),
-    "SUB":   ("INOUT",  "GROUND"),
-}
+PORTS = {port: (direction.upper(), use.upper()) for port, (direction, use) in netlist.SAMPLER_PORT_KINDS.items()}
 
 CLASS    = "BLOCK"
 SYMMETRY = "X Y"

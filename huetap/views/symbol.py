@@ -11,7 +11,7 @@ import sys
 import tempfile
 
 from huetap import kits, spice
-from huetap.netlist import SAMPLER_PORTS
+from huetap.netlist import SAMPLER_PORT_KINDS, SAMPLER_PORTS
 
 CELL           = "sampler"
 XSCHEM         = "/usr/local/bin/xschem"
@@ -21,15 +21,8 @@ TIMEOUT_S      = 30
 INSTANCE       = "xprobe"
 MARK           = "huetap"
 
-DIRECTIONS = {
-    "IN":    "in",
-    "HOLD":  "out",
-    "TRACK": "in",
-    "IBIAS": "inout",     # reference current drawn out
-    "VDD":   "inout",
-    "VSS":   "inout",
-    "SUB":   "inout",
-}
+XSCHEM_DIRECTIONS = {"input": "in", "output": "out", "inout": "inout"}
+DIRECTIONS = {port: XSCHEM_DIRECTIONS[direction] for port, (direction, _) in SAMPLER_PORT_KINDS.items()}
 
 # Pin ends in xschem units, y growing downward.
 PLACES = {

@@ -48,10 +48,11 @@ def _units(sky130, drawn, top, layer="metal4"):
 
 def _hand_ff(sky130, boxes, passive):
     table = sky130.mim
+    offset = kits.side_offset_um(table, passive)
     total = 0.0
     for box in boxes:
-        width  = box.width() * sky130.dbu_um + table["side_offset_um"]
-        length = box.height() * sky130.dbu_um + table["side_offset_um"]
+        width  = box.width() * sky130.dbu_um + offset
+        length = box.height() * sky130.dbu_um + offset
         total += table["area_ff_um2"][passive] * width * length
         total += table["perimeter_ff_um"][passive] * 2 * (width + length)
     return total

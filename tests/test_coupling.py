@@ -10,7 +10,7 @@ import re
 
 import pytest
 
-from huetap import sizing
+from huetap import kits, sizing
 from huetap.measure import coupling
 from toolbox import load_tool
 
@@ -184,7 +184,7 @@ def test_report_takes_cref_at_the_corner_skew(sky130, sky130_record, pairs):
 @pytest.mark.parametrize("case, skew", [("header_typical", "typical"), ("header_high", "high"), ("header_low", "low")])
 def test_report_at_each_skew_matches_the_hand_figure(sky130, sky130_record, pairs, case, skew):
     units = sky130_record["switch"]["reference"]["units"]
-    side = sky130.switch["mim_unit_um"] + sky130.mim["side_offset_um"]
+    side = sky130.switch["mim_unit_um"] + kits.side_offset_um(sky130.mim, skew)
     reference = units * (sky130.mim["area_ff_um2"][skew] * side ** 2 + sky130.mim["perimeter_ff_um"][skew] * 4 * side)
     lines = coupling.report(sky130, sky130_record, pairs, coupling.read_skew(CASES / f"{case}.spice"))
     assert f"coupling_straps_ff    = {16.0 / (reference + 8.0):.5f}" in lines

@@ -158,11 +158,7 @@ def test_the_sg13g2_model_file_has_the_oxide():
     assert "toxo          =  '2.2404e-09*sg13g2_lv_nmos_toxo'" in text
 
 
-def test_kit_table_holds_the_measured_gate(simulated, request):
+def test_kit_table_holds_the_measured_gate(simulated):
     kit, _, _, result = simulated
-    if kit.name == "sky130":
-        request.applymarker(pytest.mark.xfail(
-            strict=True, reason="listed miss: the SKY130 kit table's gate figures, 8.32 fF/um2 and "
-                                "0.254 fF/um, read 7.8 and 0.171 by this measurement"))
     assert kit.switch["gate_ff_um2"] == pytest.approx(result["gate_ff_um2"], rel=0.02)
     assert kit.switch["overlap_ff_um"] == pytest.approx(result["overlap_ff_um"], rel=0.02)

@@ -2,6 +2,8 @@
 # test_switch_sizing.py    Switch topology, CB, CH and coupling budget
 # ----------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from huetap import netlist, sizing
@@ -49,9 +51,20 @@ def test_chosen_topology_fits_the_budget(sky130_record):
 # ----------------------------------------------------------------------
 
 def test_mim_unit_by_hand(sky130):
+    # 2.0 x 5.77^2, 2.23 x 5.865^2 and 1.78 x 5.675^2
+    assert sizing.mim_ff(sky130, 1) == pytest.approx(66.5858)
+    assert sizing.mim_ff(sky130, 1, "high") == pytest.approx(76.7082, rel=1e-5)
+    assert sizing.mim_ff(sky130, 1, "low") == pytest.approx(57.3260, rel=1e-5)
+    assert sizing.mim_ff(sky130, 4, "high") > sizing.mim_ff(sky130, 4) > sizing.mim_ff(sky130, 4, "low")
+
+
+def test_mim_unit_with_one_side_offset(sky130, monkeypatch):
+    table = dict(sky130.mim, perimeter_ff_um={"typical": 0.19, "high": 0.35, "low": 0.03},
+                 side_offset_um=-0.025)
+    monkeypatch.setattr(sky130, "mim", table)
     side = 5.62 - 0.025
     assert sizing.mim_ff(sky130, 1) == pytest.approx(2.0 * side * side + 0.19 * 4 * side)
-    assert sizing.mim_ff(sky130, 4, "high") > sizing.mim_ff(sky130, 4) > sizing.mim_ff(sky130, 4, "low")
+    assert sizing.mim_ff(sky130, 1, "low") == pytest.approx(1.78 * side * side + 0.03 * 4 * side)
 
 
 def test_hold_capacitor_is_the_planned_value(sky130_record):
@@ -59,12 +72,22 @@ def test_hold_capacitor_is_the_planned_value(sky130_record):
 
 
 def test_bootstrap_is_the_fewest_units_for_the_target(sky130, sky130_record):
+    """The fewest units that reach the target and fill an array within one
+    column of square: on SKY130 eleven reach it, and twelve are taken."""
     switch = sky130_record["switch"]
     cap = switch["bootstrap"]
     target = sky130.switch["boost_target"]
     assert cap["boost_fraction"] >= target
-    fewer = sizing.mim_ff(sky130, cap["units"] - 1)
-    assert fewer / (fewer + cap["gate_load_ff"]) < target
+    assert sizing.array_columns(cap["units"]) <= math.ceil(math.sqrt(cap["units"])) + 1
+    for units in range(1, cap["units"]):
+        fewer = sizing.mim_ff(sky130, units)
+        fills = sizing.array_columns(units) <= math.ceil(math.sqrt(units)) + 1
+        assert fewer / (fewer + cap["gate_load_ff"]) < target or not fills
+
+
+@pytest.mark.parametrize("units, columns", [(8, 4), (9, 3), (11, 11), (12, 4), (13, 13), (16, 4)])
+def test_array_columns_follow_the_generator(units, columns):
+    assert sizing.array_columns(units) == columns
 
 
 # ----------------------------------------------------------------------

@@ -13,8 +13,10 @@ sys.path.insert(0, str(ROOT))
 from huetap import kits, spice  # noqa: E402
 
 # Capacitor corner sections of each kit, by passive skew, and the side
-# offset that the model applies to w and l. The SG13G2 cmim_core model
-# has no narrow or short, so its offset is 0.
+# offset that the model adds to w and l. The SG13G2 cmim_core model has
+# no narrow or short, so its offset is 0. The SKY130 model widens each
+# side by sw_cap_mim_dw, which moves with the skew (0.15 um and 95 nm
+# either way in the cap_nom, cap_low and cap_high parameter files).
 MODELS = {
     "sg13g2": {
         "library":        "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib",
@@ -24,7 +26,7 @@ MODELS = {
     "sky130": {
         "library":        "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         "sections":       {"typical": "tt", "low": "ll", "high": "hh"},
-        "side_offset_um": -0.025,
+        "side_offset_um": {"typical": 0.15, "high": 0.245, "low": 0.055},
     },
 }
 
@@ -34,6 +36,7 @@ SQUARES_UM   = (5.0, 10.0)
 RECTANGLE_UM = (2.0, 8.0)
 FREQUENCY_HZ = 1e6
 TOLERANCE    = 0.005
+PRINT_SHARE  = 1e-5
 WORK         = ROOT / "build" / "mim_caps"
 
 
@@ -76,6 +79,11 @@ def fit(offset, small, large):
     # C / s = A s + 4 P for each square
     area = (large_c / large_s - small_c / small_s) / (large_s - small_s)
     perimeter = (small_c / small_s - area * small_s) / 4
+
+    # A model without a perimeter term reads a few parts in 1e7 either
+    # way from the printed digits; a negative share that small is 0.
+    if perimeter < 0 and 4 * -perimeter * small_s < PRINT_SHARE * abs(small_c):
+        perimeter = 0.0
     if not (math.isfinite(area) and area > 0 and perimeter >= 0):
         raise MimError(f"capacitances {small_c:.4g} and {large_c:.4g} fF give no area and perimeter figures")
     return area, perimeter
@@ -101,10 +109,10 @@ def worst(errors):
 def figures(kit, work=WORK):
     if kit.name not in MODELS:
         raise MimError(f"kit {kit.name} has no capacitor corners in mim_caps")
-    offset = MODELS[kit.name]["side_offset_um"]
     rows = {}
     problems = []
     for skew in MODELS[kit.name]["sections"]:
+        offset = kits.side_offset_um(MODELS[kit.name], skew)
         points = simulate(kit, skew, work)
         area, perimeter = fit(offset, (points[0][0], points[0][2]), (points[1][0], points[1][2]))
         errors = deviations(area, perimeter, offset, points)
@@ -114,7 +122,7 @@ def figures(kit, work=WORK):
                             f"rectangle by {100 * errors[-1]:+.2f} %")
         if kit.mim is not None:
             table = deviations(kit.mim["area_ff_um2"][skew], kit.mim["perimeter_ff_um"][skew],
-                               kit.mim["side_offset_um"], points)
+                               kits.side_offset_um(kit.mim, skew), points)
             rows[skew]["table_errors"] = table
             largest = worst(table)
             if abs(largest) > TOLERANCE:
@@ -142,7 +150,10 @@ def main(argv=None):
     for key in ("area_ff_um2", "perimeter_ff_um"):
         values = ", ".join(f'"{skew}": {rows[skew][key]:.4g}' for skew in ("typical", "high", "low"))
         print(f'    "{key}":{"":<{16 - len(key)}}{{{values}}},')
-    print(f'    "side_offset_um":  {MODELS[kit.name]["side_offset_um"]},')
+    offset = MODELS[kit.name]["side_offset_um"]
+    if isinstance(offset, dict):
+        offset = "{" + ", ".join(f'"{skew}": {offset[skew]:g}' for skew in ("typical", "high", "low")) + "}"
+    print(f'    "side_offset_um":  {offset},')
     print("}")
     if problems:
         sys.exit("mim_caps: " + "; ".join(problems))

@@ -10,6 +10,9 @@ KNOWN = ("sky130", "sg13g2")
 # Columns of a kit's JUNCTION table, a row for each device kind.
 JUNCTION_COLUMNS = ("area_ff_um2", "perimeter_ff_um", "gate_edge_ff_um")
 
+# Figures of a kit's MIM table given for each passive skew
+MIM_BY_SKEW = ("area_ff_um2", "perimeter_ff_um")
+
 
 class KitError(Exception):
     pass
@@ -29,7 +32,7 @@ class Kit:
         self.sweep       = getattr(module, "SWEEP", None)
         self.switch      = getattr(module, "SWITCH", None)
         self.driver      = getattr(module, "DRIVER", None)
-        self.mim         = getattr(module, "MIM", None)
+        self.mim         = _mim(module.NAME, getattr(module, "MIM", None))
         self.passives    = getattr(module, "PASSIVES", None)
         self.coupling    = getattr(module, "COUPLING", None)
         self.extraction  = getattr(module, "EXTRACTION", None)
@@ -121,6 +124,43 @@ def _junction(name, table):
                            f"figures ({', '.join(JUNCTION_COLUMNS)})")
         rows[kind] = dict(zip(JUNCTION_COLUMNS, row))
     return rows
+
+
+def _figure(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def _mim(name, table):
+    """The MIM table, its figures by passive skew and its side offset checked."""
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise KitError(f"kit {name} MIM is not a table of figures")
+    area = table.get("area_ff_um2")
+    if not isinstance(area, dict) or not area:
+        raise KitError(f"kit {name} MIM area_ff_um2 is not a figure for each passive skew")
+    for key in MIM_BY_SKEW:
+        row = table.get(key)
+        if (not isinstance(row, dict) or set(row) != set(area)
+                or not all(_figure(value) and value >= 0 for value in row.values())):
+            raise KitError(f"kit {name} MIM {key} is not a figure for each passive skew "
+                           f"({', '.join(area)})")
+    offset = table.get("side_offset_um")
+    if isinstance(offset, dict):
+        if set(offset) != set(area) or not all(_figure(value) for value in offset.values()):
+            raise KitError(f"kit {name} MIM side_offset_um is not a figure for each passive skew "
+                           f"({', '.join(area)})")
+    elif not _figure(offset):
+        raise KitError(f"kit {name} MIM side_offset_um is not one figure or one for each "
+                       f"passive skew")
+    return dict(table)
+
+
+def side_offset_um(table, passive):
+    """A MIM table's side offset at a passive skew, from one figure or one per skew."""
+    offset = table["side_offset_um"]
+    return offset[passive] if isinstance(offset, dict) else offset
 
 
 def load(name):

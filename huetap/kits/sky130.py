@@ -83,7 +83,8 @@ WIRING = {
 # falls in a model bin that fails at -40 C and 125 C. The -50 dB row
 # allows 0.75 fF of coupling to HOLD at the low MIM corner, and 6 dB of
 # margin leaves the budget. The kit states no gate-to-bulk limit, so the
-# switch body sits on VSS.
+# switch body sits on VSS. The gate figures are tools/gate_caps.py at tt
+# with the gate at the boost target.
 SWITCH = {
     "coupling_budget_ff": 0.37,
     "body":               "VSS",
@@ -92,8 +93,8 @@ SWITCH = {
     "mim_unit_um":        5.62,
     "hold_units":         4,
     "reference_units":    2,
-    "gate_ff_um2":        8.32,
-    "overlap_ff_um":      0.254,
+    "gate_ff_um2":        7.78,
+    "overlap_ff_um":      0.171,
 }
 
 # Driver devices as (kind, w_um, l_um, fingers), named as in the netlist.
@@ -115,12 +116,13 @@ DRIVER = {
     "MIN1":  ("nmos", 1.0,  0.15, 1),
 }
 
-# MIM capacitance by passive corner. The model narrows each side by
-# 0.025 um before it takes area and perimeter.
+# MIM capacitance by passive skew: tools/mim_caps.py on the combined
+# models. The model has no perimeter term; it widens each side by an
+# offset that moves with the skew and takes the area of the result.
 MIM = {
-    "area_ff_um2":     {"typical": 2.0,  "high": 2.231, "low": 1.778},
-    "perimeter_ff_um": {"typical": 0.19, "high": 0.35,  "low": 0.03},
-    "side_offset_um":  -0.025,
+    "area_ff_um2":     {"typical": 2.0,  "high": 2.23,  "low": 1.78},
+    "perimeter_ff_um": {"typical": 0.0,  "high": 0.0,   "low": 0.0},
+    "side_offset_um":  {"typical": 0.15, "high": 0.245, "low": 0.055},
 }
 
 PASSIVES = {

@@ -248,12 +248,25 @@ def sampler(kit, record, layout):
     side_label("IBIAS", "metal2", ibias.center().x, top_y, "top")
     side_label("VDD", plate, vdd_x, vdd_y, "top")
 
-    # HOLD is labelled on its pad inside the pocket, because a route to
-    # the edge would couple it to the substrate.
-    part.label("HOLD", hold_ports["TOP"].layer, hold_ports["TOP"].box)
+    # HOLD stays inside, because a route to the edge would couple it to
+    # the substrate. Its pin is CH's top plate, on the uppermost metal the
+    # block draws, so a router reaches it from above.
+    hold_shift = db.Vector(hold_dx, hold_dy)
+    tops = hold.region(sheet_metal).merged().moved(hold_shift).interacting(db.Region(hold_ports["TOP"].box))
 
+    # Opening by a quarter unit drops the narrow strap to the landing
+    reach = kit.dbu(unit) // 4
+    hold_plate = tops.sized(-reach).sized(reach)
+    if hold_plate.count() != 1 or not (db.Region(hold_plate.bbox()) ^ hold_plate).is_empty():
+        raise ValueError(f"CH's top plate on {sheet_metal} is not one rectangle")
+    part.label("HOLD", sheet_metal, hold_plate.bbox())
+
+    # SUB reaches the boundary on the ring's metal, across the implant's
+    # margin outside the tap
     sub = ring_ports["ring"].box
-    part.label("SUB", kit.first_metal(), db.Box(sub.left + label, sub.bottom, sub.left + 2 * label, sub.top))
+    sub_pin = db.Box(sub.left + label, edge.bottom, sub.left + 2 * label, sub.top)
+    part.box(kit.first_metal(), db.Box(sub_pin.left, edge.bottom, sub_pin.right, sub.bottom))
+    part.label("SUB", kit.first_metal(), sub_pin)
 
     part.box("boundary", edge)
     return part

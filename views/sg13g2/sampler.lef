@@ -21,8 +21,8 @@ MACRO sampler
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal2 ;
-        RECT 56.740 1.550 58.000 2.810 ;
+      LAYER TopMetal1 ;
+        RECT 40.060 -1.020 54.500 13.420 ;
     END
   END HOLD
   PIN TRACK
@@ -62,22 +62,18 @@ MACRO sampler
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT -7.040 -16.660 -6.540 -16.360 ;
+        RECT -7.040 -16.840 -6.540 -16.360 ;
     END
   END SUB
   OBS
     LAYER Metal1 ;
-      RECT -7.720 -16.840 99.180 -16.660 ;
-      RECT -7.720 -16.660 -7.040 -16.360 ;
-      RECT -6.540 -16.660 99.180 -16.360 ;
+      RECT -7.720 -16.840 -7.040 -16.360 ;
+      RECT -6.540 -16.840 99.180 -16.360 ;
       RECT -7.720 -16.360 99.180 66.180 ;
     LAYER Metal2 ;
-      RECT -7.720 -16.840 99.180 1.550 ;
-      RECT -7.720 1.550 56.740 2.250 ;
-      RECT 58.000 1.550 99.180 2.810 ;
-      RECT -7.220 2.250 56.740 2.750 ;
-      RECT -7.720 2.750 56.740 2.810 ;
-      RECT -7.720 2.810 99.180 5.035 ;
+      RECT -7.720 -16.840 99.180 2.250 ;
+      RECT -7.220 2.250 99.180 2.750 ;
+      RECT -7.720 2.750 99.180 5.035 ;
       RECT -7.220 5.035 99.180 5.535 ;
       RECT -7.720 5.535 99.180 65.680 ;
       RECT -7.720 65.680 17.260 66.180 ;
@@ -92,7 +88,10 @@ MACRO sampler
       RECT -7.720 65.680 29.710 66.180 ;
       RECT 30.210 65.680 99.180 66.180 ;
     LAYER TopMetal1 ;
-      RECT -7.720 -16.840 99.180 66.180 ;
+      RECT -7.720 -16.840 99.180 -1.020 ;
+      RECT -7.720 -1.020 40.060 13.420 ;
+      RECT 54.500 -1.020 99.180 13.420 ;
+      RECT -7.720 13.420 99.180 66.180 ;
   END
 END sampler
 

@@ -21,8 +21,8 @@ MACRO sampler
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 76.230 1.805 76.720 2.295 ;
+      LAYER met4 ;
+        RECT 62.885 -0.685 74.815 11.245 ;
     END
   END HOLD
   PIN TRACK
@@ -62,23 +62,19 @@ MACRO sampler
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT -6.115 -12.880 -5.615 -12.470 ;
+        RECT -6.115 -13.005 -5.615 -12.470 ;
     END
   END SUB
   OBS
     LAYER li1 ;
       RECT -6.740 -13.005 96.245 61.295 ;
     LAYER met1 ;
-      RECT -6.740 -13.005 96.245 -12.880 ;
-      RECT -6.740 -12.880 -6.115 -12.470 ;
-      RECT -5.615 -12.880 96.245 -12.470 ;
+      RECT -6.740 -13.005 -6.115 -12.470 ;
+      RECT -5.615 -13.005 96.245 -12.470 ;
       RECT -6.740 -12.470 96.245 61.295 ;
     LAYER met2 ;
-      RECT -6.740 -13.005 96.245 1.805 ;
-      RECT -6.740 1.805 76.230 2.250 ;
-      RECT 76.720 1.805 96.245 2.295 ;
-      RECT -6.240 2.250 76.230 2.295 ;
-      RECT -6.240 2.295 96.245 2.750 ;
+      RECT -6.740 -13.005 96.245 2.250 ;
+      RECT -6.240 2.250 96.245 2.750 ;
       RECT -6.740 2.750 96.245 5.115 ;
       RECT -6.240 5.115 96.245 5.615 ;
       RECT -6.740 5.615 96.245 60.795 ;
@@ -90,7 +86,10 @@ MACRO sampler
       RECT -6.740 60.795 44.395 61.295 ;
       RECT 44.895 60.795 96.245 61.295 ;
     LAYER met4 ;
-      RECT -6.740 -13.005 96.245 61.295 ;
+      RECT -6.740 -13.005 96.245 -0.685 ;
+      RECT -6.740 -0.685 62.885 11.245 ;
+      RECT 74.815 -0.685 96.245 11.245 ;
+      RECT -6.740 11.245 96.245 61.295 ;
   END
 END sampler
 

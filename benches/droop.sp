@@ -27,8 +27,9 @@ set num_threads=1
 
 * Each held input prints its own figure, so every level is judged. The
 * largest of the three is printed once a run for the mismatch row, which
-* takes one value a sample.
-let largest_mv = 0
+* takes one value a sample. It starts below zero, so a run in which no
+* level was measured prints a figure that no max row accepts.
+let largest_mv = -1
 foreach level -0.16 0 0.16
   alter vin dc = $level
   tran 100p 330n

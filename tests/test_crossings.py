@@ -15,8 +15,9 @@ def table(**overrides):
     """Two crossings that meet every SKY130 row, with some values replaced."""
     base = {
         "track_bandwidth": [560.0, 570.0], "small_signal_gain": [-1.5], "gain_deviation": [0.01],
-        "hold_feedthrough": [-59.0], "hold_droop": [0.1], "supply_current": [280.0],
-        "hold_coupling": [0.31], "follower_gain": [-1.0], "follower_bandwidth": [900.0],
+        "track_distortion": [-45.0], "hold_feedthrough": [-59.0], "hold_droop": [0.1],
+        "supply_current": [280.0], "hold_coupling": [0.31], "follower_gain": [-1.0],
+        "follower_bandwidth": [900.0],
     }
     first = dict(base)
     second = dict(base)
@@ -59,6 +60,49 @@ def test_rows_leave_out_mismatch_and_stretch():
     assert found["hold_droop"] == ("droop", "max", 0.5)
 
 
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_rows_carry_distortion(kit):
+    assert tool.rows(kit)["track_distortion"] == ("linearity", "max", -40)
+    assert "linearity" in tool.benches(kit)
+    assert ("track_distortion", "THD (dB)", "{:.2f}") in tool.columns(kit)
+
+
+DISTORTION_ROW = """
+[[spec]]
+name      = "track_distortion"
+cell      = "sampler"
+figure    = "linearity.distortion_db"
+max       = -40
+unit      = "dB"
+"""
+
+MISMATCH_ROW = """
+[[spec]]
+name      = "track_bandwidth_mismatch"
+cell      = "sampler"
+figure    = "track.bandwidth_mhz"
+min       = 500
+samples   = 30
+"""
+
+
+@pytest.mark.parametrize("where", ["limits", "configuration"])
+def test_configuration_with_distortion_yields_its_row(tmp_path, monkeypatch, where):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    limits        = 'kind = "analog"\n' + MISMATCH_ROW
+    configuration = 'include = "signoff/sampler_sky130.limits.toml"\nname = "sampler_sky130"\n'
+    if where == "limits":
+        limits += DISTORTION_ROW
+    else:
+        configuration += DISTORTION_ROW
+    (signoff / "sampler_sky130.limits.toml").write_text(limits)
+    (signoff / "sampler_sky130.toml").write_text(configuration)
+    monkeypatch.setattr(tool, "ROOT", tmp_path)
+    assert tool.rows("sky130") == {"track_distortion": ("linearity", "max", -40)}
+    assert tool.benches("sky130") == ["linearity"]
+
+
 # ----------------------------------------------------------------------
 # Values and worst
 # ----------------------------------------------------------------------
@@ -86,6 +130,12 @@ def test_worst_in_either_order(values):
     assert tool.worst("max", values) == 2.0
 
 
+@pytest.mark.parametrize("values", [[-45.0, -41.0], [-41.0, -45.0]])
+def test_worst_distortion_of_one_crossing_in_either_order(values):
+    worst, _ = tool.judge("sky130", table(track_distortion=values))
+    assert worst["track_distortion"] == (-41.0, "ff_hot_high_passives_high")
+
+
 def test_worst_of_nothing_fails():
     with pytest.raises(tool.CrossingError):
         tool.worst("min", [])
@@ -99,13 +149,26 @@ def test_judge_picks_the_worst_crossing_in_either_order():
     assert tool.judge("sky130", swapped)[0]["track_bandwidth"] == (540.0, "ff_hot_high_passives_high")
 
 
-@pytest.mark.parametrize("row, value", [("track_bandwidth", 499.9), ("supply_current", 300.1)])
+def test_judge_picks_the_worst_distortion_in_either_order():
+    given = table(track_distortion=[-42.0])
+    swapped = {name: found for name, found in reversed(list(given.items()))}
+    for crossings in (given, swapped):
+        worst, misses = tool.judge("sky130", crossings)
+        assert worst["track_distortion"] == (-42.0, "ff_hot_high_passives_high")
+        assert not misses
+    given = table(track_distortion=[-48.0])
+    assert tool.judge("sky130", given)[0]["track_distortion"] == (-45.0, "ss_cold_low_passives_low")
+
+
+@pytest.mark.parametrize("row, value", [("track_bandwidth", 499.9), ("supply_current", 300.1),
+                                        ("track_distortion", -39.9)])
 def test_just_past_a_limit_is_a_miss(row, value):
     _, misses = tool.judge("sky130", table(**{row: [value]}))
     assert [(miss[0], miss[1]) for miss in misses] == [(row, "ff_hot_high_passives_high")]
 
 
-@pytest.mark.parametrize("row, value", [("track_bandwidth", 500.0), ("supply_current", 300.0)])
+@pytest.mark.parametrize("row, value", [("track_bandwidth", 500.0), ("supply_current", 300.0),
+                                        ("track_distortion", -40.0)])
 def test_on_a_limit_is_met(row, value):
     assert not tool.judge("sky130", table(**{row: [value]}))[1]
 
@@ -121,3 +184,22 @@ def test_table_lists_misses():
     text, misses = tool.table_text("sky130", table(hold_droop=[0.51]), "command", "abc1234")
     assert "hold_droop at ff_hot_high_passives_high: 0.51 against 0.5" in text
     assert len(misses) == 1
+
+
+def test_table_carries_distortion():
+    text, misses = tool.table_text("sky130", table(track_distortion=[-39.9]), "command", "abc1234")
+    assert "   * - track_distortion\n     - <= -40\n     - -39.9\n     - ff_hot_high_passives_high" in text
+    assert "track_distortion at ff_hot_high_passives_high: -39.9 against -40" in text
+    assert "     - THD (dB)" in text
+    assert "   * - ss_cold_low_passives_low\n" + "".join(
+        f"     - {value}\n" for value in
+        ["560.0", "-1.500", "0.0100", "-45.00", "-59.00", "0.100", "280.0", "0.310", "-1.000", "900"]) in text
+    assert len(misses) == 1
+
+
+def test_row_without_a_column_fails(monkeypatch):
+    monkeypatch.setattr(tool, "SHOWN", [entry for entry in tool.SHOWN if entry[0] != "track_distortion"])
+    with pytest.raises(tool.CrossingError, match="no table column for row track_distortion"):
+        tool.columns("sky130")
+    with pytest.raises(tool.CrossingError, match="track_distortion"):
+        tool.table_text("sky130", table(), "command", "abc1234")

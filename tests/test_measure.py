@@ -323,13 +323,17 @@ def test_linearity_command(tmp_path, capsys):
     assert float(printed.group(1)) == pytest.approx(20 * math.log10(0.90 / 0.895), rel=1e-4)
 
 
-def test_linearity_missing_file_fails(tmp_path):
+def test_linearity_missing_file_fails(tmp_path, capsys):
     assert linearity.main(["--folder", str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert "does not exist" in printed.err and printed.out == ""
 
 
-def test_linearity_garbled_file_fails(tmp_path):
+def test_linearity_garbled_file_fails(tmp_path, capsys):
     (tmp_path / linearity.FILE).write_text("time v(in) v(hold)\n1e-9 0 zero\n2e-9 0 0\n")
     assert linearity.main(["--folder", str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert "not a number" in printed.err and printed.out == ""
 
 
 def test_bench_segments_match_table():
@@ -409,9 +413,17 @@ def test_retrack_inside_window_gives_no_droop(tmp_path, retrack):
 
 @pytest.mark.parametrize("retrack", ["202.1n", "240n"])
 def test_retrack_after_window_gives_droop(tmp_path, retrack):
-    _, figures = droop_figures(tmp_path, retrack)
+    output, figures = droop_figures(tmp_path, retrack)
     expected = 160 * (1 - math.exp(-200e-9 / (1e9 * 250e-15)))
     assert [float(figure) for figure in figures] == pytest.approx([expected, 0.0, expected], rel=1e-3, abs=1e-6)
+    largest = re.findall(r"(?m)^droop_largest_mv = (\S+)\s*$", output)
+    assert [float(figure) for figure in largest] == pytest.approx([expected], rel=1e-3)
+
+
+def test_retrack_inside_window_gives_a_negative_largest_droop(tmp_path):
+    output, _ = droop_figures(tmp_path, "200n")
+    largest = re.findall(r"(?m)^droop_largest_mv = (\S+)\s*$", output)
+    assert [float(figure) for figure in largest] == [-1.0]
 
 
 # ----------------------------------------------------------------------
@@ -451,3 +463,89 @@ def test_distortion_over_part_cycles_fails():
     time = DISTORTION_TIME[:-700]
     with pytest.raises(MeasureError, match="whole number"):
         linearity.distortion_db(time, harmonics({2: 0.01}, time=time), 100e6)
+
+
+# ----------------------------------------------------------------------
+# Linearity: distortion about its limit
+# ----------------------------------------------------------------------
+
+def split(level_db, orders):
+    """Harmonic levels summing to exactly level_db, in power shares of 2 : 1 : 1 ..."""
+    shares = [2.0] + [1.0] * (len(orders) - 1)
+    total = 10 ** (level_db / 10)
+    return {order: math.sqrt(total * share / sum(shares)) for order, share in zip(orders, shares)}
+
+
+@pytest.mark.parametrize("orders", [(2,), (3,), (2, 3), (3, 2), (2, 3, 5)])
+@pytest.mark.parametrize("level", [-39.9, -40.1])
+def test_distortion_about_the_limit(level, orders):
+    found = linearity.distortion_db(DISTORTION_TIME, harmonics(split(level, orders)), 100e6)
+    assert found == pytest.approx(level, abs=1e-4)
+    assert (found > -40) == (level > -40)
+
+
+def test_second_and_third_of_equal_power_read_the_same():
+    second = linearity.distortion_db(DISTORTION_TIME, harmonics({2: 0.0101}), 100e6)
+    third  = linearity.distortion_db(DISTORTION_TIME, harmonics({3: 0.0101}), 100e6)
+    assert second == pytest.approx(third, abs=1e-6)
+    assert second == pytest.approx(20 * math.log10(0.0101), abs=1e-4)
+
+
+def distorted(level, order, gain=0.9):
+    """The linearity waveform with one harmonic on its 160 mV segment."""
+    time, input, output = segmented([gain] * 5)
+    inside = time >= 540e-9
+    phase = 2 * math.pi * order * linearity.FREQUENCY_HZ * time + 0.4
+    output[inside] += gain * 0.16 * 10 ** (level / 20) * numpy.sin(phase[inside])
+    return time, input, output
+
+
+@pytest.mark.parametrize("order", [2, 3])
+@pytest.mark.parametrize("level", [-39.9, -40.1])
+def test_linearity_command_prints_distortion(tmp_path, capsys, level, order):
+    write(tmp_path / linearity.FILE, *distorted(level, order))
+    assert linearity.main(["--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    distortion = float(re.search(r"(?m)^distortion_db = (\S+)$", printed).group(1))
+    deviation = float(re.search(r"(?m)^gain_deviation_db = (\S+)$", printed).group(1))
+    assert distortion == pytest.approx(level, abs=1e-3)
+    assert (distortion > -40) == (level > -40)
+    assert deviation == pytest.approx(0, abs=1e-6)
+
+
+def test_linearity_command_cut_in_distortion_window_fails(tmp_path, capsys):
+    time, input, output = distorted(-45, 2)
+    keep = time <= 640e-9
+    write(tmp_path / linearity.FILE, time[keep], input[keep], output[keep])
+    assert linearity.main(["--folder", str(tmp_path)]) == 1
+    assert "distortion_db" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------
+# ngspice: the linearity segments through a square law
+# ----------------------------------------------------------------------
+
+SQUARE = "bench_linearity_square.sp"
+
+
+def test_square_case_uses_bench_segments_and_control():
+    case = (CASES / SQUARE).read_text()
+    bench = (ROOT / "benches" / "linearity.sp").read_text()
+    sources = r"(?m)^VA\d+\s.*$"
+    assert re.findall(sources, case) == re.findall(sources, bench)
+    assert control(case) == control(bench)
+
+
+@pytest.mark.parametrize("level", [-39.9, -40.1])
+def test_square_law_distortion_by_hand(tmp_path, capsys, level):
+    # hold = in + square * in^2 gives a second harmonic of square * A / 2
+    square = 2 * 10 ** (level / 20) / 0.16
+    text = (CASES / SQUARE).read_text()
+    text, count = re.subn(r"(?m)^\.param  square = \S+$", f".param  square = {square:.8g}", text)
+    assert count == 1
+    run(tmp_path, SQUARE, text)
+    assert linearity.main(["--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    distortion = float(re.search(r"(?m)^distortion_db = (\S+)$", printed).group(1))
+    assert distortion == pytest.approx(level, abs=0.01)
+    assert (distortion > -40) == (level > -40)

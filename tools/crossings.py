@@ -172,24 +172,39 @@ def judge(kit, table):
 # ----------------------------------------------------------------------
 
 SHOWN = (
-    ("track_bandwidth",   "BW (MHz)",   "{:.1f}"),
-    ("small_signal_gain", "gain (dB)",  "{:.3f}"),
-    ("gain_deviation",    "spread (dB)", "{:.4f}"),
-    ("hold_feedthrough",  "FT (dB)",    "{:.2f}"),
-    ("hold_droop",        "droop (mV)", "{:.3f}"),
-    ("supply_current",    "supply (uA)", "{:.1f}"),
-    ("hold_coupling",     "CC (fF)",    "{:.3f}"),
-    ("follower_gain",     "F gain (dB)", "{:.3f}"),
-    ("follower_bandwidth", "F BW (MHz)", "{:.0f}"),
+    ("track_bandwidth",    "BW (MHz)",     "{:.1f}"),
+    ("small_signal_gain",  "gain (dB)",    "{:.3f}"),
+    ("gain_deviation",     "spread (dB)",  "{:.4f}"),
+    ("track_distortion",   "THD (dB)",     "{:.2f}"),
+    ("hold_feedthrough",   "FT (dB)",      "{:.2f}"),
+    ("hold_droop",         "droop (mV)",   "{:.3f}"),
+    ("supply_current",     "supply (uA)",  "{:.1f}"),
+    ("hold_coupling",      "CC (fF)",      "{:.3f}"),
+    ("follower_gain",      "F gain (dB)",  "{:.3f}"),
+    ("follower_bandwidth", "F BW (MHz)",   "{:.0f}"),
+    ("follower_bias",      "F bias (%)",   "{:.1f}"),
 )
 
 
 TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 
 
+def columns(kit):
+    """The columns of the judged rows, in the order of SHOWN.
+
+    A judged row without a column fails rather than dropping out of the
+    table, and main asks before the first run.
+    """
+    limits = rows(kit)
+    missing = [row for row in limits if row not in {entry[0] for entry in SHOWN}]
+    if missing:
+        raise CrossingError(f"no table column for row {', '.join(missing)}")
+    return [entry for entry in SHOWN if entry[0] in limits]
+
+
 def table_text(kit, table, command, commit):
     limits = rows(kit)
-    shown = [entry for entry in SHOWN if entry[0] in limits]
+    shown = columns(kit)
     worst_rows, misses = judge(kit, table)
     title = f"Sampler crossings, {TITLES[kit]}"
     lines = [".. " + "-" * 70, f".. crossings_{kit}.rst    Written by tools/crossings.py, not by hand",
@@ -247,6 +262,7 @@ def main(argv=None):
                   if not args.only or corner["name"] in args.only]
         if not chosen:
             raise CrossingError("no crossing chosen")
+        columns(args.kit)
         running = benches(args.kit) if args.benches is None else args.benches
         unknown = set(running) - set(benches(args.kit))
         if unknown:

@@ -37,7 +37,11 @@ RBIAS   IBIAS   VDD     10k
 .control
 set num_threads=1
 
-* Each held input prints its own figure, so every level is judged.
+* Each held input prints its own figure, so every level is judged. The
+* largest of the three is printed once a run for the mismatch row, which
+* takes one value a sample. It starts below zero, so a run in which no
+* level was measured prints a figure that no max row accepts.
+let largest_mv = -1
 foreach level -0.16 0 0.16
   alter vin dc = $level
   tran 100p 330n
@@ -60,7 +64,11 @@ foreach level -0.16 0 0.16
   meas tran droop_v     max change from=window_start to=window_end
   let droop_mv = 1e3 * droop_v
   echo "droop_mv = $&droop_mv"
+  if droop_mv > largest_mv
+    let largest_mv = droop_mv
+  end
 end
+echo "droop_largest_mv = $&largest_mv"
 .endc
 
 .end

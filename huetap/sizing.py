@@ -47,6 +47,16 @@ BOLTZMANN         = 1.380649e-23
 # reference. The 7.3 uA that MB drew above its 260 uA ratio come from its
 # drain conductance, which the follower term holds at the supply corner.
 
+# Droop is held at the mean plus three sigma below this target, inside
+# the 0.5 mV row. The trace reads the currents this long after the hold
+# edge, the middle of the 200 ns window.
+DROOP_TARGET_MV      = 0.45
+DROOP_WINDOW_NS      = 200.0
+LEAKAGE_TRACE_NS     = 100.0
+REFERENCE_UNITS_MAX  = 6
+HOLD_SIDE            = "HOLD-M"
+LEAKAGE_DESIGN_KEYS  = ("hold_units", "reference_units", "hold_side_fingers")
+
 # The route and substrate parts of the coupling to HOLD allow this length
 # of HOLD wiring over bare substrate. The budget itself is the kit's.
 HOLD_EXPOSED_UM    = 2.0
@@ -431,7 +441,7 @@ def _scan(kit, data, target_mhz, length):
 def mim_ff(kit, units, passive="typical"):
     """Capacitance of MIM units of the kit's unit size at a passive corner."""
     mim = kit.mim
-    side = kit.switch["mim_unit_um"] + mim["side_offset_um"]
+    side = kit.switch["mim_unit_um"] + kits.side_offset_um(mim, passive)
     unit = mim["area_ff_um2"][passive] * side * side + mim["perimeter_ff_um"][passive] * 4 * side
     return units * unit
 
@@ -497,12 +507,28 @@ def top_plate_ff(kit, fingers, series):
     return junction_ff(kit, fingers, series, "CT")
 
 
+def array_columns(units):
+    """Columns of a MIM array as the generator lays it: the fewest at or
+    above the square root that divide the units into whole rows."""
+    columns = math.ceil(math.sqrt(units))
+    while units % columns:
+        columns += 1
+    return columns
+
+
 def bootstrap(kit, fingers, series):
-    """CB in MIM units for the boost fraction target, and the fraction it gives."""
+    """CB in MIM units for the boost fraction target, and the fraction it gives.
+
+    A count that fills no array within one column of square is rounded
+    up, because a prime count is laid as one long row that widens the
+    block and lengthens BOT.
+    """
     target = kit.switch["boost_target"]
     load = gate_load_ff(kit, fingers, series) + top_plate_ff(kit, fingers, series)
     need = target / (1 - target) * load
     units = math.ceil(need / mim_ff(kit, 1) - 1e-9)
+    while array_columns(units) > math.ceil(math.sqrt(units)) + 1:
+        units += 1
     capacitance = mim_ff(kit, units)
     return {"units": units, "ff": capacitance, "gate_load_ff": load,
             "boost_fraction": capacitance / (capacitance + load)}
@@ -512,7 +538,7 @@ def bootstrap(kit, fingers, series):
 # Feedthrough coupling
 # ----------------------------------------------------------------------
 
-def coupling(kit, fingers, series, exposed_um=HOLD_EXPOSED_UM):
+def coupling(kit, fingers, series, exposed_um=HOLD_EXPOSED_UM, reference_units=None):
     """The three parts of the coupling to HOLD, in fF, for one topology.
 
     A single switch couples through its interleaved source and drain
@@ -525,7 +551,7 @@ def coupling(kit, fingers, series, exposed_um=HOLD_EXPOSED_UM):
     if series == 1:
         straps = strips
     else:
-        reference = mim_ff(kit, kit.switch["reference_units"], "low")
+        reference = mim_ff(kit, reference_units or kit.switch["reference_units"], "low")
         straps = strips * strips / (reference + strips)
     return {
         "switch_straps":  straps,
@@ -610,6 +636,126 @@ def pedestal(kit, data, corner, follower, fingers, series, boost):
     }
 
 
+# ----------------------------------------------------------------------
+# Droop
+# ----------------------------------------------------------------------
+
+def leakage_path(kit):
+    return pathlib.Path(kits.__file__).parent / f"{kit.name}_leakage.json"
+
+
+def load_leakage(kit, path=None):
+    """The kit's traced leakage paths out of HOLD, or None where none is traced."""
+    path = pathlib.Path(path or leakage_path(kit))
+    if not path.is_file():
+        return None
+    try:
+        found = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"leakage paths {path} are not read: {error}") from None
+    if not isinstance(found, dict) or found.get("kit") != kit.name:
+        raise SizingError(f"leakage paths {path} are not for kit '{kit.name}'")
+    for key, inner in (("condition", ("corner", "temp_c")), ("design", LEAKAGE_DESIGN_KEYS),
+                       ("steps_mv", ("HOLD", "M")), ("split_pa", ("HOLD", "MIDPOINT")),
+                       ("hold_side", ("log_sigma", "bias_v")), ("levels_v", ("trace",))):
+        for name in inner:
+            if not isinstance(found.get(key), dict) or name not in found[key]:
+                raise SizingError(f"leakage paths {path} hold no {key}.{name}")
+    for key in ("thermal_v", "paths"):
+        if key not in found:
+            raise SizingError(f"leakage paths {path} hold no {key}")
+    if not any(row.get("pair") == HOLD_SIDE for row in found["paths"]):
+        raise SizingError(f"leakage paths {path} hold no {HOLD_SIDE} device")
+    return found
+
+
+def midpoint_ff(kit, units, passive, fingers):
+    """The midpoint node while holding: CREF, M's junctions and its wiring."""
+    return mim_ff(kit, units, passive) + junction_ff(kit, fingers, 2, "M") + _wiring_on(kit, "M")
+
+
+def _wiring_on(kit, net):
+    return 0.0 if kit.wiring is None else kit.wiring[net]
+
+
+def droop(kit, leakage, fingers, reference_units):
+    """Droop over the window at the traced corner, mean and sigma over mismatch.
+
+    The hold-side device leaks in subthreshold with its gate on VSS, so
+    its current follows the voltage between HOLD and M as one less the
+    exponential of that voltage over kT/q, and the lower of the two as
+    its source. M's step at the hold edge is the traced charge on the
+    midpoint over its capacitance with the units given, and the currents
+    into the midpoint raise it until the middle of the window. Each finger
+    draws its own threshold, so its current spreads lognormally.
+    """
+    design = leakage["design"]
+    passive = kit.passives[leakage["condition"]["corner"]]
+    thermal = leakage["thermal_v"]
+    traced = [row for row in leakage["paths"] if row["pair"] == HOLD_SIDE]
+
+    # midpoint level against HOLD, traced and with the units given
+    traced_ff = midpoint_ff(kit, design["reference_units"], passive, design["hold_side_fingers"])
+    middle_ff = midpoint_ff(kit, reference_units, passive, fingers)
+    charge_fc = leakage["steps_mv"]["M"] * traced_ff
+    into_middle = sum(value for pair, value in leakage["split_pa"]["MIDPOINT"].items() if pair != HOLD_SIDE)
+    rise_mv = into_middle * 1e-12 * (LEAKAGE_TRACE_NS - 2.0) * 1e-9 / (middle_ff * 1e-15) * 1e3
+    across_mv = charge_fc / middle_ff - leakage["steps_mv"]["HOLD"] + rise_mv
+    level = leakage["levels_v"]["trace"]
+    traced_across_mv = 1e3 * (level["M"] - level["HOLD"])
+
+    # one finger's current, scaled from the traced bias
+    finger_pa = sum(abs(row["channel_pa"]) for row in traced) / len(traced)
+    source_slope = sum(row["source_gm_over_id"] for row in traced) / len(traced)
+    saturated_pa = finger_pa / (1 - math.exp(-abs(traced_across_mv) * 1e-3 / thermal))
+    source_shift = 1e-3 * (min(across_mv, 0.0) - min(traced_across_mv, 0.0))
+    current_pa = (saturated_pa * math.exp(-source_shift * source_slope)
+                  * (1 - math.exp(-abs(across_mv) * 1e-3 / thermal)))
+
+    # other paths on HOLD, as traced
+    channel_into_hold = sum(row["into_pa"].get("hold", 0.0) for row in traced)
+    other_pa = sum(leakage["split_pa"]["HOLD"].values()) - channel_into_hold
+
+    # lognormal fingers
+    sigma = leakage["hold_side"]["log_sigma"]
+    spread = math.exp(sigma * sigma / 2)
+    mean_pa = fingers * current_pa * spread + abs(other_pa)
+    sigma_pa = math.sqrt(fingers) * current_pa * spread * math.sqrt(math.exp(sigma * sigma) - 1)
+    corner = leakage["condition"]["corner"]
+    hold = (hold_ff(kit, corner) + junction_ff(kit, fingers, 2, "HOLD") + _wiring_on(kit, "HOLD")) * 1e-15
+    per_pa = 1e-12 * DROOP_WINDOW_NS * 1e-9 / hold * 1e3
+    mean_mv, sigma_mv = mean_pa * per_pa, sigma_pa * per_pa
+    return {
+        "corner":             corner,
+        "temp_c":             leakage["condition"]["temp_c"],
+        "reference_units":    reference_units,
+        "midpoint_ff":        middle_ff,
+        "hold_ff":            hold * 1e15,
+        "m_above_hold_mv":    across_mv,
+        "finger_pa":          current_pa,
+        "finger_log_sigma":   sigma,
+        "mean_mv":            mean_mv,
+        "sigma_mv":           sigma_mv,
+        "three_sigma_mv":     mean_mv + SIGMAS * sigma_mv,
+        "target_mv":          DROOP_TARGET_MV,
+        "margin_mv":          DROOP_TARGET_MV - mean_mv - SIGMAS * sigma_mv,
+    }
+
+
+def choose_reference(kit, leakage, fingers):
+    """CREF units whose droop, mean plus three sigma, is least."""
+    options = [droop(kit, leakage, fingers, units) for units in range(1, REFERENCE_UNITS_MAX + 1)]
+    return min(options, key=lambda option: (option["three_sigma_mv"], option["reference_units"]))
+
+
+def leakage_split(leakage):
+    """The traced currents into HOLD and the midpoint, by device pair, in pA."""
+    condition = leakage["condition"]
+    return {"corner": condition["corner"], "temp_c": condition["temp_c"],
+            "input_v": condition.get("input_v"), "design": leakage["design"],
+            "steps_mv": leakage["steps_mv"], "into_pa": leakage["split_pa"]}
+
+
 def hold_for_bound(record, measured, bound, corner, power):
     """The CH that brings a held figure to its bound, and its cost.
 
@@ -680,9 +826,13 @@ def size_switch(kit, constants, follower_hand, target_mhz):
         fingers, cap = fewest_fingers(kit, constants, follower_hand, target_mhz, 2)
     hand = {corner: path(kit, corners[corner], corner, follower_hand[corner], fingers, series,
                          cap["boost_fraction"]) for corner in CORNERS}
-    parts = coupling(kit, fingers, series)
-    reference = ({"units": kit.switch["reference_units"],
-                  "ff": mim_ff(kit, kit.switch["reference_units"])} if series == 2 else None)
+    # CREF sets the midpoint's level against HOLD while holding, so it is
+    # sized on the traced leakage where the kit has a trace.
+    leakage = load_leakage(kit) if series == 2 else None
+    held = choose_reference(kit, leakage, fingers) if leakage else None
+    units = held["reference_units"] if held else kit.switch["reference_units"]
+    parts = coupling(kit, fingers, series, reference_units=units)
+    reference = {"units": units, "ff": mim_ff(kit, units)} if series == 2 else None
     switch = kit.design["switch"]
     return {
         "topology":        "t_switch" if series == 2 else "single",
@@ -701,6 +851,8 @@ def size_switch(kit, constants, follower_hand, target_mhz):
         "ktc_noise_uv":    math.sqrt(BOLTZMANN * 300.15 / (hold_ff(kit, "tt") * 1e-15)) * 1e6,
         "pedestal_hand":   pedestal(kit, corners["tt"], "tt", follower_hand["tt"], fingers, series,
                                     cap["boost_fraction"]),
+        "droop":           held,
+        "leakage":         leakage_split(leakage) if leakage else None,
     }
 
 
@@ -992,6 +1144,12 @@ def switch_report(switch):
     for corner, figure in switch["hand"].items():
         lines.append(f"  {corner:<12} {figure['ron_ohm']:>8.0f} {figure['hold_ff']:>8.1f} "
                      f"{figure['bandwidth_mhz']:>9.0f}")
+    if switch.get("droop"):
+        held = switch["droop"]
+        lines.append(f"  droop at {held['corner']}, {held['temp_c']:g} C: CREF {held['reference_units']} units, "
+                     f"M {held['m_above_hold_mv']:+.1f} mV from HOLD, mean {held['mean_mv']:.3f} mV, "
+                     f"sigma {held['sigma_mv']:.4f} mV, mean plus three sigma {held['three_sigma_mv']:.3f} "
+                     f"against {held['target_mv']} mV")
     if "mismatch" in switch:
         spread = switch["mismatch"]
         lines.append(f"  path at {spread['corner']} less three sigma ({spread['bandwidth_sigma_mhz']:.1f} MHz "

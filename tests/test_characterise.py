@@ -61,3 +61,33 @@ def test_stretch_bounds_come_from_the_limits():
 def test_unknown_row_has_no_bound():
     with pytest.raises(tool.CharacteriseError, match="no row"):
         tool.bound("sky130", "nothing")
+
+
+def write_droop_samples(folder, values):
+    for number, value in enumerate(values, start=1):
+        place = folder / "spec" / "droop" / f"ff_cold_high_temp_125_sample_{number}"
+        place.mkdir(parents=True)
+        (place / "run.log").write_text(f"droop_mv = 0.01\ndroop_largest_mv = {value}\n")
+
+
+@pytest.mark.parametrize("values", [[0.40] * 29 + [0.46], [0.46] + [0.40] * 29])
+def test_droop_samples_in_either_order(tmp_path, values):
+    write_droop_samples(tmp_path, values)
+    found = tool.droop_samples(tmp_path)
+    assert found["samples"] == 30
+    assert found["greatest_mv"] == 0.46
+    assert found["mean_mv"] == pytest.approx(0.402)
+    assert found["three_sigma_mv"] == pytest.approx(0.402 + 3 * found["sigma_mv"])
+
+
+def test_wrong_droop_sample_count_fails(tmp_path):
+    write_droop_samples(tmp_path, [0.4] * 29)
+    with pytest.raises(tool.CharacteriseError, match="29 droop samples"):
+        tool.droop_samples(tmp_path)
+
+
+def test_droop_sample_without_its_figure_fails(tmp_path):
+    write_droop_samples(tmp_path, [0.4] * 30)
+    (tmp_path / "spec" / "droop" / "ff_cold_high_temp_125_sample_7" / "run.log").write_text("droop_mv = 0.4\n")
+    with pytest.raises(tool.CharacteriseError, match="no droop_largest_mv"):
+        tool.droop_samples(tmp_path)

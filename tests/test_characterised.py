@@ -125,3 +125,31 @@ def test_hold_for_a_zero_bound_fails(design):
     _, record, _ = design
     with pytest.raises(sizing.SizingError, match="positive"):
         sizing.hold_for_bound(record, 100.0, 0.0, "tt", 0.5)
+
+
+# ----------------------------------------------------------------------
+# Droop over mismatch
+# ----------------------------------------------------------------------
+
+# The hand droop and its spread come from the traced leakage paths and
+# one finger's mismatch, so they must fall within a factor of two of the
+# 30 samples, and the run must keep the row's three sigma.
+DROOP_FACTOR = 2.0
+
+
+def test_droop_samples_hold_the_row(design):
+    _, _, characterised = design
+    samples = characterised["droop"]["mismatch"]
+    assert samples["samples"] == 30
+    assert samples["three_sigma_mv"] <= 0.5
+
+
+@pytest.mark.parametrize("kit_name", ["sg13g2"])
+def test_hand_droop_against_the_samples(kit_name):
+    kit = kits.load(kit_name)
+    record = sizing.size(kit, sizing.load_constants(kit))
+    held = record["switch"]["droop"]
+    samples = record["characterised"]["droop"]["mismatch"]
+    for key in ("mean_mv", "sigma_mv"):
+        ratio = held[key] / samples[key]
+        assert 1 / DROOP_FACTOR < ratio < DROOP_FACTOR, key

@@ -21,6 +21,8 @@ CORNERS = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high")
 NOMINAL_V = {"sky130": 1.8, "sg13g2": 1.2}
 SUPPLY_STEP_V = 0.1
 PEDESTAL_SAMPLES = 40
+DROOP_SAMPLES    = 30
+DROOP_CORNER     = "ff_cold_high_temp_125"
 
 PEDESTAL_NAMES = ("pedestal_low_mv", "pedestal_mv", "pedestal_high_mv")
 NOISE_NAMES    = ("tracked_noise_uv", "follower_noise_uv", "switch_noise_uv", "ktc_noise_uv")
@@ -79,6 +81,18 @@ def pedestal_samples(run):
     return {"samples": len(values), "mean_mv": statistics.fmean(values),
             "sigma_mv": statistics.stdev(values), "least_mv": min(values),
             "greatest_mv": max(values)}
+
+
+def droop_samples(run):
+    """The largest droop of each mismatch sample where the droop row binds."""
+    folders = sorted((run / "spec" / "droop").glob(f"{DROOP_CORNER}_sample_*"))
+    if len(folders) != DROOP_SAMPLES:
+        raise CharacteriseError(f"{len(folders)} droop samples at {DROOP_CORNER} in {run}, "
+                                f"not {DROOP_SAMPLES}")
+    values = [printed(folder / "run.log", ["droop_largest_mv"])["droop_largest_mv"] for folder in folders]
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    return {"corner": DROOP_CORNER, "samples": len(values), "mean_mv": mean, "sigma_mv": sigma,
+            "three_sigma_mv": mean + 3 * sigma, "greatest_mv": max(values)}
 
 
 def pedestal_supply(kit):
@@ -163,6 +177,7 @@ def main(argv=None):
                 "supply_at_tt":   pedestal_supply(args.kit),
             },
             "noise":      noise,
+            "droop":      {"mismatch": droop_samples(run)},
             "stretch_costs": costs(args.kit, samples, noise),
             "distortion_db": {
                 "design":                 {corner: figures["distortion_db"] for corner, figures in

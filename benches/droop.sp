@@ -8,6 +8,12 @@ droop bench
 * 4 uV of a 5 ps step at ff_cold_high, as a 20 ps step does.
 .options reltol=1e-5 vntol=1e-7
 
+* The hold-state operating point of the extracted SG13G2 sampler failed at
+* ss, 1.32 V, 125 C with high passives, where M and REF float between off
+* devices. 1e12 ohm to ground mends it and takes under 0.2 pA from HOLD,
+* against the hundreds of pA that the droop row judges.
+.options rshunt=1e12
+
 * supplies and reference
 VDD     vdd     0       {vdd}
 VSS     vss     0       0

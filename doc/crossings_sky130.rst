@@ -10,8 +10,8 @@ Sampler crossings, SKY130
 
 Each row bench of the sampler and its follower was run once on the extracted
 netlists at 32 crossings of process, temperature, supply and passives,
-without mismatch, by `python tools/crossings.py --kit sky130 --jobs 3` on
-commit 7eb014f. A crossing is named by its process, its temperature (cold
+without mismatch, by `python tools/crossings.py --kit sky130 --jobs 2` on
+commit 3aa3457. A crossing is named by its process, its temperature (cold
 -40 C, hot 125 C), its supply and its passives. The droop row runs at 125 C
 at every crossing, as it does at the locked corners.
 
@@ -33,7 +33,7 @@ The table below gives each row's worst figure over all crossings.
      - ss_hot_low_passives_high
    * - small_signal_gain
      - >= -2.5
-     - -1.507
+     - -1.506
      - ff_hot_low_passives_high
    * - gain_deviation
      - <= 0.3
@@ -45,12 +45,16 @@ The table below gives each row's worst figure over all crossings.
      - sf_cold_high_passives_low
    * - hold_droop
      - <= 0.5
-     - 0.07332
+     - 0.0731
      - sf_hot_low_passives_low
    * - supply_current
      - <= 300
      - 284.2
      - ff_hot_high_passives_high
+   * - track_distortion
+     - <= -40
+     - -44.24
+     - fs_hot_low_passives_high
    * - follower_gain
      - >= -2
      - -1.486
@@ -61,7 +65,7 @@ The table below gives each row's worst figure over all crossings.
      - ss_hot_low_passives_high
    * - hold_coupling
      - <= 0.37
-     - 0.3118
+     - 0.3094
      - ss_hot_low_passives_low
 
 3. Misses
@@ -81,6 +85,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - BW (MHz)
      - gain (dB)
      - spread (dB)
+     - THD (dB)
      - FT (dB)
      - droop (mV)
      - supply (uA)
@@ -89,321 +94,353 @@ The table below gives each row's worst figure over its bench's printed values at
      - F BW (MHz)
    * - ff_cold_high_passives_high
      - 923.1
-     - -1.427
+     - -1.426
      - 0.0017
+     - -48.62
      - -62.41
      - 0.052
      - 280.3
-     - 0.273
+     - 0.274
      - -1.417
      - 1493
    * - ff_cold_high_passives_low
      - 1071.9
      - -1.417
      - 0.0010
+     - -50.33
      - -59.45
      - 0.068
      - 280.3
-     - 0.312
+     - 0.309
      - -1.417
      - 1493
    * - ff_cold_low_passives_high
      - 893.1
      - -1.459
      - 0.0044
+     - -50.13
      - -62.41
      - 0.053
      - 277.6
-     - 0.273
+     - 0.274
      - -1.422
      - 1471
    * - ff_cold_low_passives_low
      - 1038.1
-     - -1.449
+     - -1.448
      - 0.0041
+     - -52.26
      - -59.46
-     - 0.070
+     - 0.069
      - 277.5
-     - 0.312
+     - 0.309
      - -1.422
      - 1471
    * - ff_hot_high_passives_high
      - 609.0
      - -1.469
      - 0.0054
+     - -44.99
      - -62.63
      - 0.052
      - 284.2
-     - 0.273
+     - 0.274
      - -1.482
      - 1002
    * - ff_hot_high_passives_low
      - 705.7
      - -1.454
      - 0.0044
+     - -46.62
      - -59.71
      - 0.068
      - 284.2
-     - 0.312
+     - 0.309
      - -1.482
      - 1002
    * - ff_hot_low_passives_high
      - 593.2
-     - -1.507
+     - -1.506
      - 0.0063
+     - -45.00
      - -62.62
      - 0.053
      - 281.3
-     - 0.273
+     - 0.274
      - -1.486
      - 992
    * - ff_hot_low_passives_low
      - 686.8
-     - -1.483
+     - -1.482
      - 0.0053
+     - -46.67
      - -59.71
-     - 0.070
+     - 0.069
      - 281.3
-     - 0.312
+     - 0.309
      - -1.486
      - 992
    * - fs_cold_high_passives_high
      - 853.3
-     - -0.998
+     - -0.997
      - 0.0022
+     - -47.93
      - -62.46
      - 0.053
      - 280.4
-     - 0.273
+     - 0.274
      - -0.965
      - 1426
    * - fs_cold_high_passives_low
      - 987.6
-     - -0.981
+     - -0.980
      - 0.0015
+     - -49.70
      - -59.57
-     - 0.069
+     - 0.070
      - 280.4
-     - 0.312
+     - 0.309
      - -0.965
      - 1426
    * - fs_cold_low_passives_high
      - 815.9
-     - -1.044
+     - -1.043
      - 0.0054
+     - -49.50
      - -62.46
      - 0.053
      - 277.6
-     - 0.273
+     - 0.274
      - -0.971
      - 1404
    * - fs_cold_low_passives_low
      - 943.8
      - -1.026
      - 0.0039
+     - -51.70
      - -59.57
-     - 0.070
+     - 0.071
      - 277.6
-     - 0.312
+     - 0.309
      - -0.971
      - 1404
    * - fs_hot_high_passives_high
      - 569.0
-     - -1.062
+     - -1.059
      - 0.0058
+     - -44.28
      - -62.75
      - 0.053
      - 284.1
-     - 0.273
+     - 0.274
      - -1.055
      - 973
    * - fs_hot_high_passives_low
      - 657.4
-     - -1.040
+     - -1.039
      - 0.0046
+     - -45.95
      - -59.91
-     - 0.069
+     - 0.070
      - 284.1
-     - 0.312
+     - 0.309
      - -1.055
      - 973
    * - fs_hot_low_passives_high
      - 549.5
-     - -1.118
+     - -1.116
      - 0.0070
+     - -44.24
      - -62.73
      - 0.053
      - 281.4
-     - 0.273
+     - 0.274
      - -1.060
      - 964
    * - fs_hot_low_passives_low
      - 634.1
-     - -1.089
+     - -1.088
      - 0.0058
+     - -45.93
      - -59.90
-     - 0.070
+     - 0.071
      - 281.4
-     - 0.312
+     - 0.309
      - -1.060
      - 964
    * - sf_cold_high_passives_high
      - 908.3
-     - -1.017
+     - -1.013
      - 0.0025
+     - -48.55
      - -62.19
      - 0.055
      - 279.2
-     - 0.273
+     - 0.274
      - -0.978
      - 1462
    * - sf_cold_high_passives_low
      - 1055.0
-     - -1.001
+     - -1.000
      - 0.0019
+     - -50.42
      - -59.20
-     - 0.073
+     - 0.072
      - 279.1
-     - 0.312
+     - 0.309
      - -0.978
      - 1462
    * - sf_cold_low_passives_high
      - 871.7
-     - -1.025
+     - -1.022
      - 0.0055
+     - -51.83
      - -62.20
-     - 0.056
+     - 0.055
      - 275.8
-     - 0.273
+     - 0.274
      - -1.006
      - 1413
    * - sf_cold_low_passives_low
      - 1012.9
-     - -1.017
+     - -1.015
      - 0.0050
+     - -54.68
      - -59.21
      - 0.073
      - 275.8
-     - 0.312
+     - 0.309
      - -1.006
      - 1413
    * - sf_hot_high_passives_high
      - 607.2
-     - -1.051
+     - -1.047
      - 0.0041
+     - -45.14
      - -62.39
      - 0.055
      - 281.5
-     - 0.273
+     - 0.274
      - -1.021
      - 995
    * - sf_hot_high_passives_low
      - 704.3
-     - -1.029
+     - -1.027
      - 0.0030
+     - -47.01
      - -59.44
-     - 0.073
+     - 0.072
      - 281.5
-     - 0.312
+     - 0.309
      - -1.021
      - 995
    * - sf_hot_low_passives_high
      - 588.3
-     - -1.093
+     - -1.089
      - 0.0058
+     - -45.21
      - -62.38
-     - 0.056
+     - 0.055
      - 278.9
-     - 0.273
+     - 0.274
      - -1.028
      - 982
    * - sf_hot_low_passives_low
      - 682.0
-     - -1.069
+     - -1.066
      - 0.0047
+     - -47.14
      - -59.44
      - 0.073
      - 278.9
-     - 0.312
+     - 0.309
      - -1.028
      - 982
    * - ss_cold_high_passives_high
      - 843.7
-     - -0.737
+     - -0.736
      - 0.0033
+     - -48.10
      - -62.30
-     - 0.055
+     - 0.054
      - 279.3
-     - 0.273
+     - 0.274
      - -0.687
      - 1404
    * - ss_cold_high_passives_low
      - 977.9
-     - -0.722
+     - -0.723
      - 0.0026
+     - -50.05
      - -59.38
      - 0.072
      - 279.2
-     - 0.312
+     - 0.309
      - -0.687
      - 1404
    * - ss_cold_low_passives_high
      - 798.6
-     - -0.769
+     - -0.768
      - 0.0067
+     - -50.82
      - -62.30
      - 0.055
      - 276.0
-     - 0.273
+     - 0.274
      - -0.718
      - 1358
    * - ss_cold_low_passives_low
      - 923.5
      - -0.754
      - 0.0062
+     - -53.42
      - -59.38
      - 0.073
      - 275.9
-     - 0.312
+     - 0.309
      - -0.718
      - 1358
    * - ss_hot_high_passives_high
      - 570.4
-     - -0.802
+     - -0.800
      - 0.0045
+     - -44.55
      - -62.57
-     - 0.055
+     - 0.054
      - 281.6
-     - 0.273
+     - 0.274
      - -0.751
      - 970
    * - ss_hot_high_passives_low
      - 659.8
-     - -0.774
+     - -0.773
      - 0.0032
+     - -46.43
      - -59.71
      - 0.072
      - 281.6
-     - 0.312
+     - 0.309
      - -0.751
      - 970
    * - ss_hot_low_passives_high
      - 546.1
-     - -0.839
+     - -0.836
      - 0.0069
+     - -44.63
      - -62.56
      - 0.055
      - 279.0
-     - 0.273
+     - 0.274
      - -0.758
      - 958
    * - ss_hot_low_passives_low
      - 632.1
-     - -0.817
+     - -0.816
      - 0.0053
+     - -46.55
      - -59.70
      - 0.073
      - 279.0
-     - 0.312
+     - 0.309
      - -0.758
      - 958

@@ -678,7 +678,29 @@ def _wiring_on(kit, net):
     return 0.0 if kit.wiring is None else kit.wiring[net]
 
 
-def droop(kit, leakage, fingers, reference_units):
+def droop_spreads(kit, data, mf, current_ua, mirror_sigma, characterised):
+    """Spreads that every hold-side finger shares, in mV one sigma.
+
+    The held level moves with MF's |VGS| and with the mirror's current,
+    MF's spread taken from the kit's PMOS constant at its shortest swept
+    length. M moves against HOLD by the spread of both pedestals, taken as
+    the square root of two times the characterised pedestal's spread at
+    tt, where the kit has one.
+    """
+    table = data["mirror_mismatch"]
+    shortest = min(range(len(table["l_um"])), key=lambda index: table["l_um"][index])
+    area = mf["fingers"] * mf["w_um"] * mf["l_um"]
+    vsg_mv = table["vsg_sigma_mv_um"][shortest] / math.sqrt(area)
+    density = current_ua / (mf["fingers"] * mf["w_um"])
+    mirror_mv = 1e3 * mirror_sigma / _at_density(data["pmos_follower"], "gm_over_id_per_v", density)
+    across = None
+    if characterised is not None:
+        across = math.sqrt(2) * characterised["pedestal"]["mismatch_at_tt"]["sigma_mv"]
+    return {"level_mv": math.hypot(vsg_mv, mirror_mv), "mf_vsg_mv": vsg_mv, "mirror_mv": mirror_mv,
+            "across_mv": across or 0.0, "across_source": "characterised pedestal at tt" if across else None}
+
+
+def droop(kit, leakage, fingers, reference_units, spreads=None):
     """Droop over the window at the traced corner, mean and sigma over mismatch.
 
     The hold-side device leaks in subthreshold with its gate on VSS, so
@@ -716,11 +738,17 @@ def droop(kit, leakage, fingers, reference_units):
     channel_into_hold = sum(row["into_pa"].get("hold", 0.0) for row in traced)
     other_pa = sum(leakage["split_pa"]["HOLD"].values()) - channel_into_hold
 
-    # lognormal fingers
+    # lognormal fingers, and the level and M against HOLD, which every
+    # finger shares
     sigma = leakage["hold_side"]["log_sigma"]
     spread = math.exp(sigma * sigma / 2)
     mean_pa = fingers * current_pa * spread + abs(other_pa)
-    sigma_pa = math.sqrt(fingers) * current_pa * spread * math.sqrt(math.exp(sigma * sigma) - 1)
+    own_pa = math.sqrt(fingers) * current_pa * spread * math.sqrt(math.exp(sigma * sigma) - 1)
+    spreads = spreads or {"level_mv": 0.0, "across_mv": 0.0}
+    decay = math.exp(-abs(across_mv) * 1e-3 / thermal)
+    shared = math.hypot(source_slope * spreads["level_mv"] * 1e-3,
+                        decay / (1 - decay) / thermal * spreads["across_mv"] * 1e-3)
+    sigma_pa = math.hypot(own_pa, fingers * current_pa * spread * shared)
     corner = leakage["condition"]["corner"]
     hold = (hold_ff(kit, corner) + junction_ff(kit, fingers, 2, "HOLD") + _wiring_on(kit, "HOLD")) * 1e-15
     per_pa = 1e-12 * DROOP_WINDOW_NS * 1e-9 / hold * 1e3
@@ -734,6 +762,7 @@ def droop(kit, leakage, fingers, reference_units):
         "m_above_hold_mv":    across_mv,
         "finger_pa":          current_pa,
         "finger_log_sigma":   sigma,
+        "spreads_mv":         spreads,
         "mean_mv":            mean_mv,
         "sigma_mv":           sigma_mv,
         "three_sigma_mv":     mean_mv + SIGMAS * sigma_mv,
@@ -742,9 +771,9 @@ def droop(kit, leakage, fingers, reference_units):
     }
 
 
-def choose_reference(kit, leakage, fingers):
+def choose_reference(kit, leakage, fingers, spreads=None):
     """CREF units whose droop, mean plus three sigma, is least."""
-    options = [droop(kit, leakage, fingers, units) for units in range(1, REFERENCE_UNITS_MAX + 1)]
+    options = [droop(kit, leakage, fingers, units, spreads) for units in range(1, REFERENCE_UNITS_MAX + 1)]
     return min(options, key=lambda option: (option["three_sigma_mv"], option["reference_units"]))
 
 
@@ -813,7 +842,7 @@ def fewest_fingers(kit, constants, follower_hand, target_mhz, series):
     return fingers, cap
 
 
-def size_switch(kit, constants, follower_hand, target_mhz):
+def size_switch(kit, constants, follower_hand, target_mhz, spreads=None):
     """Topology, finger count and CB for the track target at the sizing corner.
 
     The single switch is sized first, and its coupling at that size
@@ -829,7 +858,7 @@ def size_switch(kit, constants, follower_hand, target_mhz):
     # CREF sets the midpoint's level against HOLD while holding, so it is
     # sized on the traced leakage where the kit has a trace.
     leakage = load_leakage(kit) if series == 2 else None
-    held = choose_reference(kit, leakage, fingers) if leakage else None
+    held = choose_reference(kit, leakage, fingers, spreads) if leakage else None
     units = held["reference_units"] if held else kit.switch["reference_units"]
     parts = coupling(kit, fingers, series, reference_units=units)
     reference = {"units": units, "ff": mim_ff(kit, units)} if series == 2 else None
@@ -1024,10 +1053,17 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
         ),
     }
     if kit.switch is not None:
-        record["switch"] = size_switch(kit, constants, hand, target_mhz)
+        characterised = load_characterised(kit)
+        leakage = load_leakage(kit)
+        spreads = None
+        if leakage is not None:
+            corner = leakage["condition"]["corner"]
+            spreads = droop_spreads(kit, corners[corner], record["follower"]["mf"], current,
+                                    mirror_spread(kit, corners[corner], length, ratio), characterised)
+        record["switch"] = size_switch(kit, constants, hand, target_mhz, spreads)
         record["switch"]["mismatch"] = _path_spread(
             kit, constants, record["switch"], ratio, fingers, length, spread[SIZING_CORNER])
-        record["characterised"] = load_characterised(kit)
+        record["characterised"] = characterised
     return record
 
 

@@ -105,7 +105,7 @@ def test_margin_about_the_target(kit, leakage, side, sign):
 @pytest.mark.parametrize("droops", [(0.30, 0.20, 0.25), (0.25, 0.20, 0.30), (0.20, 0.30, 0.25)])
 def test_least_droop_is_chosen_in_any_order(kit, leakage, monkeypatch, droops):
     monkeypatch.setattr(sizing, "REFERENCE_UNITS_MAX", len(droops))
-    monkeypatch.setattr(sizing, "droop", lambda kit, leakage, fingers, units: {
+    monkeypatch.setattr(sizing, "droop", lambda kit, leakage, fingers, units, spreads=None: {
         "reference_units": units, "three_sigma_mv": droops[units - 1]})
     chosen = sizing.choose_reference(kit, leakage, 6)
     assert chosen["three_sigma_mv"] == min(droops)

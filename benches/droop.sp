@@ -10,8 +10,8 @@ droop bench
 
 * The hold-state operating point of the extracted SG13G2 sampler failed at
 * ss, 1.32 V, 125 C with high passives, where M and REF float between off
-* devices. 1e12 ohm to ground mends it and takes under 0.2 pA from HOLD,
-* against the hundreds of pA that the droop row judges.
+* devices. 1e12 ohm to ground mends it. It takes at most about 1 pA from
+* HOLD, which moved the SKY130 droop by 4 uV and the SG13G2 droop by less.
 .options rshunt=1e12
 
 * supplies and reference

@@ -10,8 +10,9 @@ Design review findings
 
 This table follows the findings of the design review of the probe sampler
 plan, R1 to R14, of its review of the first SKY130 sampler, R15 to R19,
-of its review of the SKY130 repair, R20 to R23, and the one finding of
-its review of the sequencer plan that concerns the sampler, R24.
+of its review of the SKY130 repair, R20 to R23, the one finding of its
+review of the sequencer plan that concerns the sampler, R24, and its
+review of both samplers, R29 to R33.
 Each row gives the failing case, its severity, the fix in the plan or the
 reason for none, and the test or run that covers it in this repository
 today. A row that names no test says "not covered yet". The whole sampler
@@ -19,10 +20,11 @@ is built on both kits. The extracted SKY130 figures below come from
 `taskset -c 0,1 signoff run signoff/sampler_sky130.toml` on commit
 9716708, the extracted SG13G2 figures from
 `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml` on commit
-86322a7, and the stress figures from `make stress`. Later commits change
-neither kit's netlists or layouts. Section 8 covers the stretch rows,
-the crossings and the characterised figures, from the runs that it
-names.
+86322a7, and the stress figures from `make stress`. Sections 2 to 7
+keep the figures of those runs. Section 8 covers the stretch rows, the
+crossings and the characterised figures, and Section 10 the repair of
+both samplers, which added a CREF unit on SG13G2 and moved two pins,
+each from the runs that it names.
 
 2. Findings
 -----------
@@ -316,6 +318,56 @@ The findings are listed below in the order of the review.
        SKY130 the supply estimate is 289.7 uA with 7.3 uA for three sigma,
        3.0 uA inside the row, and the sampler's hand path less three sigma
        is 561 MHz at ss_hot_low (Section 6)
+   * - R29
+     - SG13G2 droop has no margin over mismatch. Over 30 samples at
+       ff_cold_high and 125 C the largest droop reads a mean of 0.432 mV
+       and a sigma of 0.024 mV, 0.505 mV at three sigma, while the nominal
+       corner reads 0.426 mV.
+     - high
+     - The locked row hold_droop_mismatch judges the mean plus three sigma
+       of 30 samples, the droop bench prints its largest droop once a
+       run, and the sizing keeps three sigma of margin on an estimate
+       from the leakage paths.
+     - tools/leakage_paths.py traces the paths (Section 10.1), and
+       huetap.sizing sizes CREF on them. CREF went from 2 to 3 units, and
+       the 30 samples read a mean of 0.114 mV, a sigma of 0.019 mV and
+       0.172 mV at three sigma. tests/test_droop.py fails on a negative
+       margin, and tests/test_characterised.py holds the hand mean and
+       sigma within a factor of two of the samples
+   * - R30
+     - The gain spread cannot see the bootstrap fault. With CB at a
+       quarter the SKY130 spread stays within 0.072 dB while the
+       distortion rises to -26.0 dB at ss_cold_low.
+     - medium
+     - The locked row track_distortion holds the distortion at -40 dB or
+       less, and a third fault entry must fail it. The gain_deviation
+       entry stays in as a listed miss.
+     - The fault entry bootstrap_cap_quarter_distortion fails
+       spec:track_distortion on both kits (Section 10.2).
+       tests/test_measure.py reads harmonics placed 0.1 dB either side of
+       -40 dB and a square-law bench in ngspice
+   * - R31
+     - No fixed input pair reads the held level on SG13G2.
+     - high
+     - The comparator stores its offset on input capacitors.
+     - Not covered yet. It belongs to the comparator, which is not built
+   * - R32
+     - The rebuild bench's period cannot hold its own track time.
+     - medium
+     - The track time is at least 5 ns, so t0 is at most 3.7 ns.
+     - Not covered yet. It belongs to the rebuild bench, which is not
+       built
+   * - R33
+     - The LEF hides HOLD and SUB inside its obstructions, so a router
+       cannot reach them, and the sign-off lef item judges coverage only.
+     - medium
+     - Every pin reaches the boundary on its own layer or is open from
+       above, and an own test of the LEF fails on a pin with no access.
+     - HOLD is pinned on CH's top plate, the block's uppermost metal, and
+       SUB on the guard ring's first metal with a stub to the boundary.
+       huetap.checks.lef_access fails on a pin with no access, and
+       tests/test_lef_access.py runs it on its own cases and on the
+       committed LEF of both kits
 
 3. Stress at the clock edges
 ----------------------------
@@ -1248,3 +1300,203 @@ level, because the SG13G2 droop of 0.031, 0.011 and 0.013 mV over the
 three inputs fits no single current within 10 %. The model leaves out
 temperature, corners, mismatch, distortion and noise, and the droop
 always lowers HOLD.
+
+10. Repair of both samplers
+---------------------------
+
+10.1 Droop over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leakage out of HOLD on SG13G2 was traced with tools/leakage_paths.py
+on the extracted sampler at ff_cold_high and 125 C, with IN at -160 mV,
+100 ns into the droop window. Every device with a drain, source or bulk
+on HOLD, on the T-switch midpoint M or on REF was read from its model's
+operating point, and the currents were summed by the pair of nets that
+each device joins. The table below gives the split before and after the
+repair, in pA, positive into the node. The design before is commit
+3aa3457's parent design with CREF of 2 units, traced from `signoff sim
+signoff/sampler_sg13g2.toml droop --corner ff_cold_high --samples 0` on
+commit 05b326e, and the design after is commit 3aa3457.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Path
+     - CREF 2 units
+     - CREF 3 units
+   * - HOLD to M through MS2, into HOLD
+     - -552.6
+     - +131.7
+   * - S to M through MS1, into M
+     - +1434.3
+     - +663.8
+   * - S to REF through MREF, into REF
+     - +321.1
+     - +139.4
+   * - Gate tunnelling of MSH from TRACKB, into M and REF
+     - +188.9
+     - +162.7
+   * - Junctions and gates on HOLD
+     - below 1
+     - below 1
+   * - M against HOLD at the trace (mV)
+     - -19.2
+     - +6.2
+
+Nearly all of HOLD's leakage is the subthreshold channel current of the
+six fingers of MS2, whose gate sits on VSS. It follows the voltage
+between HOLD and M. At the hold edge the pedestal drops HOLD by 84.6 mV
+but drops M, which takes charge from both series devices onto CREF, by
+105.8 mV, so M sat 21 mV below HOLD and MS2 conducted close to its full
+subthreshold current. The current slope read 257.6 fF on HOLD, which
+agrees with CH and its wiring at the low MIM skew. A longer MS2 was no
+remedy, because the SG13G2 halo devices leak more at longer gate
+length: one 2/0.13 um finger leaks 98 pA at this bias, and 262 pA at
+L 0.2 um.
+
+The sizing therefore sizes CREF so that M's step at the hold edge
+matches HOLD's. It scales the traced charge on the midpoint to each unit
+count, adds the rise that the currents from S give M by mid-window, and
+takes MS2's current as one less the exponential of the voltage between
+HOLD and M over kT/q, from the traced saturated current and the slope of
+the current with the source level. The mean adds the lognormal spread of
+each finger's threshold, measured on 400 draws of one finger at the
+traced bias (a sigma of 0.16 in the log of the current). The sigma adds
+two spreads that every finger shares, the held level (MF's |VGS| and the
+mirror's current, 1.23 mV) and M against HOLD (the square root of two
+times the characterised pedestal spread at tt, 0.53 mV). The count with
+the least mean plus three sigma is taken, and a sizing test fails when
+that figure passes 0.45 mV. Traced on the 2-unit design the estimate
+chose 3 units, and traced again on the 3-unit design it chooses 3 again.
+
+The table below gives the largest droop over the 30 samples of
+hold_droop_mismatch. The figures before come from `taskset -c 0,1 signoff
+run signoff/sampler_sky130.toml` and `taskset -c 2,3 signoff run
+signoff/sampler_sg13g2.toml` on commit 05b326e, and the figures after
+from the same runs on commit 3aa3457, as written into the characterised
+figures by tools/characterise.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (mV)
+     - SKY130 before
+     - SKY130 after
+     - SG13G2 before
+     - SG13G2 after
+   * - Mean
+     - 0.0680
+     - 0.0680
+     - 0.4323
+     - 0.1140
+   * - Sigma
+     - 0.00041
+     - 0.00041
+     - 0.0241
+     - 0.0193
+   * - Mean plus three sigma
+     - 0.0693
+     - 0.0693
+     - 0.5045
+     - 0.1719
+   * - Largest sample
+     - 0.0691
+     - 0.0691
+     - 0.4806
+     - 0.1939
+   * - Hand mean, sigma
+     - not traced
+     - not traced
+     - 0.476, 0.035
+     - 0.114, 0.012
+
+The hand mean of the repaired SG13G2 sampler reads 1.00 times the
+samples' mean, and the hand sigma 0.60 times theirs. The samples' held
+level spreads by 1.92 mV, against the hand 1.23 mV, and their droop
+moves by 5.1 % for each millivolt of held level, against the hand
+2.4 %, because a shift of the level also moves M against HOLD. The
+prediction for 3 units from the trace of the 2-unit design read
+0.204 mV against 0.111 mV at the nominal corner, 1.8 times high, so the
+estimate is held to a factor of two and not closer. On SKY130 the
+switch body sits on VSS, and HOLD loses about 10 pA a finger through
+MS2's drain junction while its channel passes 74 fA, so the threshold
+spread does not set that kit's droop sigma. Its droop holds with seven
+times margin, and it is not traced. The nominal SG13G2 droop at
+ff_cold_high and 125 C fell from 0.426 mV to 0.111 mV, and HOLD now
+rises over the window, because M sits above it. The droop bench shunts
+every node with 1e12 ohm, because the hold-state operating point failed
+at ss, 1.32 V, 125 C with high passives in the crossings.
+
+10.2 Distortion and its fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row track_distortion holds at every locked corner on both kits, and
+the fault entry bootstrap_cap_quarter_distortion fails it on both. The
+table below gives the distortion in dB from the runs of commit 3aa3457,
+the design beside the fault entry's own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - SKY130 design
+     - SKY130 fault
+     - SG13G2 design
+     - SG13G2 fault
+   * - tt
+     - -47.83
+     - -43.54
+     - -45.39
+     - -43.41
+   * - ss_hot_low
+     - -44.63
+     - -39.95
+     - -45.45
+     - -39.92
+   * - ss_cold_low
+     - -50.82
+     - -25.97
+     - -47.48
+     - -23.70
+   * - ff_cold_high
+     - -50.33
+     - -47.77
+     - -45.46
+     - -44.92
+   * - ff_hot_high
+     - -46.62
+     - -46.65
+     - -42.36
+     - -42.24
+
+10.3 LEF pins
+~~~~~~~~~~~~~
+
+HOLD was labelled on a 0.49 um pad inside the block and SUB 0.5 um
+inside the block's edge, both under the obstructions. HOLD is now
+pinned on CH's top plate, on met4 on SKY130 and TopMetal1 on SG13G2,
+the uppermost metal that the block draws, so a router reaches it from
+above and no HOLD wire crosses bare substrate. SUB is pinned on the
+guard ring's first metal, with a stub of that metal across the implant
+margin to the boundary. Both kits pass DRC, LVS and extraction with the
+change. The labels leave the coupling to HOLD as it was, and the
+third CREF unit moved SG13G2's from 0.531 to 0.522 fF.
+
+10.4 SKY130 calibration
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit table's MIM figures now follow the combined model, which has no
+perimeter term and widens each side by an offset that moves with the
+skew (0.055, 0.15 and 0.245 um at low, typical and high). The switch
+gate figures are tools/gate_caps.py's 7.78 fF/um2 and 0.171 fF/um, in
+place of 8.32 and 0.254. The gate load fell from 104.8 to 90.9 fF, so
+eleven CB units would reach the 0.88 target. Eleven units fill only a
+single row, which would widen the block by about 30 um and lengthen
+BOT, so the sizing takes the fewest units that fill an array within
+one column of square. CB stays at 12 units with a boost fraction of
+0.898, and the SKY130 netlists and layout did not change. The hand
+bandwidth at ss_hot_low moved from 570.0 to 576.9 MHz, and the hand
+pedestal from -125.8 to -107.6 mV against the extracted -135.1 mV.

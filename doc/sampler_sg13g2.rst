@@ -10,7 +10,7 @@ Probe sampler, SG13G2
 
 The sampler probes substrate and return-ground bounce beside a converter on SG13G2. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 11 fingers of 5/0.13 um biased at 220 uA by a mirror of ratio 11 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 6 fingers of 2/0.13 um per series device, with a body that follows CB's bottom plate, in an isolated p-well. The bootstrap capacitor CB has 8 MIM units (499.7 fF at tt), and CH has 4 units of 6.4 um (249.9 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.2 V.
 
-Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 7f862f4`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 7f862f4`.
+Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit bc7e366`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit bc7e366`.
 
 2. Ports
 --------
@@ -65,13 +65,13 @@ The table below gives the rows of the specification.
      - Condition
    * - track_bandwidth
      - >= 500 MHz
-     - 653.2
+     - 654.1
      - ss_hot_low
      - met
      - track -3 dB bandwidth, input to hold node
    * - small_signal_gain
      - >= -2.5 dB
-     - -0.5959
+     - -0.6248
      - ss_cold_low
      - met
      - small-signal gain, input to hold node
@@ -83,13 +83,13 @@ The table below gives the rows of the specification.
      - gain spread for 100 MHz sines of 10 to 160 mV amplitude centred at 0 V
    * - hold_feedthrough
      - <= -50 dB
-     - -52.89
+     - -53.04
      - ff_cold_high
      - met
      - hold-mode feedthrough at 100 MHz
    * - hold_droop
      - <= 0.5 mV
-     - 0.4256
+     - 0.1094
      - ff_cold_high temp=125
      - met
      - droop over a 200 ns hold at 125 C
@@ -101,16 +101,28 @@ The table below gives the rows of the specification.
      - mean supply current
    * - track_bandwidth_mismatch
      - >= 500 MHz
-     - 644.5
-     - ss_hot_low sample 5
+     - 647.7
+     - ss_hot_low sample 26
      - met
      - track -3 dB bandwidth over 30 mismatch samples where the row binds
    * - supply_current_mismatch
      - <= 300 uA
-     - 255.9
-     - ff_hot_high sample 23
+     - 256.1
+     - ff_hot_high sample 21
      - met
      - mean supply current over 30 mismatch samples where the row binds
+   * - hold_droop_mismatch
+     - <= 0.5 mV
+     - 0.1716
+     - ff_cold_high temp=125, 3sigma of 30 samples
+     - met
+     - largest droop of the three held inputs over a 200 ns hold at 125 C, mean plus three sigma of 30 mismatch samples where the row binds
+   * - track_distortion
+     - <= -40 dB
+     - -42.36
+     - ff_hot_high
+     - met
+     - everything at HOLD but DC and the fundamental, for a 100 MHz sine of 160 mV amplitude centred at 0 V
 
 The project holds the rows in the table below, which share the specification's rows between the follower and the switch.
 
@@ -138,7 +150,7 @@ The project holds the rows in the table below, which share the specification's r
      - follower -3 dB bandwidth into CH and the 30 fF external load, IN at -160, 0 and +160 mV
    * - hold_coupling
      - <= 0.35 fF
-     - 0.5309
+     - 0.5218
      - ff_cold_high
      - missed
      - extracted coupling to HOLD from S, IN and SUB, the T-switch straps through CREF
@@ -163,13 +175,13 @@ The stretch rows in the table below are printed and gate nothing. A missed stret
      - Condition
    * - pedestal_spread
      - <= 0.1 mV
-     - 0.3188
+     - 0.3746
      - tt, sigma of 40 samples
      - missed
      - pedestal spread over a 40-run Monte Carlo
    * - ktc_noise
      - <= 100 uV
-     - 198.5
+     - 198.2
      - ff_hot_high
      - missed
      - sampled kT/C noise, rms
@@ -188,27 +200,27 @@ The table below gives the figures of the extracted sampler at tt.
      - Unit
      - Condition
    * - Track bandwidth
-     - 876
+     - 877.4
      - MHz
      - HOLD loaded with 30 fF
    * - Small-signal gain
-     - -0.542
+     - -0.5559
      - dB
      - steps of 10 mV about 0 V
    * - Hold feedthrough
-     - -53.8 / -53.79 / -53.79
+     - -53.93 / -53.93 / -53.93
      - dB
      - 100 MHz, IN at -160, 0, 160 mV
    * - Hold droop
-     - 0.0308 / 0.0114 / 0.0125
+     - 0.0118 / 0.0107 / 0.0124
      - mV
      - 200 ns at 125 C, IN at -160, 0, 160 mV
    * - Pedestal
-     - -64.49 / -68.56 / -72.45
+     - -64.26 / -68.39 / -72.29
      - mV
      - IN at -160, 0, 160 mV
    * - Tracked level
-     - 0.351 / 0.5007 / 0.6512
+     - 0.3509 / 0.5004 / 0.6509
      - V
      - HOLD while tracking, IN at -160, 0, 160 mV
    * - Supply current
@@ -216,7 +228,7 @@ The table below gives the figures of the extracted sampler at tt.
      - uA
      - mean, reference included
 
-The track response below is the gain of each tone of the track bench's multitone against the 10 MHz tone, with HOLD loaded by 30 fF. It falls through -3 dB at 876 MHz.
+The track response below is the gain of each tone of the track bench's multitone against the 10 MHz tone, with HOLD loaded by 30 fF. It falls through -3 dB at 877.4 MHz.
 
 .. figure:: figures/sampler_sg13g2_track.svg
 
@@ -285,7 +297,7 @@ Each row bench was run once outside CI at the crossings of process, temperature,
 6. Characterised figures
 ------------------------
 
-The pedestal at IN of 0 V has a mean of -68.61 mV and a sigma of 0.318 mV over 40 mismatch samples at tt, from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit dfc73dc`. It moves by -7.58 mV for each 100 mV of VDD, from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 --at vdd=1.1,1.2,1.3` (pedestal supply sweep on commit dfc73dc).
+The pedestal at IN of 0 V has a mean of -68.38 mV and a sigma of 0.375 mV over 40 mismatch samples at tt, from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit bc7e366`. It moves by -7.57 mV for each 100 mV of VDD, from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 --at vdd=1.1,1.2,1.3` (pedestal supply sweep on commit bc7e366).
 
 The table below gives the noise split at each corner, from the same run. The tracked noise is the .noise figure of HOLD while tracking, split into the follower's and the switch's shares, and the held noise is the spread of held values in the clocked transient.
 
@@ -299,32 +311,32 @@ The table below gives the noise split at each corner, from the same run. The tra
      - Switch (uV)
      - Held (uV)
    * - tt
-     - 169.3
+     - 169.2
      - 144.7
-     - 87.8
-     - 159.6
+     - 87.81
+     - 159.5
    * - ss_hot_low
      - 187.6
      - 157.8
      - 101.5
-     - 186.4
+     - 186.2
    * - ss_cold_low
      - 142.3
      - 119.1
-     - 77.84
-     - 137.8
+     - 77.83
+     - 137.7
    * - ff_cold_high
-     - 154.8
-     - 132.5
-     - 80.01
-     - 155.2
+     - 154.7
+     - 132.4
+     - 80.03
+     - 155.6
    * - ff_hot_high
      - 203.2
-     - 171
+     - 170.9
      - 109.8
-     - 198.5
+     - 198.2
 
-The table below gives the track-mode distortion of the 160 mV, 100 MHz segment of the linearity bench (everything but the fundamental, in dB of the fundamental), for the design and with the bootstrap capacitor cut to a quarter (signoff sim signoff/sampler_sg13g2.toml linearity --samples 0 on a copy of commit 7eb014f with tests/faults/bootstrap_cap_quarter.patch applied).
+The table below gives the track-mode distortion of the 160 mV, 100 MHz segment of the linearity bench (everything but the fundamental, in dB of the fundamental), for the design and with the bootstrap capacitor cut to a quarter (the fault entry bootstrap_cap_quarter_distortion of that run, tests/faults/bootstrap_cap_quarter.patch applied).
 
 .. list-table::
    :header-rows: 1
@@ -334,19 +346,19 @@ The table below gives the track-mode distortion of the 160 mV, 100 MHz segment o
      - Design (dB)
      - CB at a quarter (dB)
    * - tt
-     - -45.3
-     - -43.5
-   * - ss_hot_low
      - -45.4
+     - -43.4
+   * - ss_hot_low
+     - -45.5
      - -39.9
    * - ss_cold_low
      - -47.5
      - -23.7
    * - ff_cold_high
-     - -45.7
-     - -45.3
+     - -45.5
+     - -44.9
    * - ff_hot_high
-     - -42.3
+     - -42.4
      - -42.2
 
 7. Area

@@ -8,9 +8,9 @@ Probe sampler, SKY130
 1. Design
 ---------
 
-The sampler probes substrate and return-ground bounce beside a converter on SKY130. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 13 fingers of 5/0.15 um biased at 260 uA by a mirror of ratio 13 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 8 fingers of 3/0.15 um per series device, with a body on VSS, in an isolated p-well. The bootstrap capacitor CB has 12 MIM units (802.3 fF at tt), and CH has 4 units of 5.62 um (267.4 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.8 V.
+The sampler probes substrate and return-ground bounce beside a converter on SKY130. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 13 fingers of 5/0.15 um biased at 260 uA by a mirror of ratio 13 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 8 fingers of 3/0.15 um per series device, with a body on VSS, in an isolated p-well. The bootstrap capacitor CB has 12 MIM units (799 fF at tt), and CH has 4 units of 5.62 um (266.3 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.8 V.
 
-Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 7f862f4`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 7f862f4`.
+Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit bc7e366`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit bc7e366`.
 
 2. Ports
 --------
@@ -89,7 +89,7 @@ The table below gives the rows of the specification.
      - hold-mode feedthrough at 100 MHz
    * - hold_droop
      - <= 0.5 mV
-     - 0.0678
+     - 0.07169
      - ff_cold_high temp=125
      - met
      - droop over a 200 ns hold at 125 C
@@ -111,6 +111,18 @@ The table below gives the rows of the specification.
      - ff_hot_high sample 22
      - met
      - mean supply current over 30 mismatch samples where the row binds
+   * - hold_droop_mismatch
+     - <= 0.5 mV
+     - 0.07299
+     - ff_cold_high temp=125, 3sigma of 30 samples
+     - met
+     - largest droop of the three held inputs over a 200 ns hold at 125 C, mean plus three sigma of 30 mismatch samples where the row binds
+   * - track_distortion
+     - <= -40 dB
+     - -44.63
+     - ss_hot_low
+     - met
+     - everything at HOLD but DC and the fundamental, for a 100 MHz sine of 160 mV amplitude centred at 0 V
 
 The project holds the rows in the table below, which share the specification's rows between the follower and the switch.
 
@@ -138,7 +150,7 @@ The project holds the rows in the table below, which share the specification's r
      - follower -3 dB bandwidth into CH and the 30 fF external load, IN at -160, 0 and +160 mV
    * - hold_coupling
      - <= 0.37 fF
-     - 0.3118
+     - 0.3094
      - ff_cold_high
      - met
      - extracted coupling to HOLD from S, IN and SUB, the T-switch straps through CREF
@@ -194,7 +206,7 @@ The table below gives the figures of the extracted sampler at tt.
      - dB
      - 100 MHz, IN at -160, 0, 160 mV
    * - Hold droop
-     - 0.0596 / 0.0613 / 0.0624
+     - 0.0623 / 0.0643 / 0.0666
      - mV
      - 200 ns at 125 C, IN at -160, 0, 160 mV
    * - Pedestal
@@ -225,7 +237,7 @@ The held waveform below is the pedestal bench at tt. IN steps from -160 mV to 0 
 5. Crossings
 ------------
 
-Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sky130 --jobs 3` on commit 7eb014f. The document "Sampler crossings, SKY130" gives every figure. The table below gives each row's worst figure over the crossings.
+Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sky130 --jobs 2` on commit 3aa3457. The document "Sampler crossings, SKY130" gives every figure. The table below gives each row's worst figure over the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +253,7 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - ss_hot_low_passives_high
    * - small_signal_gain
      - >= -2.5
-     - -1.507
+     - -1.506
      - ff_hot_low_passives_high
    * - gain_deviation
      - <= 0.3
@@ -253,12 +265,16 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - sf_cold_high_passives_low
    * - hold_droop
      - <= 0.5
-     - 0.07332
+     - 0.0731
      - sf_hot_low_passives_low
    * - supply_current
      - <= 300
      - 284.2
      - ff_hot_high_passives_high
+   * - track_distortion
+     - <= -40
+     - -44.24
+     - fs_hot_low_passives_high
    * - follower_gain
      - >= -2
      - -1.486
@@ -269,13 +285,13 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - ss_hot_low_passives_high
    * - hold_coupling
      - <= 0.37
-     - 0.3118
+     - 0.3094
      - ss_hot_low_passives_low
 
 6. Characterised figures
 ------------------------
 
-The pedestal at IN of 0 V has a mean of -135.2 mV and a sigma of 0.438 mV over 40 mismatch samples at tt, from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit dfc73dc`. It moves by -11.9 mV for each 100 mV of VDD, from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 --at vdd=1.7,1.8,1.9` (pedestal supply sweep on commit dfc73dc).
+The pedestal at IN of 0 V has a mean of -135.2 mV and a sigma of 0.443 mV over 40 mismatch samples at tt, from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit bc7e366`. It moves by -11.9 mV for each 100 mV of VDD, from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 --at vdd=1.7,1.8,1.9` (pedestal supply sweep on commit bc7e366).
 
 The table below gives the noise split at each corner, from the same run. The tracked noise is the .noise figure of HOLD while tracking, split into the follower's and the switch's shares, and the held noise is the spread of held values in the clocked transient.
 
@@ -302,19 +318,19 @@ The table below gives the noise split at each corner, from the same run. The tra
      - 102.9
      - 81.65
      - 62.57
-     - 98.09
+     - 98.08
    * - ff_cold_high
      - 114.5
      - 93.98
      - 65.36
-     - 104.9
+     - 104.8
    * - ff_hot_high
      - 159.1
      - 128.9
      - 93.16
-     - 147.2
+     - 147.1
 
-The table below gives the track-mode distortion of the 160 mV, 100 MHz segment of the linearity bench (everything but the fundamental, in dB of the fundamental), for the design and with the bootstrap capacitor cut to a quarter (signoff sim signoff/sampler_sky130.toml linearity --samples 0 on a copy of commit 7eb014f with tests/faults/bootstrap_cap_quarter.patch applied).
+The table below gives the track-mode distortion of the 160 mV, 100 MHz segment of the linearity bench (everything but the fundamental, in dB of the fundamental), for the design and with the bootstrap capacitor cut to a quarter (the fault entry bootstrap_cap_quarter_distortion of that run, tests/faults/bootstrap_cap_quarter.patch applied).
 
 .. list-table::
    :header-rows: 1

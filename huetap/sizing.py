@@ -102,15 +102,23 @@ def characterised_path(kit):
     return pathlib.Path(kits.__file__).parent / f"{kit.name}_characterised.json"
 
 
-def load_characterised(kit, path=None):
-    """The kit's characterised figures of the extracted sampler, or None before its first run."""
-    path = pathlib.Path(path or characterised_path(kit))
+def _optional_json(path, what):
+    """A generated kit file, or None where it is not written yet."""
+    path = pathlib.Path(path)
     if not path.is_file():
         return None
     try:
-        found = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"characterised figures {path} are not read: {error}") from None
+        raise SizingError(f"{what} {path} are not read: {error}") from None
+
+
+def load_characterised(kit, path=None):
+    """The kit's characterised figures of the extracted sampler, or None before its first run."""
+    path = pathlib.Path(path or characterised_path(kit))
+    found = _optional_json(path, "characterised figures")
+    if found is None:
+        return None
     for key in ("runs", "pedestal", "noise", "distortion_db"):
         if not isinstance(found, dict) or key not in found:
             raise SizingError(f"characterised figures {path} hold no '{key}'")
@@ -647,12 +655,9 @@ def leakage_path(kit):
 def load_leakage(kit, path=None):
     """The kit's traced leakage paths out of HOLD, or None where none is traced."""
     path = pathlib.Path(path or leakage_path(kit))
-    if not path.is_file():
+    found = _optional_json(path, "leakage paths")
+    if found is None:
         return None
-    try:
-        found = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"leakage paths {path} are not read: {error}") from None
     if not isinstance(found, dict) or found.get("kit") != kit.name:
         raise SizingError(f"leakage paths {path} are not for kit '{kit.name}'")
     for key, inner in (("condition", ("corner", "temp_c")), ("design", LEAKAGE_DESIGN_KEYS),

@@ -48,6 +48,8 @@ TOLERANCES = {
     "gain_deviation":           "0.002",
     "hold_feedthrough":         "0.2",
     "hold_droop":               "0.005",
+    "hold_droop_mismatch":      "0.005",
+    "track_distortion":         "0.2",
     "supply_current":           "0.5",
     "supply_current_mismatch":  "0.5",
     "pedestal_spread":          "0.02",

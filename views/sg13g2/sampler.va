@@ -4,8 +4,8 @@
 
 // Module sampler_model, filled from the values file that tools/values.py
 // writes, with figures from these runs:
-//   taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 7f862f4
-//   signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 7f862f4
+//   taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit bc7e366
+//   signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit bc7e366
 //
 // A behavioural model of the extracted sampler at tt.
 // While TRACK is above VDD/2, HOLD follows gain * V(IN) + offset through
@@ -27,26 +27,26 @@ module sampler_model(IN, HOLD, TRACK, IBIAS, VDD, VSS, SUB);
 
     parameter real hold_capacitance        = 2.498560000e-13;   // CH at tt, F
     parameter real external_load           = 3.000000000e-14;   // HOLD load of the track bench, F
-    parameter real feedthrough_capacitance = 5.256915144e-16;   // IN to HOLD, F
-    parameter real gain                    = 9.395099848e-01;   // tracked level against IN
-    parameter real offset                  = 5.006700000e-01;   // tracked level at IN of 0 V, V
-    parameter real track_conductance       = 1.543291638e-03;   // pole at the track bandwidth, S
+    parameter real feedthrough_capacitance = 5.174866197e-16;   // IN to HOLD, F
+    parameter real gain                    = 9.380099603e-01;   // tracked level against IN
+    parameter real offset                  = 5.004040000e-01;   // tracked level at IN of 0 V, V
+    parameter real track_conductance       = 1.545598264e-03;   // pole at the track bandwidth, S
     parameter real hold_conductance        = 1.000000000e-10;   // DC path while holding, S
     parameter real edge_width              = 3.000000000e-02;   // TRACK transition width, V
     parameter real track_threshold         = 5.000000000e-01;   // conductance edge, share of VDD
     parameter real charge_threshold        = 2.500000000e-01;   // pedestal charge edge, share of VDD
-    parameter real level_centre            = 4.321065000e-01;   // held level at IN of 0 V, V
-    parameter real charge_0                = 1.716704511e-14;   // pedestal charge, C
-    parameter real charge_1                = 6.812387830e-15;   // C/V
-    parameter real charge_2                = -1.124112967e-15;  // C/V^2
-    parameter real leakage_0               = 1.465298969e-11;   // hold leakage, A
-    parameter real leakage_1               = -8.050521755e-11;  // A/V
-    parameter real leakage_2               = 6.158547140e-10;   // A/V^2
+    parameter real level_centre            = 4.320124000e-01;   // held level at IN of 0 V, V
+    parameter real charge_0                = 1.712344335e-14;   // pedestal charge, C
+    parameter real charge_1                = 6.881691445e-15;   // C/V
+    parameter real charge_2                = -1.457155848e-15;  // C/V^2
+    parameter real leakage_0               = 1.373704063e-11;   // hold leakage, A
+    parameter real leakage_1               = 2.411712391e-12;   // A/V
+    parameter real leakage_2               = 8.756900305e-11;   // A/V^2
     parameter real leakage_start           = 1.000000000e-12;   // leakage ramp from time 0, s
-    parameter real held_0                  = 4.321065000e-01;   // held level against IN, V
-    parameter real held_1                  = 9.146256098e-01;   // V/V
-    parameter real held_2                  = 3.656250000e-03;   // 1/V
-    parameter real supply_current          = 2.437360000e-04;   // VDD current with IBIAS's, A
+    parameter real held_0                  = 4.320124000e-01;   // held level against IN, V
+    parameter real held_1                  = 9.129190228e-01;   // V/V
+    parameter real held_2                  = 4.720703125e-03;   // 1/V
+    parameter real supply_current          = 2.437370000e-04;   // VDD current with IBIAS's, A
     parameter real bias_current            = 2.000000000e-05;   // drawn out of IBIAS, A
     parameter real bias_voltage            = 6.195030000e-01;   // IBIAS with bias_current drawn, V
     parameter real bias_resistance         = 5.000000000e+03;   // IBIAS output resistance, ohm

@@ -4,8 +4,8 @@
 
 // Module sampler_model, filled from the values file that tools/values.py
 // writes, with figures from these runs:
-//   taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 7f862f4
-//   signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 7f862f4
+//   taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit bc7e366
+//   signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit bc7e366
 //
 // A behavioural model of the extracted sampler at tt.
 // While TRACK is above VDD/2, HOLD follows gain * V(IN) + offset through
@@ -25,23 +25,23 @@ module sampler_model(IN, HOLD, TRACK, IBIAS, VDD, VSS, SUB);
     inout IN, HOLD, TRACK, IBIAS, VDD, VSS, SUB;
     electrical IN, HOLD, TRACK, IBIAS, VDD, VSS, SUB;
 
-    parameter real hold_capacitance        = 2.674410000e-13;   // CH at tt, F
+    parameter real hold_capacitance        = 2.663432000e-13;   // CH at tt, F
     parameter real external_load           = 3.000000000e-14;   // HOLD load of the track bench, F
-    parameter real feedthrough_capacitance = 2.447296336e-16;   // IN to HOLD, F
+    parameter real feedthrough_capacitance = 2.437250600e-16;   // IN to HOLD, F
     parameter real gain                    = 8.887252105e-01;   // tracked level against IN
     parameter real offset                  = 8.226200000e-01;   // tracked level at IN of 0 V, V
-    parameter real track_conductance       = 1.458960798e-03;   // pole at the track bandwidth, S
+    parameter real track_conductance       = 1.453575546e-03;   // pole at the track bandwidth, S
     parameter real hold_conductance        = 1.000000000e-10;   // DC path while holding, S
     parameter real edge_width              = 3.000000000e-02;   // TRACK transition width, V
     parameter real track_threshold         = 5.000000000e-01;   // conductance edge, share of VDD
     parameter real charge_threshold        = 2.500000000e-01;   // pedestal charge edge, share of VDD
     parameter real level_centre            = 6.875330000e-01;   // held level at IN of 0 V, V
-    parameter real charge_0                = 3.616086216e-14;   // pedestal charge, C
-    parameter real charge_1                = 3.768466950e-15;   // C/V
-    parameter real charge_2                = 7.179055668e-16;   // C/V^2
-    parameter real leakage_0               = 8.321984877e-11;   // hold leakage, A
-    parameter real leakage_1               = 1.423010424e-11;   // A/V
-    parameter real leakage_2               = -2.033706547e-11;  // A/V^2
+    parameter real charge_0                = 3.601242795e-14;   // pedestal charge, C
+    parameter real charge_1                = 3.752998031e-15;   // C/V
+    parameter real charge_2                = 7.149586860e-16;   // C/V^2
+    parameter real leakage_0               = 8.697065115e-11;   // hold leakage, A
+    parameter real leakage_1               = 2.114919837e-11;   // A/V
+    parameter real leakage_2               = 4.532951865e-12;   // A/V^2
     parameter real leakage_start           = 1.000000000e-12;   // leakage ramp from time 0, s
     parameter real held_0                  = 6.875330000e-01;   // held level against IN, V
     parameter real held_1                  = 8.763877105e-01;   // V/V

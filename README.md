@@ -68,6 +68,16 @@ run and a linearity run with the bootstrap capacitor fault, runs the
 pedestal at three supplies, and writes huetap/kits/KIT_characterised.json,
 which the design record carries.
 
+The leakage trace, `build/venv/bin/python tools/leakage_paths.py --kit
+sg13g2 --run build/signoff/sampler_sg13g2.sim.droop --out
+huetap/kits/sg13g2_leakage.json`, reads every device current on HOLD
+and on the switch midpoint halfway through the droop window, on the
+extracted sampler at ff_cold_high and 125 C with IN at -160 mV. It runs
+after `signoff sim signoff/sampler_sg13g2.toml droop --corner
+ff_cold_high --samples 0`, and the sizing sizes CREF on what it writes.
+Like the wiring table, it is a calibration and is traced again whenever
+the switch or its floorplan changes.
+
 The sign-off is the `signoff` command. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has
 rows in signoff/pending, which lists every row, fault and view not yet
@@ -83,7 +93,7 @@ The repository is laid out as below.
 | huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring, MIM array, common-centroid mirror and pair, and the grid router with its Manhattan wires) |
 | huetap/blocks/ | Block generators (follower, switch, cap_array, sampler) |
 | huetap/sizing.py, huetap/netlist.py, huetap/junctions.py | Sizing, the netlist writer and the source and drain junctions that both count |
-| huetap/checks/ | The ring check, the stress bench, the bias check and the track AC check |
+| huetap/checks/ | The ring check, the stress bench, the bias check, the track AC check and the LEF access check |
 | huetap/views/ | Symbol, LEF, Verilog-A and datasheet writers |
 | huetap/measure/ | Fourier figures that the track and linearity benches print after their runs, the noise split and held spread of the noise bench, and the coupling to HOLD read from the extracted sampler |
 | benches/ | ngspice benches |
@@ -91,7 +101,7 @@ The repository is laid out as below.
 | views/ | Committed symbol, LEF and Verilog-A model of the sampler for each kit, and the values file that the model and datasheet are built from |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | Unit tests, own cases, fixtures and fault patches |
-| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction, gate, MIM and line-pair capacitances, the extracted wiring of the kit tables, the crossing tables and the characterised figures |
+| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction, gate, MIM and line-pair capacitances, the extracted wiring of the kit tables, the leakage paths out of HOLD, the crossing tables and the characterised figures |
 | doc/ | Datasheets of both kits with their plots, the design review table and the crossing tables of both kits |
 
 ## 4. Views
@@ -105,7 +115,7 @@ held equal to the rebuilt ones by the sign-off runs' rebuilt check.
 |---|---|---|---|
 | Schematic netlists | netlists/KIT/*.spice | the design record, by huetap.netlist | LVS |
 | xschem symbol | views/KIT/sampler.sym | the cell's ports, by huetap.views.symbol | the symbol test, which loads it in xschem |
-| LEF | views/KIT/sampler.lef | the layout's boundary, pins and metal, by huetap.views.lef | the sign-off lef check |
+| LEF | views/KIT/sampler.lef | the layout's boundary, pins and metal, by huetap.views.lef | the sign-off lef check, and the LEF access test, in which every pin reaches the boundary on its own layer or is open from above |
 | Verilog-A model | views/KIT/sampler.va | views/KIT/values.json, by huetap.views.veriloga | the model comparison |
 | Datasheet | doc/sampler_KIT.rst and doc/figures/ | views/KIT/values.json and huetap/kits/KIT_characterised.json, by huetap.views.datasheet | the figures test |
 

@@ -1374,8 +1374,9 @@ The table below gives the largest droop over the 30 samples of
 hold_droop_mismatch. The figures before come from `taskset -c 0,1 signoff
 run signoff/sampler_sky130.toml` and `taskset -c 2,3 signoff run
 signoff/sampler_sg13g2.toml` on commit 05b326e, and the figures after
-from the same runs on commit 3aa3457, as written into the characterised
-figures by tools/characterise.py.
+from the same runs on commit bc7e366, as written into the characterised
+figures by tools/characterise.py. The hand figures are the sizing's, on
+the trace of each design.
 
 .. list-table::
    :header-rows: 1
@@ -1388,31 +1389,31 @@ figures by tools/characterise.py.
      - SG13G2 after
    * - Mean
      - 0.0680
-     - 0.0680
+     - 0.0717
      - 0.4323
-     - 0.1140
+     - 0.1135
    * - Sigma
      - 0.00041
-     - 0.00041
+     - 0.00044
      - 0.0241
-     - 0.0193
+     - 0.0194
    * - Mean plus three sigma
      - 0.0693
-     - 0.0693
+     - 0.0730
      - 0.5045
-     - 0.1719
+     - 0.1716
    * - Largest sample
      - 0.0691
-     - 0.0691
+     - 0.0727
      - 0.4806
-     - 0.1939
+     - 0.1934
    * - Hand mean, sigma
      - not traced
      - not traced
      - 0.476, 0.035
      - 0.114, 0.012
 
-The hand mean of the repaired SG13G2 sampler reads 1.00 times the
+The hand mean of the repaired SG13G2 sampler reads 1.01 times the
 samples' mean, and the hand sigma 0.60 times theirs. The samples' held
 level spreads by 1.92 mV, against the hand 1.23 mV, and their droop
 moves by 5.1 % for each millivolt of held level, against the hand
@@ -1427,14 +1428,16 @@ times margin, and it is not traced. The nominal SG13G2 droop at
 ff_cold_high and 125 C fell from 0.426 mV to 0.111 mV, and HOLD now
 rises over the window, because M sits above it. The droop bench shunts
 every node with 1e12 ohm, because the hold-state operating point failed
-at ss, 1.32 V, 125 C with high passives in the crossings.
+at ss, 1.32 V, 125 C with high passives in the crossings. The shunt
+moved the SKY130 droop from 0.0678 to 0.0717 mV and the SG13G2 droop
+from 0.1106 to 0.1094 mV at the nominal corner.
 
 10.2 Distortion and its fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The row track_distortion holds at every locked corner on both kits, and
 the fault entry bootstrap_cap_quarter_distortion fails it on both. The
-table below gives the distortion in dB from the runs of commit 3aa3457,
+table below gives the distortion in dB from the runs of commit bc7e366,
 the design beside the fault entry's own run.
 
 .. list-table::
@@ -1500,3 +1503,40 @@ one column of square. CB stays at 12 units with a boost fraction of
 0.898, and the SKY130 netlists and layout did not change. The hand
 bandwidth at ss_hot_low moved from 570.0 to 576.9 MHz, and the hand
 pedestal from -125.8 to -107.6 mV against the extracted -135.1 mV.
+
+10.5 Run time
+~~~~~~~~~~~~~
+
+The two configurations were run side by side on commit bc7e366, each on
+two cores of its own, with `taskset -c 0,1 signoff run
+signoff/sampler_sky130.toml` and `taskset -c 2,3 signoff run
+signoff/sampler_sg13g2.toml`. The table below gives each whole run, the
+30 droop samples and the third fault entry included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Configuration
+     - Wall time
+     - CPU time
+     - Budget
+   * - sampler_sky130
+     - 12 min 31 s
+     - 24.3 core-minutes
+     - 30 core-minutes
+   * - sampler_sg13g2
+     - 21 min 18 s
+     - 40.2 core-minutes
+     - 30 core-minutes
+
+The SG13G2 run is over the budget, and signoff/pending lists it. Its
+spec stage took 959 s and its faults 318 s. The 30 mismatch samples of
+the track bench account for about 14 of its core-minutes, the droop
+bench's 35 runs for about 6 and the noise bench for about 4. The droop
+samples added about 5 core-minutes on SG13G2 and 3 on SKY130, and the
+distortion fault about 1.5 on each. The same SKY130 configuration less
+those had taken 11.7 core-minutes on commit 7f862f4, against about 19.8
+here, so this host ran about 1.7 times slower. Scaled by that factor the
+SG13G2 run would come to about 24 core-minutes, which is an inference
+from the SKY130 runs and was not measured.

@@ -203,3 +203,10 @@ def test_row_without_a_column_fails(monkeypatch):
         tool.columns("sky130")
     with pytest.raises(tool.CrossingError, match="track_distortion"):
         tool.table_text("sky130", table(), "command", "abc1234")
+
+
+def test_table_names_the_commit_of_a_bench_run_again():
+    text, _ = tool.table_text("sky130", table(), "command", "abc1234", (["droop"], "def5678"))
+    flat = " ".join(text.split())
+    assert "on commit abc1234" in flat
+    assert "The droop bench was run again at every crossing by `command --benches droop` on commit def5678" in flat

@@ -202,7 +202,8 @@ def columns(kit):
     return [entry for entry in SHOWN if entry[0] in limits]
 
 
-def table_text(kit, table, command, commit):
+def table_text(kit, table, command, commit, rerun=None):
+    """The crossing table; rerun names (benches, commit) run again on a later commit."""
     limits = rows(kit)
     shown = columns(kit)
     worst_rows, misses = judge(kit, table)
@@ -214,7 +215,11 @@ def table_text(kit, table, command, commit):
              f"netlists at {len(table)} crossings of process, temperature, supply and passives, "
              f"without mismatch, by `{command}` on commit {commit}. A crossing is named by its "
              f"process, its temperature (cold -40 C, hot 125 C), its supply and its passives. "
-             f"The droop row runs at 125 C at every crossing, as it does at the locked corners.",
+             f"The droop row runs at 125 C at every crossing, as it does at the locked corners."
+             + (f" The {', '.join(rerun[0])} bench{'es were' if len(rerun[0]) > 1 else ' was'} run again "
+                f"at every crossing by `{command} --benches {' '.join(rerun[0])}` on commit {rerun[1]}, "
+                f"and {'their' if len(rerun[0]) > 1 else 'its'} figures below are those of that run."
+                if rerun else ""),
                            width=76),
              "", "2. Worst figures", "----------------", "",
              "The table below gives each row's worst figure over all crossings.", "",
@@ -280,7 +285,12 @@ def main(argv=None):
             ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
             capture_output=True, text=True, check=True).stdout.strip()
         command = f"python tools/crossings.py --kit {args.kit} --jobs {args.jobs}"
-        text, misses = table_text(args.kit, table, command, commit)
+        rerun = None
+        if args.run_commit:
+            head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                  capture_output=True, text=True, check=True).stdout.strip()
+            rerun = (running, head)
+        text, misses = table_text(args.kit, table, command, commit, rerun)
     except (CrossingError, OSError, subprocess.CalledProcessError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"crossings: {error}")
     pathlib.Path(args.out).write_text(text)

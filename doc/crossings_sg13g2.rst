@@ -10,8 +10,8 @@ Sampler crossings, SG13G2
 
 Each row bench of the sampler and its follower was run once on the extracted
 netlists at 32 crossings of process, temperature, supply and passives,
-without mismatch, by `python tools/crossings.py --kit sg13g2 --jobs 6` on
-commit 5a90431. A crossing is named by its process, its temperature (cold
+without mismatch, by `python tools/crossings.py --kit sg13g2 --jobs 4` on
+commit ae59dd5. A crossing is named by its process, its temperature (cold
 -40 C, hot 125 C), its supply and its passives. The droop row runs at 125 C
 at every crossing, as it does at the locked corners.
 
@@ -29,27 +29,31 @@ The table below gives each row's worst figure over all crossings.
      - Crossing
    * - track_bandwidth
      - >= 500
-     - 653.2
+     - 654.1
      - ss_hot_low_passives_high
    * - small_signal_gain
      - >= -2.5
-     - -0.6001
-     - ff_hot_low_passives_high
+     - -0.6248
+     - ss_cold_low_passives_high
    * - gain_deviation
      - <= 0.3
-     - 0.03023
+     - 0.02976
      - ff_hot_low_passives_high
    * - hold_feedthrough
      - <= -50
-     - -52.87
+     - -53
      - sf_cold_low_passives_low
    * - hold_droop
      - <= 0.5
-     - 0.4256
+     - 0.1094
      - ff_hot_high_passives_low
    * - supply_current
      - <= 300
      - 249.8
+     - ff_hot_high_passives_high
+   * - track_distortion
+     - <= -40
+     - -41.69
      - ff_hot_high_passives_high
    * - follower_gain
      - >= -2
@@ -61,7 +65,7 @@ The table below gives each row's worst figure over all crossings.
      - ss_hot_low_passives_high
    * - hold_coupling
      - <= 0.35
-     - 0.5309
+     - 0.5218
      - ss_hot_low_passives_low
    * - follower_bias
      - <= 20
@@ -73,38 +77,38 @@ The table below gives each row's worst figure over all crossings.
 
 The crossings below miss a row.
 
-- hold_coupling at ss_hot_low_passives_high: 0.526 against 0.35
-- hold_coupling at ss_hot_low_passives_low: 0.5309 against 0.35
-- hold_coupling at ss_cold_low_passives_low: 0.5309 against 0.35
-- hold_coupling at ss_cold_high_passives_high: 0.526 against 0.35
-- hold_coupling at ss_cold_low_passives_high: 0.526 against 0.35
-- hold_coupling at ss_cold_high_passives_low: 0.5309 against 0.35
-- hold_coupling at ss_hot_high_passives_high: 0.526 against 0.35
-- hold_coupling at ss_hot_high_passives_low: 0.5309 against 0.35
-- hold_coupling at ff_cold_low_passives_high: 0.526 against 0.35
-- hold_coupling at ff_cold_low_passives_low: 0.5309 against 0.35
-- hold_coupling at ff_cold_high_passives_low: 0.5309 against 0.35
-- hold_coupling at ff_cold_high_passives_high: 0.526 against 0.35
-- hold_coupling at ff_hot_low_passives_low: 0.5309 against 0.35
-- hold_coupling at ff_hot_high_passives_low: 0.5309 against 0.35
-- hold_coupling at ff_hot_high_passives_high: 0.526 against 0.35
-- hold_coupling at sf_cold_low_passives_low: 0.5309 against 0.35
-- hold_coupling at sf_cold_low_passives_high: 0.526 against 0.35
-- hold_coupling at ff_hot_low_passives_high: 0.526 against 0.35
-- hold_coupling at sf_cold_high_passives_low: 0.5309 against 0.35
-- hold_coupling at sf_cold_high_passives_high: 0.526 against 0.35
-- hold_coupling at sf_hot_low_passives_high: 0.526 against 0.35
-- hold_coupling at sf_hot_high_passives_high: 0.526 against 0.35
-- hold_coupling at sf_hot_low_passives_low: 0.5309 against 0.35
-- hold_coupling at sf_hot_high_passives_low: 0.5309 against 0.35
-- hold_coupling at fs_cold_low_passives_low: 0.5309 against 0.35
-- hold_coupling at fs_cold_low_passives_high: 0.526 against 0.35
-- hold_coupling at fs_hot_low_passives_low: 0.5309 against 0.35
-- hold_coupling at fs_cold_high_passives_low: 0.5309 against 0.35
-- hold_coupling at fs_cold_high_passives_high: 0.526 against 0.35
-- hold_coupling at fs_hot_low_passives_high: 0.526 against 0.35
-- hold_coupling at fs_hot_high_passives_low: 0.5309 against 0.35
-- hold_coupling at fs_hot_high_passives_high: 0.526 against 0.35
+- hold_coupling at ss_cold_high_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_cold_high_passives_high: 0.5185 against 0.35
+- hold_coupling at ss_cold_low_passives_high: 0.5185 against 0.35
+- hold_coupling at ss_cold_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_hot_low_passives_high: 0.5185 against 0.35
+- hold_coupling at ss_hot_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_hot_high_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_hot_high_passives_high: 0.5185 against 0.35
+- hold_coupling at ff_cold_low_passives_high: 0.5185 against 0.35
+- hold_coupling at ff_cold_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ff_cold_high_passives_low: 0.5218 against 0.35
+- hold_coupling at ff_cold_high_passives_high: 0.5185 against 0.35
+- hold_coupling at ff_hot_low_passives_high: 0.5185 against 0.35
+- hold_coupling at ff_hot_high_passives_low: 0.5218 against 0.35
+- hold_coupling at ff_hot_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ff_hot_high_passives_high: 0.5185 against 0.35
+- hold_coupling at sf_cold_low_passives_low: 0.5218 against 0.35
+- hold_coupling at sf_cold_low_passives_high: 0.5185 against 0.35
+- hold_coupling at sf_cold_high_passives_low: 0.5218 against 0.35
+- hold_coupling at sf_cold_high_passives_high: 0.5185 against 0.35
+- hold_coupling at sf_hot_low_passives_low: 0.5218 against 0.35
+- hold_coupling at sf_hot_low_passives_high: 0.5185 against 0.35
+- hold_coupling at sf_hot_high_passives_low: 0.5218 against 0.35
+- hold_coupling at sf_hot_high_passives_high: 0.5185 against 0.35
+- hold_coupling at fs_cold_low_passives_low: 0.5218 against 0.35
+- hold_coupling at fs_cold_low_passives_high: 0.5185 against 0.35
+- hold_coupling at fs_cold_high_passives_low: 0.5218 against 0.35
+- hold_coupling at fs_cold_high_passives_high: 0.5185 against 0.35
+- hold_coupling at fs_hot_low_passives_low: 0.5218 against 0.35
+- hold_coupling at fs_hot_low_passives_high: 0.5185 against 0.35
+- hold_coupling at fs_hot_high_passives_low: 0.5218 against 0.35
+- hold_coupling at fs_hot_high_passives_high: 0.5185 against 0.35
 
 4. Figures at each crossing
 ---------------------------
@@ -118,329 +122,395 @@ The table below gives each row's worst figure over its bench's printed values at
      - BW (MHz)
      - gain (dB)
      - spread (dB)
+     - THD (dB)
      - FT (dB)
      - droop (mV)
      - supply (uA)
      - CC (fF)
      - F gain (dB)
      - F BW (MHz)
+     - F bias (%)
    * - ff_cold_high_passives_high
-     - 970.9
-     - -0.539
-     - 0.0077
-     - -54.60
-     - 0.216
+     - 972.1
+     - -0.541
+     - 0.0079
+     - -44.55
+     - -54.73
+     - 0.085
      - 248.7
-     - 0.526
+     - 0.519
      - -0.621
      - 1541
+     - 3.5
    * - ff_cold_high_passives_low
-     - 1093.5
-     - -0.539
-     - 0.0069
-     - -52.89
-     - 0.426
+     - 1094.5
+     - -0.540
+     - 0.0070
+     - -45.46
+     - -53.04
+     - 0.109
      - 248.7
-     - 0.531
+     - 0.522
      - -0.621
      - 1541
+     - 3.5
    * - ff_cold_low_passives_high
-     - 880.3
-     - -0.561
-     - 0.0085
-     - -54.60
-     - 0.230
+     - 881.5
+     - -0.572
+     - 0.0091
+     - -44.77
+     - -54.73
+     - 0.022
      - 242.8
-     - 0.526
+     - 0.519
      - -0.633
      - 1514
+     - 0.9
    * - ff_cold_low_passives_low
-     - 984.1
-     - -0.559
-     - 0.0074
-     - -52.89
-     - 0.409
+     - 985.0
+     - -0.565
+     - 0.0081
+     - -45.64
+     - -53.03
+     - 0.048
      - 242.8
-     - 0.531
+     - 0.522
      - -0.633
      - 1514
+     - 0.9
    * - ff_hot_high_passives_high
-     - 743.2
-     - -0.579
-     - 0.0278
-     - -54.60
-     - 0.216
+     - 744.8
+     - -0.591
+     - 0.0276
+     - -41.69
+     - -54.74
+     - 0.085
      - 249.8
-     - 0.526
+     - 0.519
      - -0.868
      - 1181
+     - 3.9
    * - ff_hot_high_passives_low
-     - 838.3
-     - -0.577
+     - 839.7
+     - -0.584
      - 0.0271
-     - -52.90
-     - 0.426
+     - -42.36
+     - -53.04
+     - 0.109
      - 249.8
-     - 0.531
+     - 0.522
      - -0.868
      - 1181
+     - 3.9
    * - ff_hot_low_passives_high
-     - 688.6
-     - -0.600
-     - 0.0302
-     - -54.61
-     - 0.230
+     - 690.2
+     - -0.619
+     - 0.0298
+     - -41.80
+     - -54.74
+     - 0.022
      - 245.8
-     - 0.526
+     - 0.519
      - -0.879
      - 1162
+     - 2.2
    * - ff_hot_low_passives_low
-     - 773.5
-     - -0.595
-     - 0.0294
-     - -52.90
-     - 0.409
+     - 774.8
+     - -0.609
+     - 0.0292
+     - -42.52
+     - -53.04
+     - 0.048
      - 245.8
-     - 0.531
+     - 0.522
      - -0.879
      - 1162
+     - 2.2
    * - fs_cold_high_passives_high
-     - 974.0
-     - -0.525
-     - 0.0052
-     - -54.60
-     - 0.023
+     - 975.3
+     - -0.530
+     - 0.0056
+     - -45.42
+     - -54.73
+     - 0.015
      - 244.5
-     - 0.526
+     - 0.519
      - -0.577
      - 1545
+     - 1.6
    * - fs_cold_high_passives_low
-     - 1094.9
-     - -0.524
-     - 0.0043
-     - -52.89
-     - 0.038
+     - 1095.8
+     - -0.527
+     - 0.0047
+     - -46.34
+     - -53.04
+     - 0.015
      - 244.5
-     - 0.531
+     - 0.522
      - -0.577
      - 1545
+     - 1.6
    * - fs_cold_low_passives_high
-     - 873.8
-     - -0.566
-     - 0.0081
-     - -54.59
-     - 0.027
-     - 237.8
-     - 0.526
-     - -0.592
-     - 1518
-   * - fs_cold_low_passives_low
-     - 973.4
-     - -0.559
-     - 0.0071
-     - -52.89
-     - 0.039
-     - 237.8
-     - 0.531
-     - -0.592
-     - 1518
-   * - fs_hot_high_passives_high
-     - 739.5
-     - -0.542
-     - 0.0118
-     - -54.61
-     - 0.023
-     - 246.1
-     - 0.526
-     - -0.634
-     - 1164
-   * - fs_hot_high_passives_low
-     - 833.0
-     - -0.538
-     - 0.0109
-     - -52.90
-     - 0.038
-     - 246.1
-     - 0.531
-     - -0.634
-     - 1164
-   * - fs_hot_low_passives_high
-     - 679.8
-     - -0.577
-     - 0.0144
-     - -54.61
-     - 0.027
-     - 241.7
-     - 0.526
-     - -0.647
-     - 1147
-   * - fs_hot_low_passives_low
-     - 761.9
-     - -0.569
-     - 0.0135
-     - -52.90
-     - 0.039
-     - 241.7
-     - 0.531
-     - -0.647
-     - 1147
-   * - sf_cold_high_passives_high
-     - 961.5
-     - -0.534
-     - 0.0064
-     - -54.62
-     - 0.019
-     - 247.4
-     - 0.526
-     - -0.603
-     - 1539
-   * - sf_cold_high_passives_low
-     - 1079.3
-     - -0.533
-     - 0.0055
-     - -52.92
-     - 0.030
-     - 247.4
-     - 0.531
-     - -0.603
-     - 1539
-   * - sf_cold_low_passives_high
-     - 839.4
-     - -0.574
-     - 0.0082
-     - -54.57
-     - 0.021
-     - 241.4
-     - 0.526
-     - -0.616
-     - 1513
-   * - sf_cold_low_passives_low
-     - 931.0
-     - -0.565
-     - 0.0072
-     - -52.87
-     - 0.029
-     - 241.4
-     - 0.531
-     - -0.616
-     - 1513
-   * - sf_hot_high_passives_high
-     - 736.8
-     - -0.566
-     - 0.0188
-     - -54.62
-     - 0.019
-     - 248.6
-     - 0.526
-     - -0.753
-     - 1173
-   * - sf_hot_high_passives_low
-     - 829.6
-     - -0.562
-     - 0.0178
-     - -52.91
-     - 0.030
-     - 248.6
-     - 0.531
-     - -0.753
-     - 1173
-   * - sf_hot_low_passives_high
-     - 665.7
-     - -0.597
-     - 0.0204
-     - -54.62
-     - 0.021
-     - 244.5
-     - 0.526
-     - -0.764
-     - 1156
-   * - sf_hot_low_passives_low
-     - 744.9
+     - 875.3
      - -0.588
-     - 0.0195
-     - -52.91
-     - 0.029
+     - 0.0086
+     - -46.36
+     - -54.72
+     - 0.018
+     - 237.8
+     - 0.519
+     - -0.592
+     - 1518
+     - 1.4
+   * - fs_cold_low_passives_low
+     - 974.5
+     - -0.576
+     - 0.0077
+     - -47.38
+     - -53.03
+     - 0.019
+     - 237.8
+     - 0.522
+     - -0.592
+     - 1518
+     - 1.4
+   * - fs_hot_high_passives_high
+     - 741.2
+     - -0.560
+     - 0.0119
+     - -44.10
+     - -54.74
+     - 0.015
+     - 246.1
+     - 0.519
+     - -0.634
+     - 1164
+     - 2.3
+   * - fs_hot_high_passives_low
+     - 834.4
+     - -0.550
+     - 0.0109
+     - -45.12
+     - -53.05
+     - 0.015
+     - 246.1
+     - 0.522
+     - -0.634
+     - 1164
+     - 2.3
+   * - fs_hot_low_passives_high
+     - 681.3
+     - -0.603
+     - 0.0145
+     - -44.49
+     - -54.74
+     - 0.018
+     - 241.7
+     - 0.519
+     - -0.647
+     - 1147
+     - 0.4
+   * - fs_hot_low_passives_low
+     - 763.2
+     - -0.590
+     - 0.0135
+     - -45.57
+     - -53.05
+     - 0.019
+     - 241.7
+     - 0.522
+     - -0.647
+     - 1147
+     - 0.4
+   * - sf_cold_high_passives_high
+     - 962.7
+     - -0.540
+     - 0.0067
+     - -44.92
+     - -54.75
+     - 0.009
+     - 247.4
+     - 0.519
+     - -0.603
+     - 1539
+     - 2.8
+   * - sf_cold_high_passives_low
+     - 1080.2
+     - -0.536
+     - 0.0058
+     - -45.80
+     - -53.06
+     - 0.008
+     - 247.4
+     - 0.522
+     - -0.603
+     - 1539
+     - 2.8
+   * - sf_cold_low_passives_high
+     - 840.9
+     - -0.605
+     - 0.0087
+     - -45.57
+     - -54.69
+     - 0.014
+     - 241.4
+     - 0.519
+     - -0.616
+     - 1513
+     - 0.1
+   * - sf_cold_low_passives_low
+     - 932.2
+     - -0.588
+     - 0.0078
+     - -46.49
+     - -53.00
+     - 0.015
+     - 241.4
+     - 0.522
+     - -0.616
+     - 1513
+     - 0.1
+   * - sf_hot_high_passives_high
+     - 738.5
+     - -0.584
+     - 0.0188
+     - -42.78
+     - -54.75
+     - 0.009
+     - 248.6
+     - 0.519
+     - -0.753
+     - 1173
+     - 3.4
+   * - sf_hot_high_passives_low
+     - 831.0
+     - -0.574
+     - 0.0178
+     - -43.62
+     - -53.06
+     - 0.008
+     - 248.6
+     - 0.522
+     - -0.753
+     - 1173
+     - 3.4
+   * - sf_hot_low_passives_high
+     - 667.2
+     - -0.623
+     - 0.0204
+     - -43.00
+     - -54.75
+     - 0.014
      - 244.5
-     - 0.531
+     - 0.519
      - -0.764
      - 1156
+     - 1.6
+   * - sf_hot_low_passives_low
+     - 746.3
+     - -0.609
+     - 0.0195
+     - -43.87
+     - -53.06
+     - 0.015
+     - 244.5
+     - 0.522
+     - -0.764
+     - 1156
+     - 1.6
    * - ss_cold_high_passives_high
-     - 966.3
-     - -0.525
-     - 0.0049
-     - -54.62
+     - 967.8
+     - -0.540
+     - 0.0055
+     - -45.95
+     - -54.76
      - 0.014
      - 243.1
-     - 0.526
+     - 0.519
      - -0.567
      - 1552
+     - 1.0
    * - ss_cold_high_passives_low
-     - 1082.9
-     - -0.522
-     - 0.0040
-     - -52.92
+     - 1084.0
+     - -0.531
+     - 0.0046
+     - -46.89
+     - -53.06
      - 0.013
      - 243.1
-     - 0.531
+     - 0.522
      - -0.567
      - 1552
+     - 1.0
    * - ss_cold_low_passives_high
-     - 831.0
-     - -0.596
+     - 830.3
+     - -0.625
      - 0.0111
-     - -54.63
-     - 0.018
+     - -47.48
+     - -54.76
+     - 0.022
      - 236.2
-     - 0.526
+     - 0.519
      - -0.583
      - 1523
+     - 2.2
    * - ss_cold_low_passives_low
-     - 917.0
-     - -0.585
-     - 0.0104
-     - -52.92
-     - 0.019
+     - 917.1
+     - -0.610
+     - 0.0105
+     - -48.58
+     - -53.07
+     - 0.022
      - 236.2
-     - 0.531
+     - 0.522
      - -0.583
      - 1523
+     - 2.2
    * - ss_hot_high_passives_high
-     - 731.1
-     - -0.542
-     - 0.0095
-     - -54.62
+     - 732.8
+     - -0.569
+     - 0.0096
+     - -44.63
+     - -54.76
      - 0.014
      - 245.0
-     - 0.526
+     - 0.519
      - -0.602
      - 1163
+     - 1.8
    * - ss_hot_high_passives_low
-     - 821.8
-     - -0.535
-     - 0.0086
-     - -52.92
+     - 823.3
+     - -0.555
+     - 0.0087
+     - -45.71
+     - -53.06
      - 0.013
      - 245.0
-     - 0.531
+     - 0.522
      - -0.602
      - 1163
+     - 1.8
    * - ss_hot_low_passives_high
-     - 653.2
-     - -0.590
+     - 654.1
+     - -0.616
      - 0.0125
-     - -54.63
-     - 0.018
+     - -45.45
+     - -54.76
+     - 0.022
      - 240.3
-     - 0.526
+     - 0.519
      - -0.616
      - 1144
+     - 0.3
    * - ss_hot_low_passives_low
-     - 729.0
-     - -0.579
+     - 730.1
+     - -0.604
      - 0.0116
-     - -52.92
-     - 0.019
+     - -46.65
+     - -53.06
+     - 0.022
      - 240.3
-     - 0.531
+     - 0.522
      - -0.616
      - 1144
+     - 0.3

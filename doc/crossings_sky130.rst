@@ -13,7 +13,10 @@ netlists at 32 crossings of process, temperature, supply and passives,
 without mismatch, by `python tools/crossings.py --kit sky130 --jobs 2` on
 commit 3aa3457. A crossing is named by its process, its temperature (cold
 -40 C, hot 125 C), its supply and its passives. The droop row runs at 125 C
-at every crossing, as it does at the locked corners.
+at every crossing, as it does at the locked corners. The droop bench was run
+again at every crossing by `python tools/crossings.py --kit sky130 --jobs 2
+--benches droop` on commit ae59dd5, and its figures below are those of that
+run.
 
 2. Worst figures
 ----------------
@@ -45,7 +48,7 @@ The table below gives each row's worst figure over all crossings.
      - sf_cold_high_passives_low
    * - hold_droop
      - <= 0.5
-     - 0.0731
+     - 0.07857
      - sf_hot_low_passives_low
    * - supply_current
      - <= 300
@@ -98,7 +101,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0017
      - -48.62
      - -62.41
-     - 0.052
+     - 0.055
      - 280.3
      - 0.274
      - -1.417
@@ -109,7 +112,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0010
      - -50.33
      - -59.45
-     - 0.068
+     - 0.072
      - 280.3
      - 0.309
      - -1.417
@@ -120,7 +123,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0044
      - -50.13
      - -62.41
-     - 0.053
+     - 0.056
      - 277.6
      - 0.274
      - -1.422
@@ -131,7 +134,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0041
      - -52.26
      - -59.46
-     - 0.069
+     - 0.074
      - 277.5
      - 0.309
      - -1.422
@@ -142,7 +145,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0054
      - -44.99
      - -62.63
-     - 0.052
+     - 0.055
      - 284.2
      - 0.274
      - -1.482
@@ -153,7 +156,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0044
      - -46.62
      - -59.71
-     - 0.068
+     - 0.072
      - 284.2
      - 0.309
      - -1.482
@@ -164,7 +167,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0063
      - -45.00
      - -62.62
-     - 0.053
+     - 0.056
      - 281.3
      - 0.274
      - -1.486
@@ -175,7 +178,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0053
      - -46.67
      - -59.71
-     - 0.069
+     - 0.074
      - 281.3
      - 0.309
      - -1.486
@@ -186,7 +189,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0022
      - -47.93
      - -62.46
-     - 0.053
+     - 0.056
      - 280.4
      - 0.274
      - -0.965
@@ -197,7 +200,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0015
      - -49.70
      - -59.57
-     - 0.070
+     - 0.073
      - 280.4
      - 0.309
      - -0.965
@@ -208,7 +211,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0054
      - -49.50
      - -62.46
-     - 0.053
+     - 0.057
      - 277.6
      - 0.274
      - -0.971
@@ -219,7 +222,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0039
      - -51.70
      - -59.57
-     - 0.071
+     - 0.075
      - 277.6
      - 0.309
      - -0.971
@@ -230,7 +233,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0058
      - -44.28
      - -62.75
-     - 0.053
+     - 0.056
      - 284.1
      - 0.274
      - -1.055
@@ -241,7 +244,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0046
      - -45.95
      - -59.91
-     - 0.070
+     - 0.073
      - 284.1
      - 0.309
      - -1.055
@@ -252,7 +255,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0070
      - -44.24
      - -62.73
-     - 0.053
+     - 0.057
      - 281.4
      - 0.274
      - -1.060
@@ -263,7 +266,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0058
      - -45.93
      - -59.90
-     - 0.071
+     - 0.075
      - 281.4
      - 0.309
      - -1.060
@@ -274,7 +277,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0025
      - -48.55
      - -62.19
-     - 0.055
+     - 0.059
      - 279.2
      - 0.274
      - -0.978
@@ -285,7 +288,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0019
      - -50.42
      - -59.20
-     - 0.072
+     - 0.078
      - 279.1
      - 0.309
      - -0.978
@@ -296,7 +299,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0055
      - -51.83
      - -62.20
-     - 0.055
+     - 0.059
      - 275.8
      - 0.274
      - -1.006
@@ -307,7 +310,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0050
      - -54.68
      - -59.21
-     - 0.073
+     - 0.079
      - 275.8
      - 0.309
      - -1.006
@@ -318,7 +321,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0041
      - -45.14
      - -62.39
-     - 0.055
+     - 0.059
      - 281.5
      - 0.274
      - -1.021
@@ -329,7 +332,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0030
      - -47.01
      - -59.44
-     - 0.072
+     - 0.078
      - 281.5
      - 0.309
      - -1.021
@@ -340,7 +343,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0058
      - -45.21
      - -62.38
-     - 0.055
+     - 0.059
      - 278.9
      - 0.274
      - -1.028
@@ -351,7 +354,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0047
      - -47.14
      - -59.44
-     - 0.073
+     - 0.079
      - 278.9
      - 0.309
      - -1.028
@@ -362,7 +365,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0033
      - -48.10
      - -62.30
-     - 0.054
+     - 0.058
      - 279.3
      - 0.274
      - -0.687
@@ -373,7 +376,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0026
      - -50.05
      - -59.38
-     - 0.072
+     - 0.077
      - 279.2
      - 0.309
      - -0.687
@@ -384,7 +387,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0067
      - -50.82
      - -62.30
-     - 0.055
+     - 0.059
      - 276.0
      - 0.274
      - -0.718
@@ -395,7 +398,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0062
      - -53.42
      - -59.38
-     - 0.073
+     - 0.078
      - 275.9
      - 0.309
      - -0.718
@@ -406,7 +409,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0045
      - -44.55
      - -62.57
-     - 0.054
+     - 0.058
      - 281.6
      - 0.274
      - -0.751
@@ -417,7 +420,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0032
      - -46.43
      - -59.71
-     - 0.072
+     - 0.077
      - 281.6
      - 0.309
      - -0.751
@@ -428,7 +431,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0069
      - -44.63
      - -62.56
-     - 0.055
+     - 0.059
      - 279.0
      - 0.274
      - -0.758
@@ -439,7 +442,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.0053
      - -46.55
      - -59.70
-     - 0.073
+     - 0.078
      - 279.0
      - 0.309
      - -0.758

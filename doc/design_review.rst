@@ -1475,6 +1475,17 @@ the design beside the fault entry's own run.
      - -42.36
      - -42.24
 
+The crossing tables of both kits were written again with the distortion
+row. The SKY130 table comes from `python tools/crossings.py --kit sky130
+--jobs 2` on commit 3aa3457, with the droop bench run again on commit
+ae59dd5 after its shunt was added, and the SG13G2 table from `python
+tools/crossings.py --kit sg13g2 --jobs 4` on commit ae59dd5. No row
+misses at any of the 32 crossings but SG13G2's listed hold_coupling. The
+worst distortion is -44.24 dB on SKY130 (fs_hot_low_passives_high) and
+-41.69 dB on SG13G2 (ff_hot_high_passives_high), and the worst droop
+0.0786 mV (sf_hot_low_passives_low) and 0.1094 mV
+(ff_hot_high_passives_low).
+
 10.3 LEF pins
 ~~~~~~~~~~~~~
 

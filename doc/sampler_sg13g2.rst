@@ -243,7 +243,7 @@ The held waveform below is the pedestal bench at tt. IN steps from -160 mV to 0 
 5. Crossings
 ------------
 
-Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sg13g2 --jobs 6` on commit 5a90431. The document "Sampler crossings, SG13G2" gives every figure. The table below gives each row's worst figure over the crossings.
+Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sg13g2 --jobs 4` on commit ae59dd5. The document "Sampler crossings, SG13G2" gives every figure. The table below gives each row's worst figure over the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -255,27 +255,31 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - Crossing
    * - track_bandwidth
      - >= 500
-     - 653.2
+     - 654.1
      - ss_hot_low_passives_high
    * - small_signal_gain
      - >= -2.5
-     - -0.6001
-     - ff_hot_low_passives_high
+     - -0.6248
+     - ss_cold_low_passives_high
    * - gain_deviation
      - <= 0.3
-     - 0.03023
+     - 0.02976
      - ff_hot_low_passives_high
    * - hold_feedthrough
      - <= -50
-     - -52.87
+     - -53
      - sf_cold_low_passives_low
    * - hold_droop
      - <= 0.5
-     - 0.4256
+     - 0.1094
      - ff_hot_high_passives_low
    * - supply_current
      - <= 300
      - 249.8
+     - ff_hot_high_passives_high
+   * - track_distortion
+     - <= -40
+     - -41.69
      - ff_hot_high_passives_high
    * - follower_gain
      - >= -2
@@ -287,7 +291,7 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - ss_hot_low_passives_high
    * - hold_coupling
      - <= 0.35
-     - 0.5309
+     - 0.5218
      - ss_hot_low_passives_low
    * - follower_bias
      - <= 20

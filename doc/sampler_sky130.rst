@@ -265,7 +265,7 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - sf_cold_high_passives_low
    * - hold_droop
      - <= 0.5
-     - 0.0731
+     - 0.07857
      - sf_hot_low_passives_low
    * - supply_current
      - <= 300

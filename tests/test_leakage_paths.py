@@ -27,8 +27,8 @@ X8 ref VSS cap_cmim l=6.4u w=6.4u
 
 # Show output of one device in each orientation, in the model's own
 # orientation: X2's netlist source (HOLD) is its model's drain.
-SHOWN = """trace device x1
-     device n.xdut.x1.nsg13_lv_n
+SHOW_BLOCK = """trace device {name}
+     device n.xdut.{name}.nsg13_lv_n
         ide           9.0e-11
         ise          -8.8e-11
         ige          -1.0e-14
@@ -42,24 +42,9 @@ SHOWN = """trace device x1
         gmb           0.4e-09
         gds           3.0e-09
         vth           0.36
-      sdint           1
-trace device x2
-     device n.xdut.x2.nsg13_lv_n
-        ide           9.0e-11
-        ise          -8.8e-11
-        ige          -1.0e-14
-        ibe          -1.99e-12
-        ids           8.9e-11
-        ijd          -1.0e-12
-        ijs          -1.0e-12
-      igidl           0
-      igisl           0
-         gm           1.8e-09
-        gmb           0.4e-09
-        gds           3.0e-09
-        vth           0.36
-      sdint          -1
+      sdint           {orientation}
 """
+SHOWN = SHOW_BLOCK.format(name="x1", orientation=1) + SHOW_BLOCK.format(name="x2", orientation=-1)
 
 
 @pytest.fixture(scope="module")

@@ -730,6 +730,8 @@ def droop(kit, leakage, fingers, reference_units, spreads=None):
     across_mv = charge_fc / middle_ff - leakage["steps_mv"]["HOLD"] + rise_mv
     level = leakage["levels_v"]["trace"]
     traced_across_mv = 1e3 * (level["M"] - level["HOLD"])
+    if traced_across_mv == 0:
+        raise SizingError("the trace holds M exactly at HOLD, so the hold-side current has no scale")
 
     # one finger's current, scaled from the traced bias
     finger_pa = sum(abs(row["channel_pa"]) for row in traced) / len(traced)
@@ -750,10 +752,10 @@ def droop(kit, leakage, fingers, reference_units, spreads=None):
     mean_pa = fingers * current_pa * spread + abs(other_pa)
     own_pa = math.sqrt(fingers) * current_pa * spread * math.sqrt(math.exp(sigma * sigma) - 1)
     spreads = spreads or {"level_mv": 0.0, "across_mv": 0.0}
-    decay = math.exp(-abs(across_mv) * 1e-3 / thermal)
-    shared = math.hypot(source_slope * spreads["level_mv"] * 1e-3,
-                        decay / (1 - decay) / thermal * spreads["across_mv"] * 1e-3)
-    sigma_pa = math.hypot(own_pa, fingers * current_pa * spread * shared)
+    level_pa = fingers * current_pa * spread * source_slope * spreads["level_mv"] * 1e-3
+    across_pa = (fingers * spread * saturated_pa * math.exp(-source_shift * source_slope)
+                 * math.exp(-abs(across_mv) * 1e-3 / thermal) / thermal * spreads["across_mv"] * 1e-3)
+    sigma_pa = math.sqrt(own_pa ** 2 + level_pa ** 2 + across_pa ** 2)
     corner = leakage["condition"]["corner"]
     hold = (hold_ff(kit, corner) + junction_ff(kit, fingers, 2, "HOLD") + _wiring_on(kit, "HOLD")) * 1e-15
     per_pa = 1e-12 * DROOP_WINDOW_NS * 1e-9 / hold * 1e3
@@ -847,7 +849,7 @@ def fewest_fingers(kit, constants, follower_hand, target_mhz, series):
     return fingers, cap
 
 
-def size_switch(kit, constants, follower_hand, target_mhz, spreads=None):
+def size_switch(kit, constants, follower_hand, target_mhz, leakage=None, spreads=None):
     """Topology, finger count and CB for the track target at the sizing corner.
 
     The single switch is sized first, and its coupling at that size
@@ -862,7 +864,7 @@ def size_switch(kit, constants, follower_hand, target_mhz, spreads=None):
                          cap["boost_fraction"]) for corner in CORNERS}
     # CREF sets the midpoint's level against HOLD while holding, so it is
     # sized on the traced leakage where the kit has a trace.
-    leakage = load_leakage(kit) if series == 2 else None
+    leakage = leakage if series == 2 else None
     held = choose_reference(kit, leakage, fingers, spreads) if leakage else None
     units = held["reference_units"] if held else kit.switch["reference_units"]
     parts = coupling(kit, fingers, series, reference_units=units)
@@ -1065,7 +1067,7 @@ def size(kit, constants, target_mhz=TARGET_MHZ):
             corner = leakage["condition"]["corner"]
             spreads = droop_spreads(kit, corners[corner], record["follower"]["mf"], current,
                                     mirror_spread(kit, corners[corner], length, ratio), characterised)
-        record["switch"] = size_switch(kit, constants, hand, target_mhz, spreads)
+        record["switch"] = size_switch(kit, constants, hand, target_mhz, leakage, spreads)
         record["switch"]["mismatch"] = _path_spread(
             kit, constants, record["switch"], ratio, fingers, length, spread[SIZING_CORNER])
         record["characterised"] = characterised

@@ -141,3 +141,11 @@ def test_record_states_the_split(record, leakage):
 
 def test_record_reference_is_the_chosen_one(record):
     assert record["switch"]["reference"]["units"] == record["switch"]["droop"]["reference_units"]
+
+
+def test_trace_with_m_exactly_at_hold_fails(kit, leakage):
+    found = copy.deepcopy(leakage)
+    found["levels_v"]["trace"]["M"] = found["levels_v"]["trace"]["HOLD"]
+    design = found["design"]
+    with pytest.raises(sizing.SizingError, match="exactly at HOLD"):
+        sizing.droop(kit, found, design["hold_side_fingers"], design["reference_units"])

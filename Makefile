@@ -23,12 +23,13 @@ RINGS     := $(filter $(foreach cell,$(RINGED),%/$(cell).gds),$(LAYOUTS))
 
 VIEWS      := $(foreach kit,$(KITS),$(foreach view,sym lef va osdi,build/$(kit)/views/sampler.$(view)))
 DATASHEETS := $(foreach kit,$(KITS),build/doc/sampler_$(kit).rst)
+SEQUENCER  := build/sequencer/sequencer.vvp
 
-.PHONY: all test unit rings stress $(addprefix stress-,$(STRESSED)) signoff $(addprefix signoff-,$(KITS)) \
+.PHONY: all test unit sequencer rings stress $(addprefix stress-,$(STRESSED)) signoff $(addprefix signoff-,$(KITS)) \
         figures model views lock clean
 .SECONDARY:
 
-all: $(ENVIRONMENT) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES) $(VIEWS) $(DATASHEETS)
+all: $(ENVIRONMENT) $(RECORDS) $(NETLISTS) $(LAYOUTS) $(BENCHES) $(VIEWS) $(DATASHEETS) $(SEQUENCER)
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -96,10 +97,23 @@ views: $(NETLISTS) $(VIEWS) $(DATASHEETS)
 	done
 
 # ----------------------------------------------------------------------
+# Strobe sequencer
+# ----------------------------------------------------------------------
+
+$(SEQUENCER): benches/sequencer.v benches/sequencer_tb.v
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# The XSPICE benches against the Icarus copy on the same stimulus, and
+# the step linearity of the one-trial run
+sequencer: $(SEQUENCER) | $(ENVIRONMENT)
+	$(PYTHON) -m huetap.checks.sequencer --vvp $< --folder build/sequencer
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: unit rings stress signoff figures model
+test: unit sequencer rings stress signoff figures model
 
 unit: all
 	$(PYTHON) -m pytest -q

@@ -10,7 +10,7 @@ Probe sampler, SG13G2
 
 The sampler probes substrate and return-ground bounce beside a converter on SG13G2. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 11 fingers of 5/0.13 um biased at 220 uA by a mirror of ratio 11 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 6 fingers of 2/0.13 um per series device, with a body that follows CB's bottom plate, in an isolated p-well. The bootstrap capacitor CB has 8 MIM units (499.7 fF at tt), and CH has 4 units of 6.4 um (249.9 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.2 V.
 
-Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit bc7e366`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit bc7e366`.
+Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 79ed358`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 79ed358`.
 
 2. Ports
 --------
@@ -160,6 +160,18 @@ The project holds the rows in the table below, which share the specification's r
      - ff_hot_high
      - met
      - follower current at the hold-state operating point against the design record
+   * - rebuild_residual
+     - <= 1 mV
+     - 0.2832
+     - ff_hot_high
+     - met
+     - rms residual of 64 held values against the tracked reference after the fit
+   * - rebuild_gain
+     - 0.97 to 1.03
+     - 0.9394
+     - ff_hot_high
+     - missed
+     - fitted gain of the held values against the tracked reference
 
 The stretch rows in the table below are printed and gate nothing. A missed stretch row is listed with the hold capacitance that it would need.
 

@@ -10,7 +10,7 @@ Probe sampler, SKY130
 
 The sampler probes substrate and return-ground bounce beside a converter on SKY130. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 13 fingers of 5/0.15 um biased at 260 uA by a mirror of ratio 13 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 8 fingers of 3/0.15 um per series device, with a body on VSS, in an isolated p-well. The bootstrap capacitor CB has 12 MIM units (799 fF at tt), and CH has 4 units of 5.62 um (266.3 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.8 V.
 
-Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit bc7e366`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit bc7e366`.
+Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 79ed358`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 79ed358`.
 
 2. Ports
 --------
@@ -154,6 +154,18 @@ The project holds the rows in the table below, which share the specification's r
      - ff_cold_high
      - met
      - extracted coupling to HOLD from S, IN and SUB, the T-switch straps through CREF
+   * - rebuild_residual
+     - <= 1 mV
+     - 0.343
+     - ff_hot_high
+     - met
+     - rms residual of 64 held values against the tracked reference after the fit
+   * - rebuild_gain
+     - 0.97 to 1.03
+     - 0.9366
+     - ff_hot_high
+     - missed
+     - fitted gain of the held values against the tracked reference
 
 The stretch rows in the table below are printed and gate nothing. A missed stretch row is listed with the hold capacitance that it would need.
 

@@ -17,7 +17,7 @@ def table(**overrides):
         "track_bandwidth": [560.0, 570.0], "small_signal_gain": [-1.5], "gain_deviation": [0.01],
         "track_distortion": [-45.0], "hold_feedthrough": [-59.0], "hold_droop": [0.1],
         "supply_current": [280.0], "hold_coupling": [0.31], "follower_gain": [-1.0],
-        "follower_bandwidth": [900.0],
+        "follower_bandwidth": [900.0], "rebuild_residual": [0.2], "rebuild_gain": [1.0],
     }
     first = dict(base)
     second = dict(base)
@@ -86,6 +86,16 @@ samples   = 30
 """
 
 
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_rows_carry_both_bounds_of_the_rebuild_gain(kit):
+    found = tool.rows(kit)
+    assert found["rebuild_gain"] == ("rebuild", "both", (0.97, 1.03))
+    assert found["rebuild_residual"] == ("rebuild", "max", 1.0)
+    assert "rebuild" in tool.benches(kit)
+    assert ("rebuild_gain", "RB gain", "{:.4f}") in tool.columns(kit)
+    assert ("rebuild_residual", "RB res (mV)", "{:.3f}") in tool.columns(kit)
+
+
 @pytest.mark.parametrize("where", ["limits", "configuration"])
 def test_configuration_with_distortion_yields_its_row(tmp_path, monkeypatch, where):
     signoff = tmp_path / "signoff"
@@ -101,6 +111,19 @@ def test_configuration_with_distortion_yields_its_row(tmp_path, monkeypatch, whe
     monkeypatch.setattr(tool, "ROOT", tmp_path)
     assert tool.rows("sky130") == {"track_distortion": ("linearity", "max", -40)}
     assert tool.benches("sky130") == ["linearity"]
+
+
+@pytest.mark.parametrize("bounds, message", [("min = 1.03\nmax = 0.97\n", "its min above its max"),
+                                            ("", "no min or max")])
+def test_garbled_bounds_fail(tmp_path, monkeypatch, bounds, message):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / "sampler_sky130.limits.toml").write_text('kind = "analog"\n')
+    (signoff / "sampler_sky130.toml").write_text(
+        '[[spec]]\nname = "rebuild_gain"\nfigure = "rebuild.rebuild_gain"\n' + bounds)
+    monkeypatch.setattr(tool, "ROOT", tmp_path)
+    with pytest.raises(tool.CrossingError, match=f"rebuild_gain has {message}"):
+        tool.rows("sky130")
 
 
 # ----------------------------------------------------------------------
@@ -121,6 +144,14 @@ def test_missing_or_garbled_values_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nhold_droop,tt,0.2x,mV,layout\n")
     with pytest.raises(tool.CrossingError, match="0.2x"):
+        tool.values(path, "tt")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_values_that_are_not_numbers_fail(tmp_path, value):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nrebuild_gain,tt,{value},,layout\n")
+    with pytest.raises(tool.CrossingError, match=value):
         tool.values(path, "tt")
 
 
@@ -173,6 +204,56 @@ def test_on_a_limit_is_met(row, value):
     assert not tool.judge("sky130", table(**{row: [value]}))[1]
 
 
+# Two-sided rows
+
+def swapped(given):
+    return {name: found for name, found in reversed(list(given.items()))}
+
+
+@pytest.mark.parametrize("values, expected", [([0.96, 1.01], 0.96), ([0.99, 1.04], 1.04),
+                                              ([0.975, 1.01], 0.975), ([0.99, 1.025], 1.025)])
+def test_worst_of_two_bounds_in_either_order(values, expected):
+    assert tool.worst("both", values, (0.97, 1.03)) == expected
+    assert tool.worst("both", values[::-1], (0.97, 1.03)) == expected
+
+
+@pytest.mark.parametrize("values, expected", [([0.96, 1.01], 0.96), ([0.99, 1.04], 1.04)])
+def test_judge_picks_the_worst_gain_in_either_order(values, expected):
+    for first, second in (values, values[::-1]):
+        given = table(rebuild_gain=[second])
+        given["ss_cold_low_passives_low"]["rebuild_gain"] = [first]
+        corner = "ff_hot_high_passives_high" if second == expected else "ss_cold_low_passives_low"
+        for crossings in (given, swapped(given)):
+            worst, misses = tool.judge("sky130", crossings)
+            assert worst["rebuild_gain"] == (expected, corner)
+            assert [(miss[0], miss[1], miss[2]) for miss in misses] == [("rebuild_gain", corner, expected)]
+
+
+@pytest.mark.parametrize("value", [0.9699, 1.0301])
+def test_just_past_either_bound_is_a_miss(value):
+    _, misses = tool.judge("sky130", table(rebuild_gain=[value]))
+    assert misses == [("rebuild_gain", "ff_hot_high_passives_high", value, (0.97, 1.03))]
+
+
+@pytest.mark.parametrize("value", [0.97, 1.03])
+def test_on_either_bound_is_met(value):
+    worst, misses = tool.judge("sky130", table(rebuild_gain=[value]))
+    assert not misses
+    assert worst["rebuild_gain"] == (value, "ff_hot_high_passives_high")
+
+
+def test_table_carries_both_bounds():
+    text, misses = tool.table_text("sky130", table(rebuild_gain=[1.0, 1.04]), "command", "abc1234")
+    assert "   * - rebuild_gain\n     - 0.97 to 1.03\n     - 1.04\n     - ff_hot_high_passives_high" in text
+    assert "   * - rebuild_residual\n     - <= 1\n" in text
+    assert "rebuild_gain at ff_hot_high_passives_high: 1.04 against 0.97 to 1.03" in text
+    assert "least margin to its nearer bound" in " ".join(text.split())
+    assert "     - RB res (mV)\n     - RB gain\n" in text
+    assert "     - 0.200\n     - 1.0400\n   * - ss_cold_low_passives_low\n" in text
+    assert len(misses) == 1
+    assert tool.limit_text(misses[0][3]) == "0.97 to 1.03"
+
+
 def test_missing_row_fails():
     broken = table()
     del broken["ss_cold_low_passives_low"]["hold_droop"]
@@ -193,7 +274,8 @@ def test_table_carries_distortion():
     assert "     - THD (dB)" in text
     assert "   * - ss_cold_low_passives_low\n" + "".join(
         f"     - {value}\n" for value in
-        ["560.0", "-1.500", "0.0100", "-45.00", "-59.00", "0.100", "280.0", "0.310", "-1.000", "900"]) in text
+        ["560.0", "-1.500", "0.0100", "-45.00", "-59.00", "0.100", "280.0", "0.310", "-1.000", "900",
+         "0.200", "1.0000"]) in text
     assert len(misses) == 1
 
 

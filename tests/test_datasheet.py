@@ -61,6 +61,8 @@ def test_every_row_and_plot_is_in_the_datasheet(kit):
 @pytest.mark.parametrize("limit, worst, verdict", [
     (">= 500", 500.0, True), (">= 500", 499.99, False),
     ("<= 0.35", 0.35, True), ("<= 0.35", 0.3501, False),
+    ("0.97 to 1.03", 0.97, True), ("0.97 to 1.03", 0.9699, False),
+    ("0.97 to 1.03", 1.03, True), ("0.97 to 1.03", 1.0301, False),
 ])
 def test_verdict_at_the_limit(limit, worst, verdict):
     assert datasheet.met({"name": "row", "limit": limit, "worst": worst}) is verdict

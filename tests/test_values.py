@@ -74,6 +74,26 @@ def test_worst_in_either_order(order):
     assert table["track_bandwidth"]["limit"] == ">= 500"
 
 
+BAND = [{"name": "rebuild_gain", "owner": "project", "min": 0.97, "max": 1.03}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("entries, worst", [
+    ([("tt", 0.977), ("ff_hot_high", 0.9366), ("ss_hot_low", 0.981)], ("ff_hot_high", 0.9366)),
+    ([("tt", 0.977), ("ff_hot_high", 1.0301), ("ss_hot_low", 0.981)], ("ff_hot_high", 1.0301)),
+    ([("tt", 1.02), ("ff_hot_high", 0.985), ("ss_hot_low", 0.975)], ("ss_hot_low", 0.975)),
+])
+def test_band_worst_in_either_order(order, entries, worst):
+    table = tool.row_table(BAND, {"rebuild_gain": entries[::order]})
+    assert (table[0]["where"], table[0]["worst"]) == worst
+    assert table[0]["limit"] == "0.97 to 1.03"
+
+
+def test_band_with_min_above_max_fails():
+    with pytest.raises(tool.ValuesError, match="min above its max"):
+        tool.row_table([dict(BAND[0], min=1.05)], {"rebuild_gain": [("tt", 1.0)]})
+
+
 def test_row_without_figures_fails():
     with pytest.raises(tool.ValuesError, match="no figure of row hold_droop"):
         tool.row_table(ROWS, {"track_bandwidth": [("tt", 780.0)]})

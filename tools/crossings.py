@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import csv
 import itertools
+import math
 import pathlib
 import re
 import subprocess
@@ -77,15 +78,27 @@ def configuration(kit, corner, folder):
 
 
 def rows(kit):
-    """Judged rows as {name: (figure's bench, 'min' or 'max', limit)}, no mismatch or stretch."""
+    """Judged rows as {name: (figure's bench, sense, limit)}, no mismatch or stretch.
+
+    The sense is 'min' or 'max' with one limit, or 'both' with the limit
+    (min, max).
+    """
     found = {}
     for name in (f"signoff/sampler_{kit}.limits.toml", f"signoff/sampler_{kit}.toml"):
         table = tomllib.loads((ROOT / name).read_text())
         for row in table.get("spec", []):
             if row.get("samples") or row.get("stretch"):
                 continue
-            sense = "min" if "min" in row else "max"
-            found[row["name"]] = (row["figure"].split(".")[0], sense, row[sense])
+            bench = row["figure"].split(".")[0]
+            if "min" in row and "max" in row:
+                if row["min"] > row["max"]:
+                    raise CrossingError(f"row {row['name']} has its min above its max")
+                found[row["name"]] = (bench, "both", (row["min"], row["max"]))
+            elif "min" in row or "max" in row:
+                sense = "min" if "min" in row else "max"
+                found[row["name"]] = (bench, sense, row[sense])
+            else:
+                raise CrossingError(f"row {row['name']} has no min or max")
     return found
 
 
@@ -103,9 +116,13 @@ def values(path, corner):
             if not entry["where"].startswith(corner):
                 continue
             try:
-                found.setdefault(entry["row"], []).append(float(entry["value"]))
+                value = float(entry["value"])
             except ValueError:
-                raise CrossingError(f"{path}: row {entry['row']} value '{entry['value']}'") from None
+                value = math.nan
+            # A NaN compares false against every limit, so it would pass as met.
+            if not math.isfinite(value):
+                raise CrossingError(f"{path}: row {entry['row']} value '{entry['value']}'")
+            found.setdefault(entry["row"], []).append(value)
     return found
 
 
@@ -142,15 +159,33 @@ def run_corner(kit, corner, folder, running):
     return found
 
 
-def worst(sense, values_found):
-    """The least value of a min row, the greatest of a max row."""
+def margin(limit, value):
+    """A two-sided row's margin to its nearer bound, negative for a miss."""
+    low, high = limit
+    return min(value - low, high - value)
+
+
+def missed(sense, limit, value):
+    if sense == "both":
+        return value < limit[0] or value > limit[1]
+    return (value < limit) if sense == "min" else (value > limit)
+
+
+def worst(sense, values_found, limit=None):
+    """The least value of a min row, the greatest of a max row.
+
+    A two-sided row's worst value is the one with the least margin, and
+    the lower value on a tie.
+    """
     if not values_found:
         raise CrossingError("a row has no value")
+    if sense == "both":
+        return min(values_found, key=lambda value: (margin(limit, value), value))
     return min(values_found) if sense == "min" else max(values_found)
 
 
 def judge(kit, table):
-    """{row: (worst value, corner, met)} over every crossing, and each corner's misses."""
+    """{row: (worst value, corner)} over every crossing, and each corner's misses."""
     limits = rows(kit)
     worst_rows, misses = {}, []
     for row, (_, sense, limit) in limits.items():
@@ -158,11 +193,14 @@ def judge(kit, table):
         for corner, found in table.items():
             if row not in found:
                 raise CrossingError(f"row {row} has no value at {corner}")
-            value = worst(sense, found[row])
+            value = worst(sense, found[row], limit)
             picks.append((value, corner))
-            if (value < limit) if sense == "min" else (value > limit):
+            if missed(sense, limit, value):
                 misses.append((row, corner, value, limit))
-        value, corner = (min if sense == "min" else max)(picks)
+        if sense == "both":
+            value, corner = min(picks, key=lambda pick: (margin(limit, pick[0]), pick))
+        else:
+            value, corner = (min if sense == "min" else max)(picks)
         worst_rows[row] = (value, corner)
     return worst_rows, misses
 
@@ -183,10 +221,13 @@ SHOWN = (
     ("follower_gain",      "F gain (dB)",  "{:.3f}"),
     ("follower_bandwidth", "F BW (MHz)",   "{:.0f}"),
     ("follower_bias",      "F bias (%)",   "{:.1f}"),
+    ("rebuild_residual",   "RB res (mV)",  "{:.3f}"),
+    ("rebuild_gain",       "RB gain",      "{:.4f}"),
 )
 
 
 TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
+SIGNS  = {"min": ">= ", "max": "<= ", "both": ""}
 
 
 def columns(kit):
@@ -200,6 +241,13 @@ def columns(kit):
     if missing:
         raise CrossingError(f"no table column for row {', '.join(missing)}")
     return [entry for entry in SHOWN if entry[0] in limits]
+
+
+def limit_text(limit):
+    """A limit, or a two-sided row's bounds."""
+    if isinstance(limit, tuple):
+        return f"{limit[0]:g} to {limit[1]:g}"
+    return f"{limit:g}"
 
 
 def table_text(kit, table, command, commit, rerun=None):
@@ -222,19 +270,22 @@ def table_text(kit, table, command, commit, rerun=None):
                 if rerun else ""),
                            width=76),
              "", "2. Worst figures", "----------------", "",
-             "The table below gives each row's worst figure over all crossings.", "",
+             *textwrap.wrap("The table below gives each row's worst figure over all crossings."
+             + (" The worst figure of a row with two bounds is the one with the least margin to "
+                "its nearer bound." if any(entry[1] == "both" for entry in limits.values()) else ""),
+                           width=76), "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Worst", "     - Crossing"]
     for row, (value, corner) in worst_rows.items():
         sense, limit = limits[row][1], limits[row][2]
-        lines += [f"   * - {row}", f"     - {'>=' if sense == 'min' else '<='} {limit:g}",
+        lines += [f"   * - {row}", f"     - {SIGNS[sense]}{limit_text(limit)}",
                   f"     - {value:.4g}", f"     - {corner}"]
     lines += ["", "3. Misses", "---------", ""]
     if misses:
         lines.append("The crossings below miss a row.")
         lines.append("")
         for row, corner, value, limit in misses:
-            lines.append(f"- {row} at {corner}: {value:.4g} against {limit:g}")
+            lines.append(f"- {row} at {corner}: {value:.4g} against {limit_text(limit)}")
     else:
         lines.append("No row misses at any crossing.")
     lines += ["", "4. Figures at each crossing", "---------------------------", "",
@@ -245,7 +296,8 @@ def table_text(kit, table, command, commit, rerun=None):
     for corner in sorted(table):
         lines.append(f"   * - {corner}")
         for row, _, form in shown:
-            lines.append(f"     - {form.format(worst(limits[row][1], table[corner][row]))}")
+            _, sense, limit = limits[row]
+            lines.append(f"     - {form.format(worst(sense, table[corner][row], limit))}")
     return "\n".join(lines) + "\n", misses
 
 
@@ -295,7 +347,7 @@ def main(argv=None):
         sys.exit(f"crossings: {error}")
     pathlib.Path(args.out).write_text(text)
     for row, corner, value, limit in misses:
-        print(f"miss: {row} at {corner}: {value:.4g} against {limit:g}")
+        print(f"miss: {row} at {corner}: {value:.4g} against {limit_text(limit)}")
     return 1 if misses else 0
 
 

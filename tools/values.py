@@ -58,6 +58,8 @@ TOLERANCES = {
     "follower_bandwidth":       "1 %",
     "hold_coupling":            "0.005",
     "follower_bias":            "0.5",
+    "rebuild_residual":         "0.02",
+    "rebuild_gain":             "0.002",
 }
 
 
@@ -88,13 +90,23 @@ def configuration(kit):
 
 
 def row_table(rows, values):
-    """Each row's limit, worst figure and where it falls, from values.csv."""
+    """Each row's limit, worst figure and where it falls, from values.csv.
+
+    The worst figure of a row with both bounds is the one nearest to or
+    furthest past either bound.
+    """
     table = []
     for row in rows:
         entries = values.get(row["name"])
         if not entries:
             raise ValuesError(f"values.csv holds no figure of row {row['name']}")
-        if "min" in row:
+        if "min" in row and "max" in row:
+            if row["min"] > row["max"]:
+                raise ValuesError(f"row {row['name']} has its min above its max")
+            where, worst = min(entries, key=lambda entry: (min(entry[1] - row["min"], row["max"] - entry[1]),
+                                                           entry[1], entry[0]))
+            limit = f"{row['min']:g} to {row['max']:g}"
+        elif "min" in row:
             where, worst = min(entries, key=lambda entry: entry[1])
             limit = f">= {row['min']:g}"
         elif "max" in row:

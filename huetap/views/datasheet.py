@@ -5,6 +5,7 @@
 import argparse
 import json
 import pathlib
+import re
 import sys
 
 from huetap.netlist import SAMPLER_PORT_KINDS, SAMPLER_PORTS
@@ -60,6 +61,9 @@ def heading(number, text):
 
 def met(row):
     limit = row["limit"]
+    band = re.fullmatch(r"(\S+) to (\S+)", limit)
+    if band:
+        return float(band[1]) <= row["worst"] <= float(band[2])
     bound = float(limit.split()[1])
     if limit.startswith(">="):
         return row["worst"] >= bound

@@ -4,8 +4,8 @@
 
 // Module sampler_model, filled from the values file that tools/values.py
 // writes, with figures from these runs:
-//   taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit bc7e366
-//   signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit bc7e366
+//   taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 79ed358
+//   signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 79ed358
 //
 // A behavioural model of the extracted sampler at tt.
 // While TRACK is above VDD/2, HOLD follows gain * V(IN) + offset through

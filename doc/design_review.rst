@@ -10,9 +10,8 @@ Design review findings
 
 This table follows the findings of the design review of the probe sampler
 plan, R1 to R14, of its review of the first SKY130 sampler, R15 to R19,
-of its review of the SKY130 repair, R20 to R23, the one finding of its
-review of the sequencer plan that concerns the sampler, R24, and its
-review of both samplers, R29 to R33.
+of its review of the SKY130 repair, R20 to R23, of its review of the sequencer
+plan, R24 to R28, and of its review of both samplers, R29 to R33.
 Each row gives the failing case, its severity, the fix in the plan or the
 reason for none, and the test or run that covers it in this repository
 today. A row that names no test says "not covered yet". The whole sampler
@@ -24,7 +23,8 @@ is built on both kits. The extracted SKY130 figures below come from
 keep the figures of those runs. Section 8 covers the stretch rows, the
 crossings and the characterised figures, and Section 10 the repair of
 both samplers, which added a CREF unit on SG13G2 and moved two pins,
-each from the runs that it names.
+and Section 11 the strobe sequencer and the rebuild bench, each from the
+runs that it names.
 
 2. Findings
 -----------
@@ -318,6 +318,47 @@ The findings are listed below in the order of the review.
        SKY130 the supply estimate is 289.7 uA with 7.3 uA for three sigma,
        3.0 uA inside the row, and the sampler's hand path less three sigma
        is 561 MHz at ss_hot_low (Section 6)
+   * - R25
+     - The rebuild reference never charges the bootstrap capacitor, so its
+       tracked HOLD sits below the follower output.
+     - high
+     - The reference clocks TRACK for two full periods before it holds it
+       high, and the bench fails when the reference HOLD before the first
+       subpeak is more than 2 mV off the follower output.
+     - benches/rebuild.sp clocks two periods before its reference period.
+       huetap.measure.rebuild fails past 2 mV, and tests/test_rebuild.py
+       passes 1.9 mV and fails 2.1 mV and an uncharged 3 mV. The extracted
+       reference read at most 0.003 mV (Section 11.2)
+   * - R26
+     - An adc bridge on CLK moves the digital edge from period to period,
+       which Icarus does not, so a 1 ps comparison fails.
+     - high
+     - CLK and RESET come from one stimulus file that d_source and the
+       Icarus testbench both read, and the analog TRACK is timed against a
+       copy of TRIG through an identical dac bridge.
+     - The sequencer benches and benches/sequencer_tb.v read the same
+       files. huetap.checks.sequencer compares every edge within 1 ps, and
+       tests/test_sequencer.py fails an edge moved by 2 ps. The largest
+       difference read 0.001 ps (Section 11.1)
+   * - R27
+     - The delay line spans twice the test period, and no check reaches
+       its top stages.
+     - medium
+     - The top code and the period are chosen together, the counters change
+       on TRACK's rise, the linearity is judged on every code up to 511 in
+       a digital run, and a fault swaps the top two stages.
+     - The n1 bench runs codes 0 to 511 on a 70 ns period. The stage-swap
+       fault fails both the edge comparison and the step linearity
+       (Section 11.1)
+   * - R28
+     - The transition search cannot run every trial at transistor level
+       within the budget.
+     - high
+     - Each step is sampled once at transistor level, and the trials run
+       on the comparator alone. The cost of one test period is timed first.
+     - One 25 ns test period of the extracted sampler costs 0.75 to 1.11 s
+       on SKY130 and 1.24 to 1.45 s on SG13G2 (Section 11.3). The search
+       itself is not built
    * - R29
      - SG13G2 droop has no margin over mismatch. Over 30 samples at
        ff_cold_high and 125 C the largest droop reads a mean of 0.432 mV
@@ -355,8 +396,8 @@ The findings are listed below in the order of the review.
      - The rebuild bench's period cannot hold its own track time.
      - medium
      - The track time is at least 5 ns, so t0 is at most 3.7 ns.
-     - Not covered yet. It belongs to the rebuild bench, which is not
-       built
+     - t0 reads 310 ps at the sampler pin, and the strobe of code 63 leaves
+       8.4 ns of tracking before the next TRIG
    * - R33
      - The LEF hides HOLD and SUB inside its obstructions, so a router
        cannot reach them, and the sign-off lef item judges coverage only.
@@ -1363,7 +1404,7 @@ HOLD and M over kT/q, from the traced saturated current and the slope of
 the current with the source level. The mean adds the lognormal spread of
 each finger's threshold, measured on 400 draws of one finger at the
 traced bias (a sigma of 0.16 in the log of the current). The sigma adds
-two spreads that every finger shares, the held level (MF's |VGS| and the
+two spreads that every finger shares, the held level (the magnitude of MF's VGS and the
 mirror's current, 1.23 mV) and M against HOLD (the square root of two
 times the characterised pedestal spread at tt, 0.53 mV). The count with
 the least mean plus three sigma is taken, and a sizing test fails when
@@ -1551,3 +1592,73 @@ those had taken 11.7 core-minutes on commit 7f862f4, against about 19.8
 here, so this host ran about 1.7 times slower. Scaled by that factor the
 SG13G2 run would come to about 24 core-minutes, which is an inference
 from the SKY130 runs and was not measured.
+
+11. Strobe sequencer and rebuild bench
+--------------------------------------
+
+11.1 Sequencer
+~~~~~~~~~~~~~~
+
+The first draft of the delay line chose between its direct and delayed
+paths at each stage's output. The path not taken still carried the strobe
+pulse when the step counter changed on TRACK's rise, so a select bit that
+rose while its delayed path was high put a glitch of about 170 ps on
+TRACK, and the counters took a second clock in that period. In the first
+rebuild run on the extracted SKY130 sampler the codes went 3, 5, 6, 7, 9
+and skipped every power of two. The Icarus copy, written from the same
+gates, did the same, so the edge comparison alone would have passed it. The
+step linearity reported periods with two TRACK falls. Each stage now steers
+the pulse into one path at its input, so no path holds an edge when the
+counter changes, and both checks pass. `make sequencer` on commit 5bedda2
+gives a largest edge difference of 0.001 ps on both benches, t0 of
+300.000 ps and a largest step error of +0.001 ps. The stage-swap fault
+fails both checks. doc/sequencer.rst gives the figures.
+
+11.2 Rebuild gain
+~~~~~~~~~~~~~~~~~
+
+The rebuild rows ran at the five locked corners of both kits in
+`taskset -c 0,1 signoff run signoff/sampler_sky130.toml` and
+`taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml` on commit 79ed358.
+The residual is at most 0.343 mV on SKY130 and 0.283 mV on SG13G2, against
+1 mV. The fitted gain is 0.937 to 0.981 on SKY130 and 0.939 to 0.966 on
+SG13G2, against 0.97 to 1.03, so the row is missed at both ff corners of
+SKY130 and at every corner of SG13G2.
+
+The low gain is not the static slope of the pedestal. The pedestal bench
+at ff_hot_high on SKY130 read -177.74, -180.47 and -182.46 mV at IN of
+-160, 0 and +160 mV, a gain of 0.983 from the tracked to the held level.
+Nor is it the reference: HOLD in the last step period, which tracks until
+its strobe 6.6 ns after TRIG, stayed within 0.32 mV of the reference HOLD
+at every 0.5 ns from 0.5 to 6 ns after TRIG. Four runs of the bench's deck at
+ff_hot_high on each kit then changed only IN, at reltol=1e-5. IN was held
+at DC levels of 0 and 50 mV, or pulsed by 50 mV with the rise either 1 ns
+after TRIG, inside the track phase of every step, or 9 ns after TRIG,
+inside the hold that precedes it. The held value over the tracked
+reference changed with a gain of 0.986 on SKY130 and 0.976 on SG13G2 for
+the DC levels and for the rise inside the hold, and with 0.954 and 0.951
+for the rise inside the track phase. The held value thus depends on how far
+IN has moved since the track phase began. The pulse with its rise inside
+the track phase falls 20 ns after TRIG, inside the track phase of the next
+step, so its quiet and plateau readings differ in that history too.
+
+The cause inside the switch has not been traced. One candidate is the
+bootstrapped gate, which floats on CB through the track phase and so
+follows a change of the follower output only through CB against the gate
+node's own capacitance. The gate voltage at the strobe was not read in
+these runs, so the candidate is neither confirmed nor ruled out.
+signoff/pending lists both gain misses with these figures.
+
+11.3 Run time
+~~~~~~~~~~~~~
+
+The rebuild bench took 5.0 core-minutes of the SKY130 run and 7.5 of the
+SG13G2 run, from the run folders' file times, and one 25 ns test period of
+the extracted sampler costs 0.75 to 1.11 s on SKY130 and 1.24 to 1.45 s
+on SG13G2 on one core. The whole runs took 31.1 and 51.3 core-minutes,
+16 min 0 s and 27 min 9 s on two cores each, side by side, against the
+budget of 30. Both are listed in signoff/pending. The SG13G2 run took
+40.2 core-minutes on commit bc7e366 without the bench, so about 3.6 of
+the rise is not the bench's, which this host's load during the run may
+explain but which was not measured.
+

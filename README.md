@@ -17,7 +17,7 @@ The two commands below build and test the project from a fresh clone.
 | Command | Action |
 |---|---|
 | `make` | Creates the project's Python environment in build/venv when it is missing, then sizes each block and writes its design record, netlists, layouts, views and datasheets into build/ |
-| `make test` | Runs the unit tests, the ring check on the follower and sampler layouts, the stress bench on both kits' samplers, then `signoff run` on both kits' configurations side by side, then the figures test and the model comparison, all in that environment |
+| `make test` | Runs the unit tests, the strobe sequencer's checks, the ring check on the follower and sampler layouts, the stress bench on both kits' samplers, then `signoff run` on both kits' configurations side by side, then the figures test and the model comparison, all in that environment |
 
 The environment holds the package with its test extras, installed from
 PyPI by pip. Nothing else is installed by hand.
@@ -41,9 +41,10 @@ The project needs the tools below on the machine.
 | PDK_ROOT with sky130A and ihp-sg13g2 | Device models and rules |
 | xschem | Loads the sampler's symbol in the symbol test |
 | OpenVAF (`openvaf`) | Compiles the Verilog-A model for ngspice |
+| Icarus Verilog (`iverilog`, `vvp`) | Builds and runs the Verilog copy of the strobe sequencer |
 
-The commands expect the Debian packages make and patch, and python3-venv
-where `python3` is the system Python. `make lock` also needs rsync.
+The commands expect the Debian packages make, patch and iverilog, and
+python3-venv where `python3` is the system Python. `make lock` also needs rsync.
 
 The stress bench is the project's own check of the voltage across
 every device terminal pair and of junction forward bias, which `signoff`
@@ -78,6 +79,16 @@ ff_cold_high --samples 0`, and the sizing sizes CREF on what it writes.
 Like the wiring table, it is a calibration and is traced again whenever
 the switch or its floorplan changes.
 
+The strobe sequencer is a testbench part that steps the sampler's hold
+edge in 100 ps steps after the aggressor trigger. `make sequencer`, part
+of `make test`, runs its XSPICE benches and its Verilog copy in Icarus on
+the same stimulus files, compares every edge of TRIG, TRACK and the step
+code within 1 ps, and judges every step of the delay line up to code 511.
+The stimulus files are written by tools/sequencer_stimulus.py. The
+rebuild bench of each kit's configuration runs the sequencer against the
+extracted sampler, and its rows hold the fit of the rebuilt waveform to
+its tracked reference.
+
 The sign-off is the `signoff` command. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has
 rows in signoff/pending, which lists every row, fault and view not yet
@@ -93,16 +104,16 @@ The repository is laid out as below.
 | huetap/primitives/ | Layout primitives (mosfet, tap, via stack, guard ring, n-well ring, MIM array, common-centroid mirror and pair, and the grid router with its Manhattan wires) |
 | huetap/blocks/ | Block generators (follower, switch, cap_array, sampler) |
 | huetap/sizing.py, huetap/netlist.py, huetap/junctions.py | Sizing, the netlist writer and the source and drain junctions that both count |
-| huetap/checks/ | The ring check, the stress bench, the bias check, the track AC check and the LEF access check |
+| huetap/checks/ | The ring check, the stress bench, the bias check, the track AC check, the LEF access check and the strobe sequencer's edge comparison and step linearity |
 | huetap/views/ | Symbol, LEF, Verilog-A and datasheet writers |
-| huetap/measure/ | Fourier figures that the track and linearity benches print after their runs, the noise split and held spread of the noise bench, and the coupling to HOLD read from the extracted sampler |
-| benches/ | ngspice benches |
+| huetap/measure/ | Fourier figures that the track and linearity benches print after their runs, the noise split and held spread of the noise bench, the coupling to HOLD read from the extracted sampler, and the rebuild bench's fit |
+| benches/ | ngspice benches, the strobe sequencer of XSPICE models (sequencer.cir) with its Verilog copy and Icarus testbench (sequencer.v, sequencer_tb.v), and the stimulus files that both read |
 | netlists/ | Committed schematic netlists, held equal to the rebuilt ones |
 | views/ | Committed symbol, LEF and Verilog-A model of the sampler for each kit, and the values file that the model and datasheet are built from |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | tests/ | Unit tests, own cases, fixtures and fault patches |
-| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction, gate, MIM and line-pair capacitances, the extracted wiring of the kit tables, the leakage paths out of HOLD, the crossing tables and the characterised figures |
-| doc/ | Datasheets of both kits with their plots, the design review table and the crossing tables of both kits |
+| tools/ | Generators of committed data, such as the device sweep with the bias mirror's mismatch, the junction, gate, MIM and line-pair capacitances, the extracted wiring of the kit tables, the leakage paths out of HOLD, the crossing tables, the characterised figures, the sequencer stimulus files and the rebuild plot |
+| doc/ | Datasheets of both kits with their plots, the strobe sequencer's datasheet, the design review table and the crossing tables of both kits |
 
 ## 4. Views
 

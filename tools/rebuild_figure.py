@@ -7,6 +7,8 @@ import csv
 import pathlib
 import sys
 
+from huetap.views.datasheet import PLOT_STYLE
+
 COLUMNS = ("step", "strobe_delay_ps", "held_v", "reference_v", "fitted_v")
 TITLES  = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 
@@ -52,13 +54,7 @@ def plot(columns, kit, corner, source, out):
     matplotlib.use("svg")
     from matplotlib import pyplot
 
-    matplotlib.rcParams.update({
-        "svg.hashsalt":  "huetap",
-        "svg.fonttype":  "none",
-        "font.size":     9,
-        "axes.grid":     True,
-        "grid.alpha":    0.3,
-    })
+    matplotlib.rcParams.update(PLOT_STYLE)
     metadata = {"Date": None, "Creator": f"tools/rebuild_figure.py from {source}"}
 
     delay     = [(value - columns["strobe_delay_ps"][0]) / 1e3 for value in columns["strobe_delay_ps"]]

@@ -299,19 +299,23 @@ def document(kit, values, characterised):
 # Plots
 # ----------------------------------------------------------------------
 
+# The salt and the absent date keep every SVG byte for byte repeatable.
+PLOT_STYLE = {
+    "svg.hashsalt":  "huetap",
+    "svg.fonttype":  "none",
+    "font.size":     9,
+    "axes.grid":     True,
+    "grid.alpha":    0.3,
+}
+
+
 def plots(kit, values, folder):
     """The track response and the held waveform as SVG, byte for byte repeatable."""
     import matplotlib
     matplotlib.use("svg")
     from matplotlib import pyplot
 
-    matplotlib.rcParams.update({
-        "svg.hashsalt":  "huetap",
-        "svg.fonttype":  "none",
-        "font.size":     9,
-        "axes.grid":     True,
-        "grid.alpha":    0.3,
-    })
+    matplotlib.rcParams.update(PLOT_STYLE)
     metadata = {"Date": None, "Creator": f"huetap.views.datasheet from views/{kit}/values.json"}
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -10,15 +10,20 @@ Sampler crossings, SG13G2
 
 Each row bench of the sampler and its follower was run once on the extracted
 netlists at 32 crossings of process, temperature, supply and passives,
-without mismatch, by `python tools/crossings.py --kit sg13g2 --jobs 4` on
-commit ae59dd5. A crossing is named by its process, its temperature (cold
--40 C, hot 125 C), its supply and its passives. The droop row runs at 125 C
-at every crossing, as it does at the locked corners.
+without mismatch, by `python tools/crossings.py --kit sg13g2` on commit
+3aa3457. A crossing is named by its process, its temperature (cold -40 C,
+hot 125 C), its supply and its passives. The droop row runs at 125 C at
+every crossing, as it does at the locked corners. The droop and rebuild
+benches were run again at every crossing by `python tools/crossings.py --kit
+sg13g2 --benches droop rebuild` on commit 5bedda2, and their figures below
+are those of that run.
 
 2. Worst figures
 ----------------
 
-The table below gives each row's worst figure over all crossings.
+The table below gives each row's worst figure over all crossings. The worst
+figure of a row with two bounds is the one with the least margin to its
+nearer bound.
 
 .. list-table::
    :header-rows: 1
@@ -71,27 +76,35 @@ The table below gives each row's worst figure over all crossings.
      - <= 20
      - 3.932
      - ff_hot_high_passives_low
+   * - rebuild_residual
+     - <= 1
+     - 0.2832
+     - ff_hot_high_passives_low
+   * - rebuild_gain
+     - 0.97 to 1.03
+     - 0.9394
+     - ff_hot_high_passives_low
 
 3. Misses
 ---------
 
 The crossings below miss a row.
 
+- hold_coupling at ss_cold_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ss_cold_high_passives_low: 0.5218 against 0.35
 - hold_coupling at ss_cold_high_passives_high: 0.5185 against 0.35
-- hold_coupling at ss_cold_low_passives_high: 0.5185 against 0.35
-- hold_coupling at ss_cold_low_passives_low: 0.5218 against 0.35
-- hold_coupling at ss_hot_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ss_hot_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_hot_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ss_hot_high_passives_low: 0.5218 against 0.35
 - hold_coupling at ss_hot_high_passives_high: 0.5185 against 0.35
-- hold_coupling at ff_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ff_cold_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ff_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ff_cold_high_passives_low: 0.5218 against 0.35
 - hold_coupling at ff_cold_high_passives_high: 0.5185 against 0.35
+- hold_coupling at ff_hot_low_passives_low: 0.5218 against 0.35
 - hold_coupling at ff_hot_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ff_hot_high_passives_low: 0.5218 against 0.35
-- hold_coupling at ff_hot_low_passives_low: 0.5218 against 0.35
 - hold_coupling at ff_hot_high_passives_high: 0.5185 against 0.35
 - hold_coupling at sf_cold_low_passives_low: 0.5218 against 0.35
 - hold_coupling at sf_cold_low_passives_high: 0.5185 against 0.35
@@ -109,6 +122,38 @@ The crossings below miss a row.
 - hold_coupling at fs_hot_low_passives_high: 0.5185 against 0.35
 - hold_coupling at fs_hot_high_passives_low: 0.5218 against 0.35
 - hold_coupling at fs_hot_high_passives_high: 0.5185 against 0.35
+- rebuild_gain at ss_cold_low_passives_low: 0.9605 against 0.97 to 1.03
+- rebuild_gain at ss_cold_low_passives_high: 0.9658 against 0.97 to 1.03
+- rebuild_gain at ss_cold_high_passives_low: 0.9628 against 0.97 to 1.03
+- rebuild_gain at ss_cold_high_passives_high: 0.9682 against 0.97 to 1.03
+- rebuild_gain at ss_hot_low_passives_low: 0.9595 against 0.97 to 1.03
+- rebuild_gain at ss_hot_low_passives_high: 0.9655 against 0.97 to 1.03
+- rebuild_gain at ss_hot_high_passives_low: 0.9553 against 0.97 to 1.03
+- rebuild_gain at ss_hot_high_passives_high: 0.9609 against 0.97 to 1.03
+- rebuild_gain at ff_cold_low_passives_low: 0.9636 against 0.97 to 1.03
+- rebuild_gain at ff_cold_low_passives_high: 0.9686 against 0.97 to 1.03
+- rebuild_gain at ff_cold_high_passives_low: 0.9594 against 0.97 to 1.03
+- rebuild_gain at ff_cold_high_passives_high: 0.9648 against 0.97 to 1.03
+- rebuild_gain at ff_hot_low_passives_low: 0.9492 against 0.97 to 1.03
+- rebuild_gain at ff_hot_low_passives_high: 0.9556 against 0.97 to 1.03
+- rebuild_gain at ff_hot_high_passives_low: 0.9394 against 0.97 to 1.03
+- rebuild_gain at ff_hot_high_passives_high: 0.9464 against 0.97 to 1.03
+- rebuild_gain at sf_cold_low_passives_low: 0.9628 against 0.97 to 1.03
+- rebuild_gain at sf_cold_low_passives_high: 0.9681 against 0.97 to 1.03
+- rebuild_gain at sf_cold_high_passives_low: 0.9632 against 0.97 to 1.03
+- rebuild_gain at sf_cold_high_passives_high: 0.9674 against 0.97 to 1.03
+- rebuild_gain at sf_hot_low_passives_low: 0.954 against 0.97 to 1.03
+- rebuild_gain at sf_hot_low_passives_high: 0.96 against 0.97 to 1.03
+- rebuild_gain at sf_hot_high_passives_low: 0.944 against 0.97 to 1.03
+- rebuild_gain at sf_hot_high_passives_high: 0.951 against 0.97 to 1.03
+- rebuild_gain at fs_cold_low_passives_low: 0.9632 against 0.97 to 1.03
+- rebuild_gain at fs_cold_low_passives_high: 0.969 against 0.97 to 1.03
+- rebuild_gain at fs_cold_high_passives_low: 0.9635 against 0.97 to 1.03
+- rebuild_gain at fs_cold_high_passives_high: 0.9691 against 0.97 to 1.03
+- rebuild_gain at fs_hot_low_passives_low: 0.9586 against 0.97 to 1.03
+- rebuild_gain at fs_hot_low_passives_high: 0.9641 against 0.97 to 1.03
+- rebuild_gain at fs_hot_high_passives_low: 0.9516 against 0.97 to 1.03
+- rebuild_gain at fs_hot_high_passives_high: 0.9579 against 0.97 to 1.03
 
 4. Figures at each crossing
 ---------------------------
@@ -130,6 +175,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - F gain (dB)
      - F BW (MHz)
      - F bias (%)
+     - RB res (mV)
+     - RB gain
    * - ff_cold_high_passives_high
      - 972.1
      - -0.541
@@ -142,6 +189,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.621
      - 1541
      - 3.5
+     - 0.140
+     - 0.9648
    * - ff_cold_high_passives_low
      - 1094.5
      - -0.540
@@ -154,6 +203,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.621
      - 1541
      - 3.5
+     - 0.165
+     - 0.9594
    * - ff_cold_low_passives_high
      - 881.5
      - -0.572
@@ -166,6 +217,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.633
      - 1514
      - 0.9
+     - 0.101
+     - 0.9686
    * - ff_cold_low_passives_low
      - 985.0
      - -0.565
@@ -178,6 +231,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.633
      - 1514
      - 0.9
+     - 0.120
+     - 0.9636
    * - ff_hot_high_passives_high
      - 744.8
      - -0.591
@@ -190,6 +245,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.868
      - 1181
      - 3.9
+     - 0.234
+     - 0.9464
    * - ff_hot_high_passives_low
      - 839.7
      - -0.584
@@ -202,6 +259,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.868
      - 1181
      - 3.9
+     - 0.283
+     - 0.9394
    * - ff_hot_low_passives_high
      - 690.2
      - -0.619
@@ -214,6 +273,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.879
      - 1162
      - 2.2
+     - 0.159
+     - 0.9556
    * - ff_hot_low_passives_low
      - 774.8
      - -0.609
@@ -226,6 +287,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.879
      - 1162
      - 2.2
+     - 0.176
+     - 0.9492
    * - fs_cold_high_passives_high
      - 975.3
      - -0.530
@@ -238,6 +301,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.577
      - 1545
      - 1.6
+     - 0.125
+     - 0.9691
    * - fs_cold_high_passives_low
      - 1095.8
      - -0.527
@@ -250,6 +315,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.577
      - 1545
      - 1.6
+     - 0.126
+     - 0.9635
    * - fs_cold_low_passives_high
      - 875.3
      - -0.588
@@ -262,6 +329,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.592
      - 1518
      - 1.4
+     - 0.116
+     - 0.9690
    * - fs_cold_low_passives_low
      - 974.5
      - -0.576
@@ -274,6 +343,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.592
      - 1518
      - 1.4
+     - 0.108
+     - 0.9632
    * - fs_hot_high_passives_high
      - 741.2
      - -0.560
@@ -286,6 +357,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.634
      - 1164
      - 2.3
+     - 0.167
+     - 0.9579
    * - fs_hot_high_passives_low
      - 834.4
      - -0.550
@@ -298,6 +371,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.634
      - 1164
      - 2.3
+     - 0.187
+     - 0.9516
    * - fs_hot_low_passives_high
      - 681.3
      - -0.603
@@ -310,6 +385,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.647
      - 1147
      - 0.4
+     - 0.129
+     - 0.9641
    * - fs_hot_low_passives_low
      - 763.2
      - -0.590
@@ -322,6 +399,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.647
      - 1147
      - 0.4
+     - 0.146
+     - 0.9586
    * - sf_cold_high_passives_high
      - 962.7
      - -0.540
@@ -334,6 +413,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.603
      - 1539
      - 2.8
+     - 0.120
+     - 0.9674
    * - sf_cold_high_passives_low
      - 1080.2
      - -0.536
@@ -346,6 +427,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.603
      - 1539
      - 2.8
+     - 0.140
+     - 0.9632
    * - sf_cold_low_passives_high
      - 840.9
      - -0.605
@@ -358,6 +441,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.616
      - 1513
      - 0.1
+     - 0.131
+     - 0.9681
    * - sf_cold_low_passives_low
      - 932.2
      - -0.588
@@ -370,6 +455,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.616
      - 1513
      - 0.1
+     - 0.124
+     - 0.9628
    * - sf_hot_high_passives_high
      - 738.5
      - -0.584
@@ -382,6 +469,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.753
      - 1173
      - 3.4
+     - 0.181
+     - 0.9510
    * - sf_hot_high_passives_low
      - 831.0
      - -0.574
@@ -394,6 +483,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.753
      - 1173
      - 3.4
+     - 0.215
+     - 0.9440
    * - sf_hot_low_passives_high
      - 667.2
      - -0.623
@@ -406,6 +497,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.764
      - 1156
      - 1.6
+     - 0.124
+     - 0.9600
    * - sf_hot_low_passives_low
      - 746.3
      - -0.609
@@ -418,6 +511,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.764
      - 1156
      - 1.6
+     - 0.127
+     - 0.9540
    * - ss_cold_high_passives_high
      - 967.8
      - -0.540
@@ -430,6 +525,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.567
      - 1552
      - 1.0
+     - 0.098
+     - 0.9682
    * - ss_cold_high_passives_low
      - 1084.0
      - -0.531
@@ -442,6 +539,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.567
      - 1552
      - 1.0
+     - 0.092
+     - 0.9628
    * - ss_cold_low_passives_high
      - 830.3
      - -0.625
@@ -454,6 +553,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.583
      - 1523
      - 2.2
+     - 0.168
+     - 0.9658
    * - ss_cold_low_passives_low
      - 917.1
      - -0.610
@@ -466,6 +567,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.583
      - 1523
      - 2.2
+     - 0.167
+     - 0.9605
    * - ss_hot_high_passives_high
      - 732.8
      - -0.569
@@ -478,6 +581,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.602
      - 1163
      - 1.8
+     - 0.139
+     - 0.9609
    * - ss_hot_high_passives_low
      - 823.3
      - -0.555
@@ -490,6 +595,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.602
      - 1163
      - 1.8
+     - 0.148
+     - 0.9553
    * - ss_hot_low_passives_high
      - 654.1
      - -0.616
@@ -502,6 +609,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.616
      - 1144
      - 0.3
+     - 0.120
+     - 0.9655
    * - ss_hot_low_passives_low
      - 730.1
      - -0.604
@@ -514,3 +623,5 @@ The table below gives each row's worst figure over its bench's printed values at
      - -0.616
      - 1144
      - 0.3
+     - 0.122
+     - 0.9595

@@ -10,18 +10,20 @@ Sampler crossings, SKY130
 
 Each row bench of the sampler and its follower was run once on the extracted
 netlists at 32 crossings of process, temperature, supply and passives,
-without mismatch, by `python tools/crossings.py --kit sky130 --jobs 2` on
-commit 3aa3457. A crossing is named by its process, its temperature (cold
--40 C, hot 125 C), its supply and its passives. The droop row runs at 125 C
-at every crossing, as it does at the locked corners. The droop bench was run
-again at every crossing by `python tools/crossings.py --kit sky130 --jobs 2
---benches droop` on commit ae59dd5, and its figures below are those of that
-run.
+without mismatch, by `python tools/crossings.py --kit sky130` on commit
+3aa3457. A crossing is named by its process, its temperature (cold -40 C,
+hot 125 C), its supply and its passives. The droop row runs at 125 C at
+every crossing, as it does at the locked corners. The droop and rebuild
+benches were run again at every crossing by `python tools/crossings.py --kit
+sky130 --benches droop rebuild` on commit 5bedda2, and their figures below
+are those of that run.
 
 2. Worst figures
 ----------------
 
-The table below gives each row's worst figure over all crossings.
+The table below gives each row's worst figure over all crossings. The worst
+figure of a row with two bounds is the one with the least margin to its
+nearer bound.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +72,31 @@ The table below gives each row's worst figure over all crossings.
      - <= 0.37
      - 0.3094
      - ss_hot_low_passives_low
+   * - rebuild_residual
+     - <= 1
+     - 0.343
+     - ff_hot_high_passives_low
+   * - rebuild_gain
+     - 0.97 to 1.03
+     - 0.9366
+     - ff_hot_high_passives_low
 
 3. Misses
 ---------
 
-No row misses at any crossing.
+The crossings below miss a row.
+
+- rebuild_gain at ss_hot_high_passives_low: 0.9614 against 0.97 to 1.03
+- rebuild_gain at ss_hot_high_passives_high: 0.968 against 0.97 to 1.03
+- rebuild_gain at ff_cold_high_passives_low: 0.9684 against 0.97 to 1.03
+- rebuild_gain at ff_hot_low_passives_low: 0.9627 against 0.97 to 1.03
+- rebuild_gain at ff_hot_low_passives_high: 0.9681 against 0.97 to 1.03
+- rebuild_gain at ff_hot_high_passives_low: 0.9366 against 0.97 to 1.03
+- rebuild_gain at ff_hot_high_passives_high: 0.9458 against 0.97 to 1.03
+- rebuild_gain at sf_hot_high_passives_low: 0.9529 against 0.97 to 1.03
+- rebuild_gain at sf_hot_high_passives_high: 0.9603 against 0.97 to 1.03
+- rebuild_gain at fs_hot_high_passives_low: 0.9483 against 0.97 to 1.03
+- rebuild_gain at fs_hot_high_passives_high: 0.9545 against 0.97 to 1.03
 
 4. Figures at each crossing
 ---------------------------
@@ -95,6 +117,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - CC (fF)
      - F gain (dB)
      - F BW (MHz)
+     - RB res (mV)
+     - RB gain
    * - ff_cold_high_passives_high
      - 923.1
      - -1.426
@@ -106,6 +130,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.417
      - 1493
+     - 0.181
+     - 0.9724
    * - ff_cold_high_passives_low
      - 1071.9
      - -1.417
@@ -117,6 +143,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.417
      - 1493
+     - 0.182
+     - 0.9684
    * - ff_cold_low_passives_high
      - 893.1
      - -1.459
@@ -128,6 +156,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.422
      - 1471
+     - 0.197
+     - 0.9773
    * - ff_cold_low_passives_low
      - 1038.1
      - -1.448
@@ -139,6 +169,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.422
      - 1471
+     - 0.210
+     - 0.9728
    * - ff_hot_high_passives_high
      - 609.0
      - -1.469
@@ -150,6 +182,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.482
      - 1002
+     - 0.287
+     - 0.9458
    * - ff_hot_high_passives_low
      - 705.7
      - -1.454
@@ -161,6 +195,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.482
      - 1002
+     - 0.343
+     - 0.9366
    * - ff_hot_low_passives_high
      - 593.2
      - -1.506
@@ -172,6 +208,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.486
      - 992
+     - 0.179
+     - 0.9681
    * - ff_hot_low_passives_low
      - 686.8
      - -1.482
@@ -183,6 +221,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.486
      - 992
+     - 0.185
+     - 0.9627
    * - fs_cold_high_passives_high
      - 853.3
      - -0.997
@@ -194,6 +234,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -0.965
      - 1426
+     - 0.170
+     - 0.9772
    * - fs_cold_high_passives_low
      - 987.6
      - -0.980
@@ -205,6 +247,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -0.965
      - 1426
+     - 0.162
+     - 0.9725
    * - fs_cold_low_passives_high
      - 815.9
      - -1.043
@@ -216,6 +260,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -0.971
      - 1404
+     - 0.286
+     - 0.9783
    * - fs_cold_low_passives_low
      - 943.8
      - -1.026
@@ -227,6 +273,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -0.971
      - 1404
+     - 0.295
+     - 0.9750
    * - fs_hot_high_passives_high
      - 569.0
      - -1.059
@@ -238,6 +286,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.055
      - 973
+     - 0.255
+     - 0.9545
    * - fs_hot_high_passives_low
      - 657.4
      - -1.039
@@ -249,6 +299,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.055
      - 973
+     - 0.278
+     - 0.9483
    * - fs_hot_low_passives_high
      - 549.5
      - -1.116
@@ -260,6 +312,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.060
      - 964
+     - 0.239
+     - 0.9754
    * - fs_hot_low_passives_low
      - 634.1
      - -1.088
@@ -271,6 +325,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.060
      - 964
+     - 0.230
+     - 0.9711
    * - sf_cold_high_passives_high
      - 908.3
      - -1.013
@@ -282,6 +338,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -0.978
      - 1462
+     - 0.205
+     - 0.9771
    * - sf_cold_high_passives_low
      - 1055.0
      - -1.000
@@ -293,6 +351,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -0.978
      - 1462
+     - 0.193
+     - 0.9727
    * - sf_cold_low_passives_high
      - 871.7
      - -1.022
@@ -304,6 +364,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.006
      - 1413
+     - 0.228
+     - 0.9786
    * - sf_cold_low_passives_low
      - 1012.9
      - -1.015
@@ -315,6 +377,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.006
      - 1413
+     - 0.234
+     - 0.9752
    * - sf_hot_high_passives_high
      - 607.2
      - -1.047
@@ -326,6 +390,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.021
      - 995
+     - 0.240
+     - 0.9603
    * - sf_hot_high_passives_low
      - 704.3
      - -1.027
@@ -337,6 +403,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.021
      - 995
+     - 0.246
+     - 0.9529
    * - sf_hot_low_passives_high
      - 588.3
      - -1.089
@@ -348,6 +416,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -1.028
      - 982
+     - 0.187
+     - 0.9774
    * - sf_hot_low_passives_low
      - 682.0
      - -1.066
@@ -359,6 +429,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -1.028
      - 982
+     - 0.196
+     - 0.9732
    * - ss_cold_high_passives_high
      - 843.7
      - -0.736
@@ -370,6 +442,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -0.687
      - 1404
+     - 0.206
+     - 0.9787
    * - ss_cold_high_passives_low
      - 977.9
      - -0.723
@@ -381,6 +455,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -0.687
      - 1404
+     - 0.200
+     - 0.9749
    * - ss_cold_low_passives_high
      - 798.6
      - -0.768
@@ -392,6 +468,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -0.718
      - 1358
+     - 0.274
+     - 0.9795
    * - ss_cold_low_passives_low
      - 923.5
      - -0.754
@@ -403,6 +481,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -0.718
      - 1358
+     - 0.277
+     - 0.9764
    * - ss_hot_high_passives_high
      - 570.4
      - -0.800
@@ -414,6 +494,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -0.751
      - 970
+     - 0.259
+     - 0.9680
    * - ss_hot_high_passives_low
      - 659.8
      - -0.773
@@ -425,6 +507,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -0.751
      - 970
+     - 0.238
+     - 0.9614
    * - ss_hot_low_passives_high
      - 546.1
      - -0.836
@@ -436,6 +520,8 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.274
      - -0.758
      - 958
+     - 0.215
+     - 0.9807
    * - ss_hot_low_passives_low
      - 632.1
      - -0.816
@@ -447,3 +533,5 @@ The table below gives each row's worst figure over its bench's printed values at
      - 0.309
      - -0.758
      - 958
+     - 0.228
+     - 0.9777

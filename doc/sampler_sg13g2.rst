@@ -255,7 +255,7 @@ The held waveform below is the pedestal bench at tt. IN steps from -160 mV to 0 
 5. Crossings
 ------------
 
-Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sg13g2 --jobs 4` on commit ae59dd5. The document "Sampler crossings, SG13G2" gives every figure. The table below gives each row's worst figure over the crossings.
+Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sg13g2` on commit 3aa3457. The droop and rebuild benches were run again by `python tools/crossings.py --kit sg13g2 --benches droop rebuild` on commit 5bedda2, and their figures are those of that run. The document "Sampler crossings, SG13G2" gives every figure. The table below gives each row's worst figure over the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +308,14 @@ Each row bench was run once outside CI at the crossings of process, temperature,
    * - follower_bias
      - <= 20
      - 3.932
+     - ff_hot_high_passives_low
+   * - rebuild_residual
+     - <= 1
+     - 0.2832
+     - ff_hot_high_passives_low
+   * - rebuild_gain
+     - 0.97 to 1.03
+     - 0.9394
      - ff_hot_high_passives_low
 
 6. Characterised figures

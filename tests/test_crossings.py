@@ -292,3 +292,11 @@ def test_table_names_the_commit_of_a_bench_run_again():
     flat = " ".join(text.split())
     assert "on commit abc1234" in flat
     assert "The droop bench was run again at every crossing by `command --benches droop` on commit def5678" in flat
+
+
+@pytest.mark.parametrize("names, text", [
+    (["droop"], "droop"), (["droop", "rebuild"], "droop and rebuild"),
+    (["track", "droop", "rebuild"], "track, droop and rebuild"),
+])
+def test_benches_run_again_are_listed_in_words(names, text):
+    assert tool.spoken(names) == text

@@ -112,3 +112,21 @@ def test_command_fails_on_garbled_files(tmp_path):
     good.write_text(json.dumps(values))
     assert datasheet.main(arguments + ["--values", str(good)]) == 1
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------
+# Crossing runs
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("benches, words", [
+    ("droop", "The droop bench was run again by `rerun` on commit def5678, and its figures"),
+    ("droop and rebuild", "The droop and rebuild benches were run again by `rerun` on commit def5678, "
+                          "and their figures"),
+])
+def test_crossing_rerun_is_named(benches, words):
+    crossings = {"rerun": {"benches": benches, "command": "rerun", "commit": "def5678"}}
+    assert datasheet.rerun_text(crossings).startswith(" " + words)
+
+
+def test_crossing_without_rerun_names_none():
+    assert datasheet.rerun_text({}) == ""

@@ -134,6 +134,17 @@ def test_committed_crossing_tables_read():
         assert "track_bandwidth" in names and "hold_droop" in names
         assert crossings["command"].startswith("python tools/crossings.py")
         assert len(crossings["commit"]) >= 7
+        assert crossings["rerun"]["benches"] == "droop and rebuild"
+        assert crossings["rerun"]["command"].endswith("--benches droop rebuild")
+
+
+def test_crossing_table_without_rerun(tmp_path):
+    text = (ROOT / "doc" / "crossings_sky130.rst").read_text()
+    start = text.index(" The droop and rebuild")
+    stop = text.index("that run.", start) + len("that run.")
+    path = tmp_path / "crossings.rst"
+    path.write_text(text[:start] + text[stop:])
+    assert "rerun" not in tool.crossings(path)
 
 
 def test_garbled_crossing_table_fails(tmp_path):

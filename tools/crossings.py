@@ -250,6 +250,12 @@ def limit_text(limit):
     return f"{limit:g}"
 
 
+def spoken(names):
+    """Names as a list in a sentence: a, b and c."""
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def table_text(kit, table, command, commit, rerun=None):
     """The crossing table; rerun names (benches, commit) run again on a later commit."""
     limits = rows(kit)
@@ -264,7 +270,7 @@ def table_text(kit, table, command, commit, rerun=None):
              f"without mismatch, by `{command}` on commit {commit}. A crossing is named by its "
              f"process, its temperature (cold -40 C, hot 125 C), its supply and its passives. "
              f"The droop row runs at 125 C at every crossing, as it does at the locked corners."
-             + (f" The {', '.join(rerun[0])} bench{'es were' if len(rerun[0]) > 1 else ' was'} run again "
+             + (f" The {spoken(rerun[0])} bench{'es were' if len(rerun[0]) > 1 else ' was'} run again "
                 f"at every crossing by `{command} --benches {' '.join(rerun[0])}` on commit {rerun[1]}, "
                 f"and {'their' if len(rerun[0]) > 1 else 'its'} figures below are those of that run."
                 if rerun else ""),
@@ -326,6 +332,10 @@ def main(argv=None):
             raise CrossingError(f"no row bench {', '.join(sorted(unknown))} on {args.kit}")
         if set(running) != set(benches(args.kit)) and not args.run_commit:
             raise CrossingError("runs that are read and not run need their --run-commit")
+        # The commit is read before the runs, so a commit made while they
+        # run is not named for them.
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
         table = {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = {pool.submit(run_corner, args.kit, corner, folder, running): corner["name"]
@@ -333,15 +343,9 @@ def main(argv=None):
             for future in concurrent.futures.as_completed(futures):
                 table[futures[future]] = future.result()
                 print(f"{futures[future]} done", flush=True)
-        commit = args.run_commit or subprocess.run(
-            ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-            capture_output=True, text=True, check=True).stdout.strip()
-        command = f"python tools/crossings.py --kit {args.kit} --jobs {args.jobs}"
-        rerun = None
-        if args.run_commit:
-            head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                  capture_output=True, text=True, check=True).stdout.strip()
-            rerun = (running, head)
+        commit = args.run_commit or head
+        command = f"python tools/crossings.py --kit {args.kit}"
+        rerun = (running, head) if args.run_commit else None
         text, misses = table_text(args.kit, table, command, commit, rerun)
     except (CrossingError, OSError, subprocess.CalledProcessError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"crossings: {error}")

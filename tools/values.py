@@ -248,7 +248,13 @@ def crossings(path):
         except ValueError:
             raise ValuesError(f"{path}: row {row[0]} reads worst '{row[2]}'") from None
         table.append({"name": row[0], "limit": row[1], "worst": worst, "crossing": row[3]})
-    return {"command": run.group(1), "commit": run.group(2), "rows": table}
+    flat = " ".join(text.split())
+    again = re.search(r"The ([\w ,]+?) bench(?:es were| was) run again at every crossing by `([^`]+)` "
+                      r"on commit ([0-9a-f]{7,40})", flat)
+    found = {"command": run.group(1), "commit": run.group(2), "rows": table}
+    if again:
+        found["rerun"] = {"benches": again.group(1), "command": again.group(2), "commit": again.group(3)}
+    return found
 
 
 # ----------------------------------------------------------------------

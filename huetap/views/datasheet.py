@@ -196,6 +196,16 @@ def typical_section(kit, values):
     ])
 
 
+def rerun_text(crossings):
+    rerun = crossings.get("rerun")
+    if not rerun:
+        return ""
+    plural = " and " in rerun["benches"] or "," in rerun["benches"]
+    return (f" The {rerun['benches']} bench{'es were' if plural else ' was'} run again by "
+            f"`{rerun['command']}` on commit {rerun['commit']}, and {'their' if plural else 'its'} "
+            f"figures are those of that run.")
+
+
 def crossings_section(kit, values):
     crossings = values["crossings"]
     rows = [[row["name"], row["limit"], figure_text(row["worst"]), row["crossing"]]
@@ -204,7 +214,8 @@ def crossings_section(kit, values):
         heading(5, "Crossings"),
         "",
         f"Each row bench was run once outside CI at the crossings of process, temperature, supply "
-        f"and passives, by `{crossings['command']}` on commit {crossings['commit']}. The document \"Sampler crossings, "
+        f"and passives, by `{crossings['command']}` on commit {crossings['commit']}.{rerun_text(crossings)} "
+        f"The document \"Sampler crossings, "
         f"{KIT_TITLES[kit]}\" gives every figure. The table below gives each row's worst figure "
         f"over the crossings.",
         "",

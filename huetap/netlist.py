@@ -89,6 +89,14 @@ DRIVER_NETS = {
 
 T_SWITCH_ONLY = ("MREF", "MSH")
 
+# Where the kit's driver table holds MNC2, it opens MNP2's source while
+# TRACK is high. GL stops a threshold below VDD, so MNP2 would otherwise
+# conduct into MNN2 through the whole track phase.
+CLOCKED_NETS = {
+    "MNP2": ("NR",     "GL",     "NP",  "VDD"),
+    "MNC2": ("NP",     "TRACK",  "VDD", "VDD"),
+}
+
 # A device's source is on the even strips of its row (the bar below it in
 # the layout) and its drain on the odd strips, but for these: MS1 is
 # turned round, so that S leaves on its middle bar.
@@ -108,7 +116,10 @@ def switch_devices(stage):
                    ("MS2", "nmos", stage["ms"], "HOLD", "G", "M", body)]
     else:
         devices = [("MS", "nmos", stage["ms"], "HOLD", "G", "S", body)]
-    for name, nets in DRIVER_NETS.items():
+    driver_nets = dict(DRIVER_NETS)
+    if "MNC2" in stage["driver"]:
+        driver_nets.update(CLOCKED_NETS)
+    for name, nets in driver_nets.items():
         if name in T_SWITCH_ONLY and not t_switch:
             continue
         device = stage["driver"][name]

@@ -32,7 +32,7 @@ HOLD_FF           = 267.0
 EXTERNAL_LOAD_FF  = 30.0
 ROUTE_FF          = 10.0
 REFERENCE_UA      = 20.0
-DRIVER_RESERVE_UA = 8.0
+DRIVER_RESERVE_UA = 20.0
 SIGMAS            = 3.0
 RATIO_MAX         = 100
 INPUT_HIGH_V      = 0.16
@@ -40,12 +40,14 @@ BOOST_FRACTION    = 0.85
 HAND_TOLERANCE    = 0.20
 BOLTZMANN         = 1.380649e-23
 
-# The driver reserve is twice the driver's share of the supply bench at
-# ff_hot_high, rounded up. With MB's sources on a supply of their own,
-# the extracted sampler of commit a81e140 drew 291.07 uA in all and
-# 267.32 uA through MB, which leaves 3.75 uA for the driver beside the
-# reference. The 7.3 uA that MB drew above its 260 uA ratio come from its
-# drain conductance, which the follower term holds at the supply corner.
+# The driver reserve is the driver's share of the supply bench at
+# ff_hot_high, clocked at the 25 ns test period, with a quarter added and
+# rounded up. With MB, MR, MCH and the inverters' sources each on a
+# supply of their own, the extracted SKY130 sampler of the commit that set
+# this reserve drew 15.9 uA beside MB and the reference, 10.6 uA of it
+# through MCH as CB recharged. The switch gate takes that charge from CB
+# in every track phase, so the share scales with the clock and not with
+# the follower.
 
 # Droop is held at the mean plus three sigma below this target, inside
 # the 0.5 mV row. The trace reads the currents this long after the hold

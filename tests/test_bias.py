@@ -85,7 +85,7 @@ def test_errors_above_and_below_the_record_read_alike():
 # ----------------------------------------------------------------------
 
 def test_record_gives_the_follower_current(record_file):
-    assert bias.read_record(record_file) == 260.0
+    assert bias.read_record(record_file) == 240.0
 
 
 def test_a_missing_record_fails(tmp_path):

@@ -320,7 +320,8 @@ from huetap.primitives.route import track_pitch, track_space, via_pad  # noqa: E
 
 @pytest.mark.parametrize("body", ["VSS", "BOT"])
 def test_series_switches_open_the_rows_of_their_body_well(body):
-    placed = switch_block.rows({"body": body})
+    driver = {name: None for levels in switch_block.DRIVER_ROWS.values() for name in sum(levels, [])}
+    placed = switch_block.rows({"body": body, "driver": driver})
     for well in switch_block.POCKET:
         assert (placed[well][0] == switch_block.SWITCH_ROW) == (well == body)
     assert sum(sum(levels, []).count("MS1") for levels in placed.values()) == 1
@@ -328,7 +329,7 @@ def test_series_switches_open_the_rows_of_their_body_well(body):
 
 def test_a_body_outside_the_pocket_is_refused():
     with pytest.raises(ValueError, match="switch body VDD is not a p-well"):
-        switch_block.rows({"body": "VDD"})
+        switch_block.rows({"body": "VDD", "driver": {}})
 
 
 @pytest.fixture(params=["sky130", "sg13g2"])
@@ -369,3 +370,14 @@ def test_sg13g2_switch_is_drawn_with_its_body_on_bot():
     layout.dbu = kit.dbu_um
     part = switch(kit, record, layout)
     assert {"S", "HOLD", "TRACK", "VDD", "VSS", "CT", "BOT", "REF"} <= set(part.ports)
+
+
+@pytest.mark.parametrize("clocked", [True, False])
+def test_rows_hold_the_clocked_pull_up_only_where_the_stage_has_it(clocked):
+    driver = {name: None for levels in switch_block.DRIVER_ROWS.values() for name in sum(levels, [])}
+    if not clocked:
+        del driver["MNC2"]
+    placed = switch_block.rows({"body": "VSS", "driver": driver})
+    names = sum((sum(levels, []) for levels in placed.values()), [])
+    assert ("MNC2" in names) == clocked
+    assert names.count("MNP2") == 1

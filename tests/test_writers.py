@@ -66,3 +66,43 @@ def test_series_switches_take_the_stage_body(body):
     bulks = {device[0]: device[6] for device in netlist.switch_devices(stage)}
     assert bulks["MS1"] == bulks["MS2"] == body
     assert bulks["MREF"] == "VSS"
+
+
+# ----------------------------------------------------------------------
+# Clocked pull-up of the MBOT inverter
+# ----------------------------------------------------------------------
+
+def _driver_stage(names):
+    return {"topology": "t_switch", "body": "VSS", "ms": {"w_um": 3.0, "l_um": 0.15, "fingers": 8},
+            "driver": {name: {"kind": "pmos", "w_um": 2.0, "l_um": 0.15, "fingers": 1}
+                       for name in names}}
+
+
+def test_clocked_pull_up_opens_the_inverter_while_tracking():
+    stage = _driver_stage(list(netlist.DRIVER_NETS) + ["MNC2"])
+    nets = {device[0]: device[3:7] for device in netlist.switch_devices(stage)}
+    assert nets["MNP2"] == ("NR", "GL", "NP", "VDD")
+    assert nets["MNC2"] == ("NP", "TRACK", "VDD", "VDD")
+
+
+def test_without_the_clocked_pull_up_the_inverter_sits_on_vdd():
+    stage = _driver_stage(netlist.DRIVER_NETS)
+    nets = {device[0]: device[3:7] for device in netlist.switch_devices(stage)}
+    assert nets["MNP2"] == ("NR", "GL", "VDD", "VDD")
+    assert "MNC2" not in nets
+    assert all("NP" not in device[3:7] for device in netlist.switch_devices(stage))
+
+
+@pytest.mark.parametrize("name, clocked", [("sky130", True), ("sg13g2", False)])
+def test_each_kit_draws_its_own_inverter(name, clocked):
+    text = netlist.switch(kits.load(name), {"switch": _kit_stage(name)})
+    assert ("XMNC2 NP TRACK VDD VDD" in text) == clocked
+    assert ("XMNP2 NR GL NP VDD" in text) == clocked
+
+
+def _kit_stage(name):
+    kit = kits.load(name)
+    stage = _driver_stage(kit.driver)
+    for device, (kind, w_um, l_um, fingers) in kit.driver.items():
+        stage["driver"][device] = {"kind": kind, "w_um": w_um, "l_um": l_um, "fingers": fingers}
+    return stage

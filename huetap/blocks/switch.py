@@ -26,7 +26,7 @@ DRIVER_ROWS = {
     "BOT": [["MBIN"], ["MXS"]],
     "VSS": [["MREF", "MSH", "MIN1"], ["MGD", "MBOT", "MNN2"]],
     "CT":  [["MCH", "MTOP"]],
-    "VDD": [["MXP", "MIP1", "MNP2"]],
+    "VDD": [["MXP", "MIP1", "MNP2", "MNC2"]],
 }
 
 # Cell edge on which each routed port leaves.
@@ -41,7 +41,7 @@ PORT_SIDES = {
 
 # Nets in routing order: the switch nodes first, the supplies last,
 # because the supplies reach the ring and the taps from almost anywhere.
-ROUTE_ORDER = ["M", "S", "G", "X", "BOT", "Z", "GL", "NR", "TRACKB",
+ROUTE_ORDER = ["M", "S", "G", "X", "BOT", "Z", "GL", "NR", "NP", "TRACKB",
                "TRACK", "REF", "CT", "VSS", "VDD"]
 
 # Free routing tracks between devices in a row, between rows, round the
@@ -62,11 +62,16 @@ def _union(boxes):
 
 
 def rows(stage):
-    """Device rows of every well for a stage, the series switches first."""
+    """Device rows of every well for a stage, the series switches first.
+
+    A driver device that the stage does not hold, such as MNC2 on a kit
+    without it, is left out of its row.
+    """
     body = stage["body"]
     if body not in POCKET:
         raise ValueError(f"the switch body {body} is not a p-well of the pocket")
-    placed = {well: [list(row) for row in driver] for well, driver in DRIVER_ROWS.items()}
+    placed = {well: [[name for name in row if name in stage["driver"]] for row in driver]
+              for well, driver in DRIVER_ROWS.items()}
     for well in POCKET:
         placed[well].insert(0, list(SWITCH_ROW) if well == body else [])
     return placed
@@ -389,7 +394,8 @@ def switch(kit, record, layout):
     grid.keep_out(nets.region("HOLD", "metal2") + db.Region(hold_bar) + db.Region(hold_pad),
                   HOLD_KEEPOUT_TRACKS * pitch)
 
-    routes = route_nets(grid, terminals, touches, ROUTE_ORDER, PORT_SIDES)
+    order = [net for net in ROUTE_ORDER if net in terminals]
+    routes = route_nets(grid, terminals, touches, order, PORT_SIDES)
     for net, paths in routes.items():
         for path in paths:
             grid.draw(part, path)

@@ -169,7 +169,8 @@ def typical_section(kit, values):
          f"IN at {per_input} mV"],
         ["Tracked level", " / ".join(figure_text(v) for v in typical["hold_level_v"]), "V",
          f"HOLD while tracking, IN at {per_input} mV"],
-        ["Supply current", figure_text(typical["supply_current_ua"]), "uA", "mean, reference included"],
+        ["Supply current", figure_text(typical["supply_current_ua"]), "uA",
+         "mean at the 25 ns test period with a 10 ns hold, reference included"],
     ]
     response = values["track_response"]
     return "\n".join([

@@ -13,8 +13,9 @@ XMGC G VDD Z Z sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.42 as=0.87 pd=3.28 ps=6.5
 XMLIM G VDD GL Z sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMGD Z TRACKB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.42 as=0.87 pd=3.28 ps=6.58 m=2
 XMBOT BOT NR VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.42 as=0.645 pd=3.28 ps=4.93 m=4
-XMNP2 NR GL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMNP2 NR GL NP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMNN2 NR GL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMIP1 TRACKB TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMIN1 TRACKB TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMNC2 NP TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 .ends switch

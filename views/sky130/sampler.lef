@@ -7,7 +7,7 @@ MACRO sampler
   CLASS BLOCK ;
   FOREIGN sampler ;
   ORIGIN 6.740 13.005 ;
-  SIZE 102.985 BY 74.300 ;
+  SIZE 93.275 BY 74.300 ;
   SYMMETRY X Y ;
   PIN IN
     DIRECTION INPUT ;
@@ -22,7 +22,7 @@ MACRO sampler
     USE SIGNAL ;
     PORT
       LAYER met4 ;
-        RECT 62.885 -0.685 74.815 11.245 ;
+        RECT 53.175 -0.685 65.105 11.245 ;
     END
   END HOLD
   PIN TRACK
@@ -30,7 +30,7 @@ MACRO sampler
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 62.395 60.795 62.895 61.295 ;
+        RECT 52.685 60.795 53.185 61.295 ;
     END
   END TRACK
   PIN IBIAS
@@ -38,7 +38,7 @@ MACRO sampler
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 25.390 60.795 25.890 61.295 ;
+        RECT 19.180 60.795 19.680 61.295 ;
     END
   END IBIAS
   PIN VDD
@@ -46,7 +46,7 @@ MACRO sampler
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 44.395 60.795 44.895 61.295 ;
+        RECT 34.685 60.795 35.185 61.295 ;
     END
   END VDD
   PIN VSS
@@ -67,29 +67,29 @@ MACRO sampler
   END SUB
   OBS
     LAYER li1 ;
-      RECT -6.740 -13.005 96.245 61.295 ;
+      RECT -6.740 -13.005 86.535 61.295 ;
     LAYER met1 ;
       RECT -6.740 -13.005 -6.115 -12.470 ;
-      RECT -5.615 -13.005 96.245 -12.470 ;
-      RECT -6.740 -12.470 96.245 61.295 ;
+      RECT -5.615 -13.005 86.535 -12.470 ;
+      RECT -6.740 -12.470 86.535 61.295 ;
     LAYER met2 ;
-      RECT -6.740 -13.005 96.245 2.250 ;
-      RECT -6.240 2.250 96.245 2.750 ;
-      RECT -6.740 2.750 96.245 5.115 ;
-      RECT -6.240 5.115 96.245 5.615 ;
-      RECT -6.740 5.615 96.245 60.795 ;
-      RECT -6.740 60.795 25.390 61.295 ;
-      RECT 25.890 60.795 62.395 61.295 ;
-      RECT 62.895 60.795 96.245 61.295 ;
+      RECT -6.740 -13.005 86.535 2.250 ;
+      RECT -6.240 2.250 86.535 2.750 ;
+      RECT -6.740 2.750 86.535 5.115 ;
+      RECT -6.240 5.115 86.535 5.615 ;
+      RECT -6.740 5.615 86.535 60.795 ;
+      RECT -6.740 60.795 19.180 61.295 ;
+      RECT 19.680 60.795 52.685 61.295 ;
+      RECT 53.185 60.795 86.535 61.295 ;
     LAYER met3 ;
-      RECT -6.740 -13.005 96.245 60.795 ;
-      RECT -6.740 60.795 44.395 61.295 ;
-      RECT 44.895 60.795 96.245 61.295 ;
+      RECT -6.740 -13.005 86.535 60.795 ;
+      RECT -6.740 60.795 34.685 61.295 ;
+      RECT 35.185 60.795 86.535 61.295 ;
     LAYER met4 ;
-      RECT -6.740 -13.005 96.245 -0.685 ;
-      RECT -6.740 -0.685 62.885 11.245 ;
-      RECT 74.815 -0.685 96.245 11.245 ;
-      RECT -6.740 11.245 96.245 61.295 ;
+      RECT -6.740 -13.005 86.535 -0.685 ;
+      RECT -6.740 -0.685 53.175 11.245 ;
+      RECT 65.105 -0.685 86.535 11.245 ;
+      RECT -6.740 11.245 86.535 61.295 ;
   END
 END sampler
 

@@ -11,12 +11,9 @@ Sampler crossings, SG13G2
 Each row bench of the sampler and its follower was run once on the extracted
 netlists at 32 crossings of process, temperature, supply and passives,
 without mismatch, by `python tools/crossings.py --kit sg13g2` on commit
-3aa3457. A crossing is named by its process, its temperature (cold -40 C,
+27f701c. A crossing is named by its process, its temperature (cold -40 C,
 hot 125 C), its supply and its passives. The droop row runs at 125 C at
-every crossing, as it does at the locked corners. The droop and rebuild
-benches were run again at every crossing by `python tools/crossings.py --kit
-sg13g2 --benches droop rebuild` on commit 5bedda2, and their figures below
-are those of that run.
+every crossing, as it does at the locked corners.
 
 2. Worst figures
 ----------------
@@ -54,7 +51,7 @@ nearer bound.
      - ff_hot_high_passives_low
    * - supply_current
      - <= 300
-     - 249.8
+     - 258.4
      - ff_hot_high_passives_high
    * - track_distortion
      - <= -40
@@ -90,66 +87,66 @@ nearer bound.
 
 The crossings below miss a row.
 
-- hold_coupling at ss_cold_low_passives_low: 0.5218 against 0.35
-- hold_coupling at ss_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ss_cold_high_passives_low: 0.5218 against 0.35
 - hold_coupling at ss_cold_high_passives_high: 0.5185 against 0.35
-- hold_coupling at ss_hot_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_cold_low_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ss_hot_low_passives_high: 0.5185 against 0.35
-- hold_coupling at ss_hot_high_passives_low: 0.5218 against 0.35
+- hold_coupling at ss_hot_low_passives_low: 0.5218 against 0.35
 - hold_coupling at ss_hot_high_passives_high: 0.5185 against 0.35
+- hold_coupling at ss_hot_high_passives_low: 0.5218 against 0.35
 - hold_coupling at ff_cold_low_passives_low: 0.5218 against 0.35
-- hold_coupling at ff_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ff_cold_high_passives_low: 0.5218 against 0.35
+- hold_coupling at ff_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ff_cold_high_passives_high: 0.5185 against 0.35
 - hold_coupling at ff_hot_low_passives_low: 0.5218 against 0.35
-- hold_coupling at ff_hot_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ff_hot_high_passives_low: 0.5218 against 0.35
+- hold_coupling at ff_hot_low_passives_high: 0.5185 against 0.35
 - hold_coupling at ff_hot_high_passives_high: 0.5185 against 0.35
 - hold_coupling at sf_cold_low_passives_low: 0.5218 against 0.35
-- hold_coupling at sf_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at sf_cold_high_passives_low: 0.5218 against 0.35
 - hold_coupling at sf_cold_high_passives_high: 0.5185 against 0.35
+- hold_coupling at sf_cold_low_passives_high: 0.5185 against 0.35
 - hold_coupling at sf_hot_low_passives_low: 0.5218 against 0.35
 - hold_coupling at sf_hot_low_passives_high: 0.5185 against 0.35
 - hold_coupling at sf_hot_high_passives_low: 0.5218 against 0.35
 - hold_coupling at sf_hot_high_passives_high: 0.5185 against 0.35
 - hold_coupling at fs_cold_low_passives_low: 0.5218 against 0.35
 - hold_coupling at fs_cold_low_passives_high: 0.5185 against 0.35
-- hold_coupling at fs_cold_high_passives_low: 0.5218 against 0.35
 - hold_coupling at fs_cold_high_passives_high: 0.5185 against 0.35
+- hold_coupling at fs_cold_high_passives_low: 0.5218 against 0.35
 - hold_coupling at fs_hot_low_passives_low: 0.5218 against 0.35
 - hold_coupling at fs_hot_low_passives_high: 0.5185 against 0.35
 - hold_coupling at fs_hot_high_passives_low: 0.5218 against 0.35
 - hold_coupling at fs_hot_high_passives_high: 0.5185 against 0.35
-- rebuild_gain at ss_cold_low_passives_low: 0.9605 against 0.97 to 1.03
-- rebuild_gain at ss_cold_low_passives_high: 0.9658 against 0.97 to 1.03
 - rebuild_gain at ss_cold_high_passives_low: 0.9628 against 0.97 to 1.03
 - rebuild_gain at ss_cold_high_passives_high: 0.9682 against 0.97 to 1.03
-- rebuild_gain at ss_hot_low_passives_low: 0.9595 against 0.97 to 1.03
+- rebuild_gain at ss_cold_low_passives_low: 0.9605 against 0.97 to 1.03
+- rebuild_gain at ss_cold_low_passives_high: 0.9658 against 0.97 to 1.03
 - rebuild_gain at ss_hot_low_passives_high: 0.9655 against 0.97 to 1.03
-- rebuild_gain at ss_hot_high_passives_low: 0.9553 against 0.97 to 1.03
+- rebuild_gain at ss_hot_low_passives_low: 0.9595 against 0.97 to 1.03
 - rebuild_gain at ss_hot_high_passives_high: 0.9609 against 0.97 to 1.03
+- rebuild_gain at ss_hot_high_passives_low: 0.9553 against 0.97 to 1.03
 - rebuild_gain at ff_cold_low_passives_low: 0.9636 against 0.97 to 1.03
-- rebuild_gain at ff_cold_low_passives_high: 0.9686 against 0.97 to 1.03
 - rebuild_gain at ff_cold_high_passives_low: 0.9594 against 0.97 to 1.03
+- rebuild_gain at ff_cold_low_passives_high: 0.9686 against 0.97 to 1.03
 - rebuild_gain at ff_cold_high_passives_high: 0.9648 against 0.97 to 1.03
 - rebuild_gain at ff_hot_low_passives_low: 0.9492 against 0.97 to 1.03
-- rebuild_gain at ff_hot_low_passives_high: 0.9556 against 0.97 to 1.03
 - rebuild_gain at ff_hot_high_passives_low: 0.9394 against 0.97 to 1.03
+- rebuild_gain at ff_hot_low_passives_high: 0.9556 against 0.97 to 1.03
 - rebuild_gain at ff_hot_high_passives_high: 0.9464 against 0.97 to 1.03
 - rebuild_gain at sf_cold_low_passives_low: 0.9628 against 0.97 to 1.03
-- rebuild_gain at sf_cold_low_passives_high: 0.9681 against 0.97 to 1.03
 - rebuild_gain at sf_cold_high_passives_low: 0.9632 against 0.97 to 1.03
 - rebuild_gain at sf_cold_high_passives_high: 0.9674 against 0.97 to 1.03
+- rebuild_gain at sf_cold_low_passives_high: 0.9681 against 0.97 to 1.03
 - rebuild_gain at sf_hot_low_passives_low: 0.954 against 0.97 to 1.03
 - rebuild_gain at sf_hot_low_passives_high: 0.96 against 0.97 to 1.03
 - rebuild_gain at sf_hot_high_passives_low: 0.944 against 0.97 to 1.03
 - rebuild_gain at sf_hot_high_passives_high: 0.951 against 0.97 to 1.03
 - rebuild_gain at fs_cold_low_passives_low: 0.9632 against 0.97 to 1.03
 - rebuild_gain at fs_cold_low_passives_high: 0.969 against 0.97 to 1.03
-- rebuild_gain at fs_cold_high_passives_low: 0.9635 against 0.97 to 1.03
 - rebuild_gain at fs_cold_high_passives_high: 0.9691 against 0.97 to 1.03
+- rebuild_gain at fs_cold_high_passives_low: 0.9635 against 0.97 to 1.03
 - rebuild_gain at fs_hot_low_passives_low: 0.9586 against 0.97 to 1.03
 - rebuild_gain at fs_hot_low_passives_high: 0.9641 against 0.97 to 1.03
 - rebuild_gain at fs_hot_high_passives_low: 0.9516 against 0.97 to 1.03
@@ -184,7 +181,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -44.55
      - -54.73
      - 0.085
-     - 248.7
+     - 257.1
      - 0.519
      - -0.621
      - 1541
@@ -198,7 +195,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.46
      - -53.04
      - 0.109
-     - 248.7
+     - 257.0
      - 0.522
      - -0.621
      - 1541
@@ -212,7 +209,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -44.77
      - -54.73
      - 0.022
-     - 242.8
+     - 249.7
      - 0.519
      - -0.633
      - 1514
@@ -226,7 +223,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.64
      - -53.03
      - 0.048
-     - 242.8
+     - 249.6
      - 0.522
      - -0.633
      - 1514
@@ -240,7 +237,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -41.69
      - -54.74
      - 0.085
-     - 249.8
+     - 258.4
      - 0.519
      - -0.868
      - 1181
@@ -254,7 +251,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -42.36
      - -53.04
      - 0.109
-     - 249.8
+     - 258.3
      - 0.522
      - -0.868
      - 1181
@@ -268,7 +265,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -41.80
      - -54.74
      - 0.022
-     - 245.8
+     - 252.8
      - 0.519
      - -0.879
      - 1162
@@ -282,7 +279,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -42.52
      - -53.04
      - 0.048
-     - 245.8
+     - 252.8
      - 0.522
      - -0.879
      - 1162
@@ -296,7 +293,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.42
      - -54.73
      - 0.015
-     - 244.5
+     - 252.4
      - 0.519
      - -0.577
      - 1545
@@ -310,7 +307,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -46.34
      - -53.04
      - 0.015
-     - 244.5
+     - 252.3
      - 0.522
      - -0.577
      - 1545
@@ -324,7 +321,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -46.36
      - -54.72
      - 0.018
-     - 237.8
+     - 244.6
      - 0.519
      - -0.592
      - 1518
@@ -338,7 +335,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -47.38
      - -53.03
      - 0.019
-     - 237.8
+     - 244.5
      - 0.522
      - -0.592
      - 1518
@@ -352,7 +349,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -44.10
      - -54.74
      - 0.015
-     - 246.1
+     - 254.1
      - 0.519
      - -0.634
      - 1164
@@ -366,7 +363,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.12
      - -53.05
      - 0.015
-     - 246.1
+     - 254.0
      - 0.522
      - -0.634
      - 1164
@@ -380,7 +377,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -44.49
      - -54.74
      - 0.018
-     - 241.7
+     - 248.2
      - 0.519
      - -0.647
      - 1147
@@ -394,7 +391,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.57
      - -53.05
      - 0.019
-     - 241.7
+     - 248.2
      - 0.522
      - -0.647
      - 1147
@@ -408,7 +405,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -44.92
      - -54.75
      - 0.009
-     - 247.4
+     - 256.6
      - 0.519
      - -0.603
      - 1539
@@ -422,7 +419,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.80
      - -53.06
      - 0.008
-     - 247.4
+     - 256.5
      - 0.522
      - -0.603
      - 1539
@@ -436,7 +433,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.57
      - -54.69
      - 0.014
-     - 241.4
+     - 249.4
      - 0.519
      - -0.616
      - 1513
@@ -450,7 +447,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -46.49
      - -53.00
      - 0.015
-     - 241.4
+     - 249.4
      - 0.522
      - -0.616
      - 1513
@@ -464,7 +461,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -42.78
      - -54.75
      - 0.009
-     - 248.6
+     - 257.7
      - 0.519
      - -0.753
      - 1173
@@ -478,7 +475,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -43.62
      - -53.06
      - 0.008
-     - 248.6
+     - 257.7
      - 0.522
      - -0.753
      - 1173
@@ -492,7 +489,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -43.00
      - -54.75
      - 0.014
-     - 244.5
+     - 252.0
      - 0.519
      - -0.764
      - 1156
@@ -506,7 +503,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -43.87
      - -53.06
      - 0.015
-     - 244.5
+     - 251.9
      - 0.522
      - -0.764
      - 1156
@@ -520,7 +517,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.95
      - -54.76
      - 0.014
-     - 243.1
+     - 251.1
      - 0.519
      - -0.567
      - 1552
@@ -534,7 +531,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -46.89
      - -53.06
      - 0.013
-     - 243.1
+     - 251.0
      - 0.522
      - -0.567
      - 1552
@@ -548,7 +545,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -47.48
      - -54.76
      - 0.022
-     - 236.2
+     - 244.1
      - 0.519
      - -0.583
      - 1523
@@ -562,7 +559,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -48.58
      - -53.07
      - 0.022
-     - 236.2
+     - 244.0
      - 0.522
      - -0.583
      - 1523
@@ -576,7 +573,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -44.63
      - -54.76
      - 0.014
-     - 245.0
+     - 253.0
      - 0.519
      - -0.602
      - 1163
@@ -590,7 +587,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.71
      - -53.06
      - 0.013
-     - 245.0
+     - 252.9
      - 0.522
      - -0.602
      - 1163
@@ -604,7 +601,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -45.45
      - -54.76
      - 0.022
-     - 240.3
+     - 246.9
      - 0.519
      - -0.616
      - 1144
@@ -618,7 +615,7 @@ The table below gives each row's worst figure over its bench's printed values at
      - -46.65
      - -53.06
      - 0.022
-     - 240.3
+     - 246.8
      - 0.522
      - -0.616
      - 1144

@@ -11,8 +11,8 @@ Design review findings
 This table follows the findings of the design review of the probe sampler
 plan, R1 to R14, of its review of the first SKY130 sampler, R15 to R19,
 of its review of the SKY130 repair, R20 to R23, of its review of the sequencer
-plan, R24 to R28, and of its review of both samplers, R29 to R33.
-Each row gives the failing case, its severity, the fix in the plan or the
+plan, R24 to R28, of its review of both samplers, R29 to R33, and of
+the supply current at the test period, R39. Each row gives the failing case, its severity, the fix in the plan or the
 reason for none, and the test or run that covers it in this repository
 today. A row that names no test says "not covered yet". The whole sampler
 is built on both kits. The extracted SKY130 figures below come from
@@ -186,8 +186,7 @@ The findings are listed below in the order of the review.
        the reference once.
      - tests/test_sizing.py checks that the supply estimate holds the
        reference once. benches/supply.sp reads the mean VDD current over
-       one 220 ns cycle. With the follower at 260 uA it reads at most
-       284.2 uA after extraction, at ff_hot_high
+       four 25 ns test periods with a 10 ns hold (R39)
    * - R14
      - HOLD is signed off unloaded, but the release 2 comparator's input
        and route hang on it, and 25 fF there takes an extracted sampler
@@ -409,6 +408,12 @@ The findings are listed below in the order of the review.
        huetap.checks.lef_access fails on a pin with no access, and
        tests/test_lef_access.py runs it on its own cases and on the
        committed LEF of both kits
+   * - R39
+     - Averaged over 220 ns, the supply bench hid 307 uA at the 25 ns
+       test period.
+     - high
+     - MNC2 opens MNP2 while tracking, and the follower takes 240 uA.
+     - Both supply rows at the test period, at most 281.6 uA
 
 3. Stress at the clock edges
 ----------------------------
@@ -666,14 +671,14 @@ shortest length that affords it. The table below gives the scan of
      - 0.050 V
      - 639.5 MHz
 
-A ratio of 14 is afforded at no length, so MR and MB are drawn at
+A ratio of 14 was afforded at no length, so MR and MB were drawn at
 L 1.5 um with the follower at 260 uA. The supply estimate counts MB's
 copy at the supply corner with its drain conductance, because MB's
 drain sits at the follower output while MR's sits at its own gate. At
 L 0.5 um that put MB at 267.3 uA against its 260 uA ratio, and the
 sizing's figure of 271.4 uA at that length is within 2 %, which
-tests/test_sizing.py holds. The driver reserve is twice the driver's
-measured share, rounded up to 8 uA. Both shares come from the supply
+tests/test_sizing.py holds. The driver reserve was then twice the
+driver's measured share, rounded up to 8 uA. Both shares come from the supply
 bench at ff_hot_high with MB's sources on a source of their own, once on
 commit a81e140 (3.75 uA for the driver) and once on f64f22e (MB
 260.4 uA, the driver 3.77 uA). The former reserve of 20 uA had been

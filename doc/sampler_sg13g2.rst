@@ -10,7 +10,7 @@ Probe sampler, SG13G2
 
 The sampler probes substrate and return-ground bounce beside a converter on SG13G2. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 11 fingers of 5/0.13 um biased at 220 uA by a mirror of ratio 11 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 6 fingers of 2/0.13 um per series device, with a body that follows CB's bottom plate, in an isolated p-well. The bootstrap capacitor CB has 8 MIM units (499.7 fF at tt), and CH has 4 units of 6.4 um (249.9 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.2 V.
 
-Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 79ed358`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 79ed358`.
+Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 27f701c`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 27f701c`.
 
 2. Ports
 --------
@@ -95,10 +95,10 @@ The table below gives the rows of the specification.
      - droop over a 200 ns hold at 125 C
    * - supply_current
      - <= 300 uA
-     - 249.8
+     - 258.3
      - ff_hot_high
      - met
-     - mean supply current
+     - mean supply current, clocked at the 25 ns test period with a 10 ns hold
    * - track_bandwidth_mismatch
      - >= 500 MHz
      - 647.7
@@ -107,10 +107,10 @@ The table below gives the rows of the specification.
      - track -3 dB bandwidth over 30 mismatch samples where the row binds
    * - supply_current_mismatch
      - <= 300 uA
-     - 256.1
+     - 264.7
      - ff_hot_high sample 21
      - met
-     - mean supply current over 30 mismatch samples where the row binds
+     - mean supply current, clocked at the 25 ns test period with a 10 ns hold, over 30 mismatch samples where the row binds
    * - hold_droop_mismatch
      - <= 0.5 mV
      - 0.1716
@@ -236,9 +236,9 @@ The table below gives the figures of the extracted sampler at tt.
      - V
      - HOLD while tracking, IN at -160, 0, 160 mV
    * - Supply current
-     - 243.7
+     - 251.1
      - uA
-     - mean, reference included
+     - mean at the 25 ns test period with a 10 ns hold, reference included
 
 The track response below is the gain of each tone of the track bench's multitone against the 10 MHz tone, with HOLD loaded by 30 fF. It falls through -3 dB at 877.4 MHz.
 
@@ -255,7 +255,7 @@ The held waveform below is the pedestal bench at tt. IN steps from -160 mV to 0 
 5. Crossings
 ------------
 
-Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sg13g2` on commit 3aa3457. The droop and rebuild benches were run again by `python tools/crossings.py --kit sg13g2 --benches droop rebuild` on commit 5bedda2, and their figures are those of that run. The document "Sampler crossings, SG13G2" gives every figure. The table below gives each row's worst figure over the crossings.
+Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sg13g2` on commit 27f701c. The document "Sampler crossings, SG13G2" gives every figure. The table below gives each row's worst figure over the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +287,7 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - ff_hot_high_passives_low
    * - supply_current
      - <= 300
-     - 249.8
+     - 258.4
      - ff_hot_high_passives_high
    * - track_distortion
      - <= -40

@@ -8,9 +8,9 @@ Probe sampler, SKY130
 1. Design
 ---------
 
-The sampler probes substrate and return-ground bounce beside a converter on SKY130. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 13 fingers of 5/0.15 um biased at 260 uA by a mirror of ratio 13 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 8 fingers of 3/0.15 um per series device, with a body on VSS, in an isolated p-well. The bootstrap capacitor CB has 12 MIM units (799 fF at tt), and CH has 4 units of 5.62 um (266.3 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.8 V.
+The sampler probes substrate and return-ground bounce beside a converter on SKY130. IN is buffered by a PMOS source follower in its own n-well, tied to its source, with 12 fingers of 5/0.15 um biased at 240 uA by a mirror of ratio 12 from the 20 uA reference. The follower output is sampled onto the hold capacitor CH by a bootstrapped NMOS T-switch of 8 fingers of 3/0.15 um per series device, with a body on VSS, in an isolated p-well. The bootstrap capacitor CB has 12 MIM units (799 fF at tt), and CH has 4 units of 5.62 um (266.3 fF at tt), with its top plate on HOLD and its bottom plate on VSS. The supply is 1.8 V.
 
-Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 79ed358`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 79ed358`.
+Every figure below is taken from the extracted sampler. The row figures come from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 27f701c`, and the held waveform and the typical pedestal from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 27f701c`.
 
 2. Ports
 --------
@@ -65,61 +65,61 @@ The table below gives the rows of the specification.
      - Condition
    * - track_bandwidth
      - >= 500 MHz
-     - 546.1
+     - 513.8
      - ss_hot_low
      - met
      - track -3 dB bandwidth, input to hold node
    * - small_signal_gain
      - >= -2.5 dB
-     - -1.454
+     - -1.447
      - ff_hot_high
      - met
      - small-signal gain, input to hold node
    * - gain_deviation
      - <= 0.3 dB
-     - 0.006922
+     - 0.007512
      - ss_hot_low
      - met
      - gain spread for 100 MHz sines of 10 to 160 mV amplitude centred at 0 V
    * - hold_feedthrough
      - <= -50 dB
-     - -59.45
+     - -59.47
      - ff_cold_high
      - met
      - hold-mode feedthrough at 100 MHz
    * - hold_droop
      - <= 0.5 mV
-     - 0.07169
+     - 0.07197
      - ff_cold_high temp=125
      - met
      - droop over a 200 ns hold at 125 C
    * - supply_current
      - <= 300 uA
-     - 284.2
+     - 276.9
      - ff_hot_high
      - met
-     - mean supply current
+     - mean supply current, clocked at the 25 ns test period with a 10 ns hold
    * - track_bandwidth_mismatch
      - >= 500 MHz
-     - 539.3
-     - ss_hot_low sample 2
+     - 504.4
+     - ss_hot_low sample 12
      - met
      - track -3 dB bandwidth over 30 mismatch samples where the row binds
    * - supply_current_mismatch
      - <= 300 uA
-     - 289
+     - 281.6
      - ff_hot_high sample 22
      - met
-     - mean supply current over 30 mismatch samples where the row binds
+     - mean supply current, clocked at the 25 ns test period with a 10 ns hold, over 30 mismatch samples where the row binds
    * - hold_droop_mismatch
      - <= 0.5 mV
-     - 0.07299
+     - 0.07322
      - ff_cold_high temp=125, 3sigma of 30 samples
      - met
      - largest droop of the three held inputs over a 200 ns hold at 125 C, mean plus three sigma of 30 mismatch samples where the row binds
    * - track_distortion
      - <= -40 dB
-     - -44.63
+     - -43.45
      - ss_hot_low
      - met
      - everything at HOLD but DC and the fundamental, for a 100 MHz sine of 160 mV amplitude centred at 0 V
@@ -138,13 +138,13 @@ The project holds the rows in the table below, which share the specification's r
      - Condition
    * - follower_gain
      - >= -2 dB
-     - -1.482
+     - -1.487
      - ff_hot_high
      - met
      - follower small-signal gain into CH and the 30 fF external load, IN at -160, 0 and +160 mV
    * - follower_bandwidth
      - >= 700 MHz
-     - 957.7
+     - 905.5
      - ss_hot_low
      - met
      - follower -3 dB bandwidth into CH and the 30 fF external load, IN at -160, 0 and +160 mV
@@ -156,13 +156,13 @@ The project holds the rows in the table below, which share the specification's r
      - extracted coupling to HOLD from S, IN and SUB, the T-switch straps through CREF
    * - rebuild_residual
      - <= 1 mV
-     - 0.343
+     - 0.3575
      - ff_hot_high
      - met
      - rms residual of 64 held values against the tracked reference after the fit
    * - rebuild_gain
      - 0.97 to 1.03
-     - 0.9366
+     - 0.9371
      - ff_hot_high
      - missed
      - fitted gain of the held values against the tracked reference
@@ -181,13 +181,13 @@ The stretch rows in the table below are printed and gate nothing. A missed stret
      - Condition
    * - pedestal_spread
      - <= 0.1 mV
-     - 0.4433
+     - 0.4494
      - tt, sigma of 40 samples
      - missed
      - pedestal spread over a 40-run Monte Carlo
    * - ktc_noise
      - <= 100 uV
-     - 147.1
+     - 155.1
      - ff_hot_high
      - missed
      - sampled kT/C noise, rms
@@ -206,23 +206,23 @@ The table below gives the figures of the extracted sampler at tt.
      - Unit
      - Condition
    * - Track bandwidth
-     - 780
+     - 733.3
      - MHz
      - HOLD loaded with 30 fF
    * - Small-signal gain
-     - -1.025
+     - -1.022
      - dB
      - steps of 10 mV about 0 V
    * - Hold feedthrough
-     - -60.92 / -60.9 / -60.89
+     - -60.93 / -60.92 / -60.91
      - dB
      - 100 MHz, IN at -160, 0, 160 mV
    * - Hold droop
-     - 0.0623 / 0.0643 / 0.0666
+     - 0.0625 / 0.0644 / 0.0664
      - mV
      - 200 ns at 125 C, IN at -160, 0, 160 mV
    * - Pedestal
-     - -133.2 / -135.1 / -137.1
+     - -135.3 / -137.2 / -139.1
      - mV
      - IN at -160, 0, 160 mV
    * - Tracked level
@@ -230,11 +230,11 @@ The table below gives the figures of the extracted sampler at tt.
      - V
      - HOLD while tracking, IN at -160, 0, 160 mV
    * - Supply current
-     - 279.5
+     - 272
      - uA
-     - mean, reference included
+     - mean at the 25 ns test period with a 10 ns hold, reference included
 
-The track response below is the gain of each tone of the track bench's multitone against the 10 MHz tone, with HOLD loaded by 30 fF. It falls through -3 dB at 780 MHz.
+The track response below is the gain of each tone of the track bench's multitone against the 10 MHz tone, with HOLD loaded by 30 fF. It falls through -3 dB at 733.3 MHz.
 
 .. figure:: figures/sampler_sky130_track.svg
 
@@ -249,7 +249,7 @@ The held waveform below is the pedestal bench at tt. IN steps from -160 mV to 0 
 5. Crossings
 ------------
 
-Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sky130` on commit 3aa3457. The droop and rebuild benches were run again by `python tools/crossings.py --kit sky130 --benches droop rebuild` on commit 5bedda2, and their figures are those of that run. The document "Sampler crossings, SKY130" gives every figure. The table below gives each row's worst figure over the crossings.
+Each row bench was run once outside CI at the crossings of process, temperature, supply and passives, by `python tools/crossings.py --kit sky130` on commit 27f701c. The document "Sampler crossings, SKY130" gives every figure. The table below gives each row's worst figure over the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -261,39 +261,39 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - Crossing
    * - track_bandwidth
      - >= 500
-     - 546.1
+     - 513.8
      - ss_hot_low_passives_high
    * - small_signal_gain
      - >= -2.5
-     - -1.506
+     - -1.5
      - ff_hot_low_passives_high
    * - gain_deviation
      - <= 0.3
-     - 0.007023
+     - 0.008112
      - fs_hot_low_passives_high
    * - hold_feedthrough
      - <= -50
-     - -59.2
+     - -59.22
      - sf_cold_high_passives_low
    * - hold_droop
      - <= 0.5
-     - 0.07857
+     - 0.07817
      - sf_hot_low_passives_low
    * - supply_current
      - <= 300
-     - 284.2
+     - 277.2
      - ff_hot_high_passives_high
    * - track_distortion
      - <= -40
-     - -44.24
+     - -43.2
      - fs_hot_low_passives_high
    * - follower_gain
      - >= -2
-     - -1.486
+     - -1.488
      - ff_hot_low_passives_high
    * - follower_bandwidth
      - >= 700
-     - 957.7
+     - 905.5
      - ss_hot_low_passives_high
    * - hold_coupling
      - <= 0.37
@@ -301,17 +301,17 @@ Each row bench was run once outside CI at the crossings of process, temperature,
      - ss_hot_low_passives_low
    * - rebuild_residual
      - <= 1
-     - 0.343
+     - 0.3575
      - ff_hot_high_passives_low
    * - rebuild_gain
      - 0.97 to 1.03
-     - 0.9366
+     - 0.9371
      - ff_hot_high_passives_low
 
 6. Characterised figures
 ------------------------
 
-The pedestal at IN of 0 V has a mean of -135.2 mV and a sigma of 0.443 mV over 40 mismatch samples at tt, from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit bc7e366`. It moves by -11.9 mV for each 100 mV of VDD, from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 --at vdd=1.7,1.8,1.9` (pedestal supply sweep on commit bc7e366).
+The pedestal at IN of 0 V has a mean of -137.1 mV and a sigma of 0.449 mV over 40 mismatch samples at tt, from the run `taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 27f701c`. It moves by -12.3 mV for each 100 mV of VDD, from `signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 --at vdd=1.7,1.8,1.9` (pedestal supply sweep on commit 27f701c).
 
 The table below gives the noise split at each corner, from the same run. The tracked noise is the .noise figure of HOLD while tracking, split into the follower's and the switch's shares, and the held noise is the spread of held values in the clocked transient.
 
@@ -325,30 +325,30 @@ The table below gives the noise split at each corner, from the same run. The tra
      - Switch (uV)
      - Held (uV)
    * - tt
-     - 125.7
-     - 101.5
-     - 74.14
-     - 125.9
+     - 137.1
+     - 116
+     - 73.07
+     - 130.6
    * - ss_hot_low
-     - 141.3
-     - 113.6
-     - 84.02
-     - 138.9
+     - 156.6
+     - 132.8
+     - 82.86
+     - 145.9
    * - ss_cold_low
-     - 102.9
-     - 81.65
-     - 62.57
-     - 98.08
+     - 112.2
+     - 93.76
+     - 61.67
+     - 99.19
    * - ff_cold_high
-     - 114.5
-     - 93.98
-     - 65.36
-     - 104.8
+     - 123.4
+     - 105.3
+     - 64.41
+     - 108.7
    * - ff_hot_high
-     - 159.1
-     - 128.9
-     - 93.16
-     - 147.1
+     - 173.6
+     - 147.2
+     - 91.94
+     - 155.1
 
 The table below gives the track-mode distortion of the 160 mV, 100 MHz segment of the linearity bench (everything but the fundamental, in dB of the fundamental), for the design and with the bootstrap capacitor cut to a quarter (the fault entry bootstrap_cap_quarter_distortion of that run, tests/faults/bootstrap_cap_quarter.patch applied).
 
@@ -360,20 +360,20 @@ The table below gives the track-mode distortion of the 160 mV, 100 MHz segment o
      - Design (dB)
      - CB at a quarter (dB)
    * - tt
-     - -47.8
-     - -43.5
-   * - ss_hot_low
-     - -44.6
-     - -39.9
-   * - ss_cold_low
-     - -50.8
-     - -26
-   * - ff_cold_high
-     - -50.3
-     - -47.8
-   * - ff_hot_high
      - -46.6
-     - -46.7
+     - -42.9
+   * - ss_hot_low
+     - -43.5
+     - -39.4
+   * - ss_cold_low
+     - -48.8
+     - -25.9
+   * - ff_cold_high
+     - -49.1
+     - -46.9
+   * - ff_hot_high
+     - -45.6
+     - -45.7
 
 7. Area
 -------
@@ -387,10 +387,10 @@ The table below gives the area of each cell's layout, as the sign-off LVS reads 
    * - Cell
      - Area (um2)
    * - follower
-     - 593.54
+     - 468.52
    * - switch
      - 1133.6
    * - cap_array
      - 668.74
    * - sampler
-     - 7651.8
+     - 6930.3

@@ -13,14 +13,14 @@ import pytest
 from huetap import junctions, kits, netlist, sizing
 
 # Track bandwidth of the SKY130 sampler at ss_hot_low, spec item
-# track_bandwidth of signoff run signoff/sampler_sky130.toml on the tree of
-# the commit that set this figure, with CH over the pocket, MF and MB at
-# 13 fingers and the mirror at L 1.5 um.
-EXTRACTED_TRACK_MHZ = 546.1
+# track_bandwidth of signoff run signoff/sampler_sky130.toml on commit
+# 27f701c, with CH over the pocket, MF and MB at 12 fingers and the mirror
+# at L 1.0 um.
+EXTRACTED_TRACK_MHZ = 513.839
 
 # The same design on its schematic netlists: signoff sim
 # signoff/sampler_sky130.toml track --schematic --corner ss_hot_low.
-SCHEMATIC_TRACK_MHZ = 674.004
+SCHEMATIC_TRACK_MHZ = 635.794
 
 TRACK_TOLERANCE = 0.10
 
@@ -326,7 +326,8 @@ def test_mirror_copy_against_the_extracted_sampler(kit, constants):
 
 # The 30 mismatch samples of both mismatch rows, the lines of
 # spec/values.csv that signoff run signoff/sampler_sky130.toml wrote on
-# commit f64f22e, with the mirror at L 1.5 um.
+# commit 27f701c, with the mirror at L 1.0 um and the supply bench at the
+# 25 ns test period.
 SAMPLES = pathlib.Path(__file__).resolve().parent / "fixtures" / "sky130_mismatch_samples.csv"
 
 

@@ -127,6 +127,10 @@ def test_tracked_levels_before_each_edge():
 # Crossing tables
 # ----------------------------------------------------------------------
 
+# A table that the crossing tool wrote with two benches run again
+RERUN_TABLE = ROOT / "tests" / "cases" / "values" / "crossings_rerun.rst"
+
+
 def test_committed_crossing_tables_read():
     for kit in ("sky130", "sg13g2"):
         crossings = tool.crossings(ROOT / "doc" / f"crossings_{kit}.rst")
@@ -134,12 +138,17 @@ def test_committed_crossing_tables_read():
         assert "track_bandwidth" in names and "hold_droop" in names
         assert crossings["command"].startswith("python tools/crossings.py")
         assert len(crossings["commit"]) >= 7
-        assert crossings["rerun"]["benches"] == "droop and rebuild"
-        assert crossings["rerun"]["command"].endswith("--benches droop rebuild")
+
+
+def test_crossing_table_with_rerun():
+    crossings = tool.crossings(RERUN_TABLE)
+    assert crossings["commit"] == "3aa3457"
+    assert crossings["rerun"]["benches"] == "droop and rebuild"
+    assert crossings["rerun"]["command"].endswith("--benches droop rebuild")
 
 
 def test_crossing_table_without_rerun(tmp_path):
-    text = (ROOT / "doc" / "crossings_sky130.rst").read_text()
+    text = RERUN_TABLE.read_text()
     start = text.index(" The droop and rebuild")
     stop = text.index("that run.", start) + len("that run.")
     path = tmp_path / "crossings.rst"
@@ -148,7 +157,7 @@ def test_crossing_table_without_rerun(tmp_path):
 
 
 def test_garbled_crossing_table_fails(tmp_path):
-    text = (ROOT / "doc" / "crossings_sky130.rst").read_text()
+    text = RERUN_TABLE.read_text()
     path = tmp_path / "crossings.rst"
 
     path.write_text(text.replace("     - 546.1\n", "     - fast\n", 1))

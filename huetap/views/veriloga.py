@@ -276,7 +276,7 @@ LABELS = {
     "held_0":                  "held level against IN, V",
     "held_1":                  "V/V",
     "held_2":                  "1/V",
-    "supply_current":          "mean VDD current at the 25 ns test period, IBIAS's included, A",
+    "supply_current":          "mean VDD current at the test period, A",
     "bias_current":            "drawn out of IBIAS, A",
     "bias_voltage":            "IBIAS with bias_current drawn, V",
     "bias_resistance":         "IBIAS output resistance, ohm",

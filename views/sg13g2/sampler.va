@@ -4,8 +4,8 @@
 
 // Module sampler_model, filled from the values file that tools/values.py
 // writes, with figures from these runs:
-//   taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 79ed358
-//   signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 79ed358
+//   taskset -c 2,3 signoff run signoff/sampler_sg13g2.toml on commit 27f701c
+//   signoff sim signoff/sampler_sg13g2.toml pedestal --corner tt --samples 0 on commit 27f701c
 //
 // A behavioural model of the extracted sampler at tt.
 // While TRACK is above VDD/2, HOLD follows gain * V(IN) + offset through
@@ -46,7 +46,7 @@ module sampler_model(IN, HOLD, TRACK, IBIAS, VDD, VSS, SUB);
     parameter real held_0                  = 4.320124000e-01;   // held level against IN, V
     parameter real held_1                  = 9.129190228e-01;   // V/V
     parameter real held_2                  = 4.720703125e-03;   // 1/V
-    parameter real supply_current          = 2.437370000e-04;   // VDD current with IBIAS's, A
+    parameter real supply_current          = 2.510910000e-04;   // mean VDD current at the test period, A
     parameter real bias_current            = 2.000000000e-05;   // drawn out of IBIAS, A
     parameter real bias_voltage            = 6.195030000e-01;   // IBIAS with bias_current drawn, V
     parameter real bias_resistance         = 5.000000000e+03;   // IBIAS output resistance, ohm

@@ -4,8 +4,8 @@
 
 // Module sampler_model, filled from the values file that tools/values.py
 // writes, with figures from these runs:
-//   taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 79ed358
-//   signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 79ed358
+//   taskset -c 0,1 signoff run signoff/sampler_sky130.toml on commit 27f701c
+//   signoff sim signoff/sampler_sky130.toml pedestal --corner tt --samples 0 on commit 27f701c
 //
 // A behavioural model of the extracted sampler at tt.
 // While TRACK is above VDD/2, HOLD follows gain * V(IN) + offset through
@@ -27,28 +27,28 @@ module sampler_model(IN, HOLD, TRACK, IBIAS, VDD, VSS, SUB);
 
     parameter real hold_capacitance        = 2.663432000e-13;   // CH at tt, F
     parameter real external_load           = 3.000000000e-14;   // HOLD load of the track bench, F
-    parameter real feedthrough_capacitance = 2.437250600e-16;   // IN to HOLD, F
-    parameter real gain                    = 8.887252105e-01;   // tracked level against IN
-    parameter real offset                  = 8.226200000e-01;   // tracked level at IN of 0 V, V
-    parameter real track_conductance       = 1.453575546e-03;   // pole at the track bandwidth, S
+    parameter real feedthrough_capacitance = 2.431333769e-16;   // IN to HOLD, F
+    parameter real gain                    = 8.889452220e-01;   // tracked level against IN
+    parameter real offset                  = 8.226500000e-01;   // tracked level at IN of 0 V, V
+    parameter real track_conductance       = 1.366567373e-03;   // pole at the track bandwidth, S
     parameter real hold_conductance        = 1.000000000e-10;   // DC path while holding, S
     parameter real edge_width              = 3.000000000e-02;   // TRACK transition width, V
     parameter real track_threshold         = 5.000000000e-01;   // conductance edge, share of VDD
     parameter real charge_threshold        = 2.500000000e-01;   // pedestal charge edge, share of VDD
-    parameter real level_centre            = 6.875330000e-01;   // held level at IN of 0 V, V
-    parameter real charge_0                = 3.601242795e-14;   // pedestal charge, C
-    parameter real charge_1                = 3.752998031e-15;   // C/V
-    parameter real charge_2                = 7.149586860e-16;   // C/V^2
-    parameter real leakage_0               = 8.697065115e-11;   // hold leakage, A
-    parameter real leakage_1               = 2.114919837e-11;   // A/V
-    parameter real leakage_2               = 4.532951865e-12;   // A/V^2
+    parameter real level_centre            = 6.854780000e-01;   // held level at IN of 0 V, V
+    parameter real charge_0                = 3.656818052e-14;   // pedestal charge, C
+    parameter real charge_1                = 3.641190692e-15;   // C/V
+    parameter real charge_2                = 6.862668524e-18;   // C/V^2
+    parameter real leakage_0               = 8.699029341e-11;   // hold leakage, A
+    parameter real leakage_1               = 1.868437723e-11;   // A/V
+    parameter real leakage_2               = 5.752339405e-12;   // A/V^2
     parameter real leakage_start           = 1.000000000e-12;   // leakage ramp from time 0, s
-    parameter real held_0                  = 6.875330000e-01;   // held level against IN, V
-    parameter real held_1                  = 8.763877105e-01;   // V/V
-    parameter real held_2                  = -2.031250000e-03;  // 1/V
-    parameter real supply_current          = 2.794580000e-04;   // VDD current with IBIAS's, A
+    parameter real held_0                  = 6.854780000e-01;   // held level against IN, V
+    parameter real held_1                  = 8.769670970e-01;   // V/V
+    parameter real held_2                  = -1.953125000e-05;  // 1/V
+    parameter real supply_current          = 2.720110000e-04;   // mean VDD current at the test period, A
     parameter real bias_current            = 2.000000000e-05;   // drawn out of IBIAS, A
-    parameter real bias_voltage            = 3.720240000e-01;   // IBIAS with bias_current drawn, V
+    parameter real bias_voltage            = 4.647770000e-01;   // IBIAS with bias_current drawn, V
     parameter real bias_resistance         = 5.000000000e+03;   // IBIAS output resistance, ohm
 
     real track_state, charge_state, level, target, held, started;

@@ -409,11 +409,11 @@ The findings are listed below in the order of the review.
        tests/test_lef_access.py runs it on its own cases and on the
        committed LEF of both kits
    * - R39
-     - Averaged over 220 ns, the supply bench hid 307 uA at the 25 ns
-       test period.
+     - The supply bench averaged 220 ns and hid 307 uA at the test
+       period.
      - high
      - MNC2 opens MNP2 while tracking, and the follower takes 240 uA.
-     - Both supply rows at the test period, at most 281.6 uA
+     - Supply rows at the test period, at most 281.6 uA (run of 27f701c)
 
 3. Stress at the clock edges
 ----------------------------

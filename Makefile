@@ -80,7 +80,7 @@ build/%/views/sampler.osdi: build/%/views/sampler.va
 	openvaf $< -o $@
 
 build/doc/sampler_%.rst build/doc/figures/sampler_%_track.svg build/doc/figures/sampler_%_held.svg: \
-        views/%/values.json huetap/kits/%_characterised.json huetap/views/datasheet.py | $(ENVIRONMENT)
+        views/%/values.json huetap/kits/%_characterised.json huetap/views/datasheet.py $(KIT_FILES) | $(ENVIRONMENT)
 	mkdir -p build/doc
 	$(PYTHON) -m huetap.views.datasheet --kit $* --values $< \
 	    --characterised huetap/kits/$*_characterised.json --out build/doc/sampler_$*.rst

@@ -11,8 +11,9 @@ Design review findings
 This table follows the findings of the design review of the probe sampler
 plan, R1 to R14, of its review of the first SKY130 sampler, R15 to R19,
 of its review of the SKY130 repair, R20 to R23, of its review of the sequencer
-plan, R24 to R28, of its review of both samplers, R29 to R33, and of
-the supply current at the test period, R39. Each row gives the failing case, its severity, the fix in the plan or the
+plan, R24 to R28, of its review of both samplers, R29 to R33, of the
+supply current at the test period, R39, and of TRACK at power-up, R40.
+Each row gives the failing case, its severity, the fix in the plan or the
 reason for none, and the test or run that covers it in this repository
 today. A row that names no test says "not covered yet". The whole sampler
 is built on both kits. The extracted SKY130 figures below come from
@@ -414,6 +415,12 @@ The findings are listed below in the order of the review.
      - high
      - MNC2 opens MNP2 while tracking, and the follower takes 240 uA.
      - Supply rows at the test period, at most 281.6 uA (run of 27f701c)
+   * - R40
+     - Held in track from power-up, the SKY130 switch stays open until
+       TRACK falls, as CB charges only in hold.
+     - low
+     - The datasheet's TRACK row asks for one hold time after power-up.
+     - tests/test_datasheet.py checks that row. No bench starts in track.
 
 3. Stress at the clock edges
 ----------------------------

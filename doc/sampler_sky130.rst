@@ -32,7 +32,7 @@ The sampler has the ports in the table below, each labelled on metal in the top 
      - Hold node, the top plate of CH, for at most 30 fF of external load
    * - TRACK
      - input
-     - Track command at VDD levels, high to track and low to hold
+     - Track command at VDD levels, high to track and low to hold. After power-up, TRACK must be low for one hold time before the switch tracks, because CB charges only while holding. With TRACK high from power-up the switch can stay open until TRACK first falls.
    * - IBIAS
      - inout
      - Bias reference, 20 uA drawn out of the pin

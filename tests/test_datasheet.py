@@ -10,6 +10,7 @@ import docutils.core
 import docutils.utils
 import pytest
 
+from huetap import kits
 from huetap.views import datasheet
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -52,6 +53,20 @@ def test_every_row_and_plot_is_in_the_datasheet(kit):
         assert f".. figure:: {name}" in text
         assert (ROOT / "doc" / name).is_file()
     assert values["runs"]["signoff"] in text
+
+
+@pytest.mark.parametrize("kit, clocked", [("sky130", True), ("sg13g2", False)])
+def test_track_row_names_power_up_where_the_switch_has_mnc2(kit, clocked):
+    rows = {row[0]: row[2] for row in datasheet.port_rows(kit)}
+    assert rows["TRACK"].startswith(datasheet.FUNCTIONS["TRACK"])
+    assert (datasheet.TRACK_AFTER_POWER_UP in rows["TRACK"]) is clocked
+    text = (ROOT / "doc" / f"sampler_{kit}.rst").read_text()
+    assert ("With TRACK high from power-up" in text) is clocked
+
+
+def test_port_rows_of_an_unknown_kit_fail():
+    with pytest.raises(kits.KitError, match="nokit"):
+        datasheet.port_rows("nokit")
 
 
 # ----------------------------------------------------------------------

@@ -8,6 +8,7 @@ import pathlib
 import re
 import sys
 
+from huetap import kits
 from huetap.netlist import SAMPLER_PORT_KINDS, SAMPLER_PORTS
 
 KIT_TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
@@ -22,6 +23,14 @@ FUNCTIONS = {
     "VSS":   "Analog ground of the NMOS sources, the isolated p-well and CH",
     "SUB":   "Substrate tie of the outer P+ guard ring",
 }
+
+# MNC2 holds NR low while TRACK is high, so from power-up MBOT never
+# grounds BOT and CB first charges in the first hold.
+TRACK_AFTER_POWER_UP = (
+    "After power-up, TRACK must be low for one hold time before the switch tracks, "
+    "because CB charges only while holding. With TRACK high from power-up the switch "
+    "can stay open until TRACK first falls."
+)
 
 CORNER_NAMES = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high")
 CELLS = ("follower", "switch", "cap_array", "sampler")
@@ -102,21 +111,25 @@ def design_section(kit, values):
     ])
 
 
-def port_rows():
+def port_rows(kit):
+    clocked = "MNC2" in kits.load(kit).driver
     rows = []
     for port in SAMPLER_PORTS:
         direction, use = SAMPLER_PORT_KINDS[port]
-        rows.append([port, direction if use == "signal" else "supply", FUNCTIONS[port]])
+        function = FUNCTIONS[port]
+        if port == "TRACK" and clocked:
+            function = f"{function}. {TRACK_AFTER_POWER_UP}"
+        rows.append([port, direction if use == "signal" else "supply", function])
     return rows
 
 
-def ports_section():
+def ports_section(kit):
     return "\n".join([
         heading(2, "Ports"),
         "",
         "The sampler has the ports in the table below, each labelled on metal in the top cell.",
         "",
-        table(["Port", "Direction", "Function"], port_rows(), [12, 12, 76]),
+        table(["Port", "Direction", "Function"], port_rows(kit), [12, 12, 76]),
     ])
 
 
@@ -297,7 +310,7 @@ def document(kit, values, characterised):
     ])
     sections = [
         design_section(kit, values),
-        ports_section(),
+        ports_section(kit),
         rows_section(values),
         typical_section(kit, values),
         crossings_section(kit, values),

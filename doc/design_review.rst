@@ -416,10 +416,10 @@ The findings are listed below in the order of the review.
      - MNC2 opens MNP2 while tracking, and the follower takes 240 uA.
      - Supply rows at the test period, at most 281.6 uA (run of 27f701c)
    * - R40
-     - Held in track from power-up, the SKY130 switch stays open until
-       TRACK falls, as CB charges only in hold.
+     - Held in track from power-up, the SKY130 switch can stay open
+       until TRACK falls, as CB charges only in hold.
      - low
-     - The datasheet's TRACK row asks for one hold time after power-up.
+     - The datasheet's TRACK row asks for one hold after power-up.
      - tests/test_datasheet.py checks that row. No bench starts in track.
 
 3. Stress at the clock edges
